@@ -1,0 +1,36 @@
+# ---------------------------------------------------------------------------
+# units.tcl: draws every requested unit device in one session
+# ---------------------------------------------------------------------------
+# Each line of the request file is: cell generator key value ...
+# The generator's hashed cell is renamed to the requested name.
+
+set request $::env(VT_UNITS_REQUEST)
+set outdir  $::env(VT_UNITS_DIR)
+file mkdir $outdir
+
+set handle [open $request r]
+set lines [split [read $handle] "\n"]
+close $handle
+
+set failed 0
+foreach line $lines {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} { continue }
+    set cell      [lindex $line 0]
+    set generator [lindex $line 1]
+    set params    [lrange $line 2 end]
+
+    # draw and rename
+    if {[catch {set drawn [magic::gencell_makecell sky130::$generator {*}$params]} err]} {
+        puts stderr "units.tcl: $cell: $err"
+        set failed 1
+        continue
+    }
+    cellname rename $drawn $cell
+    load $cell
+    gds write [file join $outdir $cell.gds]
+    puts "units.tcl: wrote $cell"
+}
+
+if {$failed} { exit 1 }
+quit -noprompt

@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# build.py: layouts and schematics of the tiles library
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+from vibra_tiles import gds
+from vibra_tiles.cells import CELLS
+from vibra_tiles.units import devices
+
+ROOT = devices.ROOT
+GDS_DIR = os.path.join(ROOT, "build", "gds")
+CELLS_DIR = os.path.join(ROOT, "cells")
+
+
+def layouts(names, outdir=GDS_DIR):
+    chosen = [CELLS[name] for name in names]
+    paths = devices.draw([d for cell in chosen for d in cell.devices()])
+    written = []
+    for cell in chosen:
+        path = os.path.join(outdir, f"{cell.name}.gds")
+        gds.write(cell.layout(paths), path, paths)
+        written.append(path)
+    return written
+
+
+def schematics(names, outdir=CELLS_DIR):
+    written = []
+    os.makedirs(outdir, exist_ok=True)
+    for name in names:
+        path = os.path.join(outdir, f"{name}.spice")
+        with open(path, "w") as handle:
+            handle.write(CELLS[name].schematic())
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m vibra_tiles.build")
+    parser.add_argument("what", choices=("layouts", "schematics", "list"))
+    parser.add_argument("cells", nargs="*", help="default: every cell")
+    args = parser.parse_args(argv)
+    names = args.cells or sorted(CELLS)
+    unknown = [n for n in names if n not in CELLS]
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(unknown)}")
+    if args.what == "list":
+        print(" ".join(names))
+        return 0
+    build = layouts if args.what == "layouts" else schematics
+    for path in build(names):
+        print(f"wrote {os.path.relpath(path, ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
