@@ -5,7 +5,7 @@ import argparse
 import os
 import sys
 
-from vibra_tiles import gds
+from vibra_tiles import gds, tech
 from vibra_tiles.cells import CELLS
 from vibra_tiles.units import devices
 
@@ -40,7 +40,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vibra_tiles.build")
     parser.add_argument("what", choices=("layouts", "schematics", "list"))
     parser.add_argument("cells", nargs="*", help="default: every cell")
+    parser.add_argument("--kit", default=tech.KIT)
     args = parser.parse_args(argv)
+    try:
+        tech.check_kit(args.kit)
+    except ValueError as err:
+        parser.error(str(err))
     names = args.cells or sorted(CELLS)
     unknown = [n for n in names if n not in CELLS]
     if unknown:

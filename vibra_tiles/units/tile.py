@@ -30,6 +30,7 @@ class Tile:
         self.devices = []
         self.pins = {}
         self.flipped = False
+        fill(self, "prbndry")
 
     def rect(self, layer, x0, y0, x1, y1):
         self.rects.append((layer, (snap5(x0), snap5(y0), snap5(x1), snap5(y1))))
