@@ -1,0 +1,209 @@
+=====================
+vibra-tiles review
+=====================
+
+The plan of release 1 was reviewed against its requirements before design
+work began, and the findings were closed in the plan without easing any
+requirement or limit. This table keeps each finding with the test or run that
+covers it. Where that test belongs to a later build step, the row names the
+step, and the item stands in signoff/pending until it is built.
+
+1 Findings of the first review
+==============================
+
+The findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-1
+     - high
+     - CI came to 50 to 85 minutes on 2 cores with modulator64 and the sndr
+       row re-simulated at 21 corners, against 60 allowed.
+     - Aim at 40 minutes. bitstream runs at tt only, sndr uses one ngspice
+       session per corner, and each step from 6 on keeps a cost table.
+     - .ci/run prints the wall time of each stage (build step 1). The cost
+       table per bench comes with build step 6.
+   * - DR-2
+     - critical
+     - Without a reset, a residue of 0.2 V gives about 0.5 mV of output error,
+       so SNDR near 56 dB while the model reports 85 dB or more.
+     - rst port and reset of Ci. Every conversion holds rst during ph1 of its
+       first period, and the model counts that period and the residue.
+     - Model test that a non-zero start state lowers SNDR and reset restores
+       it (build step 7). Every integrator1 bench starts with reset (build
+       step 5). The reset itself changed after the second review, see R2-1.
+   * - DR-3
+     - critical
+     - The switched-capacitor CMFB has no DC operating point, so the DC, AC
+       and noise benches of the ota float the common mode to a rail.
+     - The CMFB lives in integrator1 and drives the cmfb port. The ota
+       benches close the common mode with a testbench servo, and the CMFB is
+       judged in transient.
+     - dcgain and noise converge at all 21 corners (build step 4), cm_error
+       row (build step 5).
+   * - DR-4
+     - high
+     - Power-up of the open-loop ota settles in about 25 periods, the CMFB
+       hold charge decays over 30 periods, and clock-edge spikes defeat a
+       point-by-point current test.
+     - powerup runs on integrator1 with clocks running and rst asserted,
+       strobes nodes once a period and compares charge per period. The CMFB
+       capacitors hold their reference charge while en_amp is low.
+     - powerup bench and a test case of its measurement that settles just
+       past 10 periods (build step 5). The reference run changed after the
+       second review, see R2-6.
+   * - DR-5
+     - high
+     - With the reference current flowing while disabled, the disabled
+       current is 2.5 uA against 50 nA, and an opened ideal source voids the
+       operating point of a shared deck.
+     - powerdown is its own deck with the reference current off. ibias and
+       every bias gate are clamped to a rail while disabled.
+     - powerdown and supply benches at tt (build steps 4 and 5).
+   * - DR-6
+     - high
+     - One vcm can't serve both common modes of a PMOS-input OTA. |VGS| of the
+       reference pair is 1.06 V at tt, 27 C and 1.18 V at ss, -40 C, so the
+       input common mode must be near 0.3 V.
+     - The summing-node common mode comes from a replica of the pair, and the
+       sizing checks every device's headroom at 21 corners.
+     - Sizing headroom test at 21 corners (build step 4), dc_gain and
+       settling at ss_cold_low (build step 5). The |VGS| figures were measured
+       again, 1.061 V and 1.179 V (integrator1 review cases, section 1).
+   * - DR-7
+     - high
+     - With a1 = 0.5 the first integrator steps 0.62 V and peaks at 0.66 V at
+       -3.6 dBFS, outside the gain row's range and the settling row's step.
+     - a1 = 0.30 with the input fed to the second integrator, Ci = 1.83 pF a
+       side.
+     - Model test that the first integrator's peak and step stay within
+       0.5 V at -3.6 dBFS (build step 7).
+   * - DR-8
+     - medium
+     - The noise estimate used the output noise gain, where the charge on Ci
+       sees (Cs + Cp)/Cs. A 100 kHz spot value with flicker is the wrong model
+       input.
+     - The model integrates the ota's .noise spectrum under the closed-loop
+       response.
+     - Model hand check of SNR from kT/C and a white ota noise, within 1 dB
+       (build step 7).
+   * - DR-9
+     - medium-high
+     - The output chopper flips the outputs by twice the output voltage. At
+       the ph2 edge the flip adds to the 0.5 V step, and no bench measured it.
+     - The chop phase toggles in the non-overlap gap before ph1. The settle
+       bench steps in both chopper states and also measures at the end of ph1.
+     - settle bench (build step 5).
+   * - DR-10
+     - medium
+     - The matching limits are 1.23 and 1.22 times the device-limited 3 sigma,
+       while a 40-sample 3 sigma carries about 11 % sampling error.
+     - No limit, seed or instance changes. signoff's 40 seeds run on the
+       schematics before layout, and the mirror's systematic error is designed
+       under 0.1 %.
+     - Schematic runs of pair_mc and mirror_mc recorded in doc/ (build
+       step 2).
+   * - DR-11
+     - medium
+     - The default reltol of 1e-3 on a 0.9 V node is about 0.9 mV, more than
+       the 0.5 mV that the settling row resolves.
+     - The settle deck runs at reltol 1e-5 or less.
+     - A second run at tenfold tighter tolerance agrees within 5 % (build
+       step 5).
+   * - DR-12
+     - medium
+     - Magic's pfet generator draws its own n-well, so grid-padded neighbours
+       leave wells closer than the 1.27 um spacing and every PMOS primitive
+       fails DRC.
+     - The pfet unit draws its n-well to the tile edge.
+     - drc of tile_pfet_row4, four abutted pfet units over one n-tap, in
+       signoff/tiles.toml, and the test that its well is one merged piece
+       (build step 1).
+   * - DR-13
+     - low
+     - The noise row read total noise at 100 kHz with flicker, while the
+       specification names thermal noise.
+     - vin_nv sums thermal contributions only; vin_total_nv is the stretch
+       row noise_total.
+     - Noise hand check against 4kT gamma/gm at one point (build step 4).
+
+2 Cases of the second review
+============================
+
+The second review raised six cases by reading the plan. Each was checked with
+the shortest run that shows it, one block at one corner, in the note
+integrator1 review cases, measured figures. All six held for the plan. None of
+the blocks involved is built yet, so each fix is written into the integrator1
+design description and the bench that guards it stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R2-1
+     - high
+     - A short across Ci during reset pulls the summing node to the output
+       common mode. With |VGS| of 1.179 V at ss, -40 C, 1.62 V the pair is
+       then off, and only Cs restores the common mode, over about ten periods
+       of every conversion.
+     - During reset, Ci's output plate is held at vcm and its summing plate at
+       vsum (integrator1 design description, section 2).
+     - pair |VGS| measured (review cases, section 1). Bench reset_cm at every
+       corner (build step 5), brief:bench:reset_cm.
+   * - R2-2
+     - high
+     - A standard-threshold transmission gate (nfet 4/0.15, pfet 16/0.15)
+       reaches 147 kOhm at 0.90 V at ss, -40 C, 1.62 V, and 0.39 V of a 1.2 V
+       step remains on 550 fF after 90 ns. No row measured input sampling.
+     - Low-threshold switches in the Cs path (1.98 kOhm at the same corner),
+       under 10 kOhm at every level and corner (description, section 3).
+     - tgate_ron_ss.sp and tgate_ron_lvt_ss.sp (review cases, section 2).
+       Bench sample at every corner (build step 5), brief:bench:sample.
+   * - R2-3
+     - high
+     - A difference between the reference and input common modes moves the
+       summing node by the same amount. At +0.09 V the tail source keeps
+       51 mV instead of 141 mV at ss, -40 C, 1.62 V.
+     - The port table states both common modes and a difference within
+       20 mV, and the headroom check takes the summing node at vsum +/- 20 mV
+       (description, section 1).
+     - pair_vgs_ss.sp (review cases, section 3). Headroom check (build step 4)
+       and settle and modulator64 at the extremes (build steps 5 and 8).
+   * - R2-4
+     - medium
+     - The replica that makes the summing-node common mode sat outside ota,
+       so the supply bench missed its current (48 uA shown where 53 uA flows).
+     - The replica and its buffer move into ota, which gains the port vsum
+       (description, section 1).
+     - supply bench on ota (build step 4), brief:cell:ota.
+   * - R2-5
+     - high
+     - Chopper switches driven from one wire overlap at each toggle and short
+       the Ci pair. With 1.64 kOhm switches at tt a 0.1 ns overlap loses
+       3.3 % of the state, an integrator DC gain of about 30.
+     - Non-overlapping chop phases made inside integrator1, break-before-make
+       (description, section 4).
+     - Hand calculation in tgate_ron_tt.sp (review cases, section 4). Bench
+       leak at every corner, used as the model's leakage (build steps 5 and
+       7), brief:bench:leak.
+   * - R2-6
+     - medium
+     - The power-up bench compares each node with its own value at period 30,
+       so a bias node with a 10 ms time constant passes while it is 200 mV
+       off.
+     - The settled values come from a second run started at the solved
+       operating point (description, section 5).
+     - powerup bench (build step 5), brief:bench:powerup. Not simulated here,
+       because the ota does not exist yet.
