@@ -123,3 +123,17 @@ def test_gds_with_an_empty_cell(tmp_path):
     layout.write(str(path))
     with pytest.raises(gds.LayoutError, match=f"{path}"):
         gds.read_device(str(path), "dev_hollow")
+
+
+def test_route_widened_by_its_extensions(tmp_path):
+    from vibra_tiles.grid import routing_grids
+
+    design = Design(name="top", libname="test")
+    # met1 track 3 (y = 1020) from met2 track 1 to 9: 460 to 4140, 70 either side
+    design.append(routing_grids()["m1m2"].route(mn=[[1, 3], [9, 3]]))
+    path = tmp_path / "route.gds"
+    gds.write(design, str(path))
+    layout = kdb.Layout()
+    layout.read(str(path))
+    metal = kdb.Region(layout.top_cell().shapes(layout.find_layer(68, 20)))
+    assert metal.bbox() == kdb.Box(390, 950, 4210, 1090)

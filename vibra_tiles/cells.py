@@ -3,9 +3,9 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
-from vibra_tiles.grid import X_PITCH, Y_PITCH, placement_grid
+from vibra_tiles.grid import MET1_PITCH, MET2_PITCH, X_PITCH, Y_PITCH, placement_grid, routing_grids
 from vibra_tiles.netlist import render
 from vibra_tiles.units.mim import MimUnit
 from vibra_tiles.units.nfet import nfet
@@ -21,11 +21,12 @@ def _pin(design, name, pin):
 
 
 def _strap(design, first, last):
-    """met1 on the track of two equal pins, from the first to the last."""
-    xy = np.vstack([first.xy, last.xy])
-    design.append(Rect(xy=np.array([[xy[:, 0].min(), first.bbox[0][1]],
-                                    [xy[:, 0].max(), first.bbox[1][1]]]),
-                       layer=["met1", "drawing"]))
+    """met1 route on the track of two equal pins, from the first to the last."""
+    grid = routing_grids()["m1m2"]
+    left = int(np.ceil(first.bbox[0][0] / MET2_PITCH))
+    right = int(np.floor(last.bbox[1][0] / MET2_PITCH))
+    track = int(first.bbox.mean(axis=0)[1] // MET1_PITCH)
+    design.append(grid.route(mn=[[left, track], [right, track]]))
 
 
 # ---------------------------------------------------------------------------

@@ -119,7 +119,8 @@ class Writer:
             if labels:
                 self.pin(cell, element)
         elif isinstance(element, Rect):
-            box = _box(element.xy)
+            # laygo2 routes are centre lines widened by their extensions
+            box = _box(element.xy).enlarged(int(element.hextension), int(element.vextension))
             if box.width() > 0 and box.height() > 0:
                 cell.shapes(self.layer(element.layer)).insert(box)
         else:
