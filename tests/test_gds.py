@@ -137,3 +137,21 @@ def test_route_widened_by_its_extensions(tmp_path):
     layout.read(str(path))
     metal = kdb.Region(layout.top_cell().shapes(layout.find_layer(68, 20)))
     assert metal.bbox() == kdb.Box(390, 950, 4210, 1090)
+
+
+def test_array_steps_turn_with_the_orientation(tmp_path):
+    from laygo2.object.physical import Instance
+
+    design = Design(name="top", libname="test")
+    # three via1 cells, 460 apart, mirrored about the y axis at x = 1000
+    design.append(Instance(xy=np.array([1000, 340]), libname="vibra_vias", cellname="via1",
+                           shape=np.array([3, 1]), pitch=np.array([460, 0]),
+                           transform="MY", name="v0"))
+    path = tmp_path / "array.gds"
+    gds.write(design, str(path))
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cuts = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(68, 44)))
+    centres = sorted((p.bbox().center().x, p.bbox().center().y) for p in cuts.each())
+    assert centres == [(80, 340), (540, 340), (1000, 340)]
+    assert cuts.bbox().width() == 920 + 150
