@@ -94,3 +94,19 @@ def test_magic_failure_named(tmp_path):
     broken = devices.Device("dev_broken", "sky130_fd_pr__nofet_01v8", (("w", "1.000"),))
     with pytest.raises(LayoutError, match="magic"):
         devices.draw([broken], outdir=str(tmp_path))
+
+
+def test_staggered_gate_contacts_refused(tmp_path):
+    # two minimum-length fingers: the generator puts one gate contact at the bottom
+    unit = nfet(1.0, 0.15, 2)
+    paths = devices.draw([unit.device], outdir=str(tmp_path))
+    with pytest.raises(ValueError, match="alternate top and bottom"):
+        unit.tile(paths)
+
+
+def test_low_threshold_lengths():
+    assert devices.mos("pfet", 1.0, 0.35, 1, "lvt").generator == "sky130_fd_pr__pfet_01v8_lvt"
+    with pytest.raises(ValueError, match="under the least 0.35"):
+        devices.mos("pfet", 1.0, 0.3, 1, "lvt")
+    with pytest.raises(ValueError, match="flavour"):
+        devices.mos("nfet", 1.0, 0.15, 1, "hvt")

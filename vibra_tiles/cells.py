@@ -37,10 +37,11 @@ class MosRow:
 
     ports = ("D", "G", "S", "B")
 
-    def __init__(self, name, kind, w, l, fingers=1, gate="top", count=1):
+    def __init__(self, name, kind, w, l, fingers=1, gate="top", count=1, flavour="svt"):
         self.name = name
         self.kind, self.w, self.l, self.fingers, self.count = kind, w, l, fingers, count
-        self.unit = (nfet if kind == "nfet" else pfet)(w, l, fingers, gate)
+        self.model = kind if flavour == "svt" else f"{kind}_{flavour}"
+        self.unit = (nfet if kind == "nfet" else pfet)(w, l, fingers, gate, flavour=flavour)
 
     def devices(self):
         return [self.unit.device]
@@ -65,7 +66,7 @@ class MosRow:
     def schematic(self):
         elements = []
         for index in range(self.count):
-            elements += render.mos(f"M{index}", self.kind, self.w, self.l, self.fingers,
+            elements += render.mos(f"M{index}", self.model, self.w, self.l, self.fingers,
                                    "D", "G", "S", "B")
         return render.render(self.name, self.ports, elements)
 
@@ -103,5 +104,7 @@ CELLS = {cell.name: cell for cell in (
     MosRow("tile_pfet_w4_l1_nf1", "pfet", 4.0, 1.0, 1),
     MosRow("tile_pfet_w2_l0p5_nf2_gb", "pfet", 2.0, 0.5, 2, gate="bottom"),
     MosRow("tile_pfet_row4", "pfet", 4.0, 1.0, 1, count=4),
+    MosRow("tile_nfet_lvt_w4_l0p15_nf1", "nfet", 4.0, 0.15, 1, flavour="lvt"),
+    MosRow("tile_pfet_lvt_w4_l0p35_nf4", "pfet", 4.0, 0.35, 4, flavour="lvt"),
     MimCell("tile_mim_w6p6_l6p6", 6.6, 6.6),
 )}

@@ -26,6 +26,7 @@ LAYERS = {
     "diff":   (65, 20),
     "tap":    (65, 44),
     "poly":   (66, 20),
+    "lvtn":   (125, 44),
     "licon":  (66, 44),
     "li1":    (67, 20),
     "mcon":   (67, 44),
@@ -52,7 +53,7 @@ LAYGO_LAYERS = {
     "CO": "licon", "LI": "li1", "MCON": "mcon",
     "M1": "met1", "VIA1": "via1", "M2": "met2", "VIA2": "via2",
     "M3": "met3", "VIA3": "via3", "M4": "met4", "CAPM": "capm",
-    "NSDM": "nsdm", "PSDM": "psdm", "NPC": "npc", "BND": "prbndry",
+    "NSDM": "nsdm", "PSDM": "psdm", "LVTN": "lvtn", "NPC": "npc", "BND": "prbndry",
 }
 
 

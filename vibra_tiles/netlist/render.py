@@ -11,6 +11,8 @@ TEMPLATES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "templates"
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",
+    "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 

@@ -16,7 +16,9 @@ UNITS_SCRIPT = os.path.join(ROOT, "magic", "units.tcl")
 UNITS_DIR = os.path.join(ROOT, "build", "units")
 
 MIN_W = {"nfet": 0.42, "pfet": 0.42}
-MIN_L = {"nfet": 0.15, "pfet": 0.15}
+MIN_L = {("nfet", "svt"): 0.15, ("pfet", "svt"): 0.15,
+         ("nfet", "lvt"): 0.15, ("pfet", "lvt"): 0.35}
+FLAVOURS = ("svt", "lvt")
 MIM_MIN = 2.0
 MIM_MAX = 30.0
 
@@ -52,19 +54,28 @@ class Device:
         return os.path.join(UNITS_DIR, f"{self.cell}.gds")
 
 
-def mos(kind, w, l, fingers):
-    """A MOS device with its gate contacts on top and li1 only on source and drain."""
+def model(kind, flavour="svt"):
+    """The PDK's device name of a MOS kind and threshold flavour."""
     if kind not in MIN_W:
         raise ValueError(f"unknown MOS kind {kind}")
+    if flavour not in FLAVOURS:
+        raise ValueError(f"unknown flavour {flavour}, one of {FLAVOURS}")
+    return f"sky130_fd_pr__{kind}_01v8" + ("_lvt" if flavour == "lvt" else "")
+
+
+def mos(kind, w, l, fingers, flavour="svt"):
+    """A MOS device with its gate contacts on top and li1 only on source and drain."""
+    generator = model(kind, flavour)
     _check_size("W", w, MIN_W[kind])
-    _check_size("L", l, MIN_L[kind])
+    _check_size("L", l, MIN_L[(kind, flavour)])
     if int(fingers) != fingers or fingers < 1:
         raise ValueError(f"fingers = {fingers} must be a whole number of one or more")
-    cell = f"dev_{kind}_w{_um(w)}_l{_um(l)}_nf{int(fingers)}"
+    tag = kind if flavour == "svt" else f"{kind}_{flavour}"
+    cell = f"dev_{tag}_w{_um(w)}_l{_um(l)}_nf{int(fingers)}"
     params = (("w", f"{w:.3f}"), ("l", f"{l:.3f}"), ("nf", int(fingers)), ("m", 1),
               ("guard", 0), ("topc", 1), ("botc", 0), ("full_metal", 0),
               ("viasrc", 0), ("viadrn", 0), ("viagate", 0))
-    return Device(cell, f"sky130_fd_pr__{kind}_01v8", params)
+    return Device(cell, generator, params)
 
 
 def mim(w, l):

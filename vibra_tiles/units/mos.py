@@ -33,7 +33,7 @@ class MosUnit:
     the gate bar, two tracks apart.
     """
 
-    def __init__(self, kind, w, l, fingers=1, gate="top", bars=None):
+    def __init__(self, kind, w, l, fingers=1, gate="top", bars=None, flavour="svt"):
         if gate not in GATE_SIDES:
             raise ValueError(f"gate side {gate!r} must be one of {GATE_SIDES}")
         if bars is not None and bars < 2:
@@ -41,7 +41,8 @@ class MosUnit:
         self.kind = kind
         self.w, self.l, self.fingers, self.gate = w, l, int(fingers), gate
         self.bars = bars
-        self.device = devices.mos(kind, w, l, fingers)
+        self.flavour = flavour
+        self.device = devices.mos(kind, w, l, fingers, flavour)
         self._tile = None
 
     @property
@@ -62,6 +63,11 @@ class MosUnit:
         diff = _union(shapes["diff"])
         li = shapes["li1"]
         pads = sorted((b for b in li if b.bottom >= diff.top), key=lambda b: b.left)
+        if any(b.top <= diff.bottom for b in li):
+            # the generator staggers gate contacts where two pads don't fit side by side
+            raise ValueError(f"{self.device.cell}: gate contacts alternate top and bottom "
+                             f"at L = {self.l} um with {self.fingers} fingers; "
+                             "use single-finger units or a longer L")
         strips = sorted((b for b in li if b.top > diff.bottom and b.bottom < diff.top),
                         key=lambda b: b.left)
         if not pads or len(strips) != self.fingers + 1:
@@ -89,7 +95,7 @@ class MosUnit:
         extend_to = min(pad_y + offsets[-1] - cut, strip_bottom)
 
         # content extent relative to the gate track and the device origin
-        drawn = [b for name, boxes in shapes.items() if name not in ("nwell", "nsdm", "psdm")
+        drawn = [b for name, boxes in shapes.items() if name not in ("nwell", "nsdm", "psdm", "lvtn")
                  for b in boxes]
         content = _union(drawn)
         margin_x = max(_half("difftap.3"), tech.rule("difftap.8") if self.kind == "pfet" else 0)
@@ -108,6 +114,8 @@ class MosUnit:
         if self.kind == "pfet":
             # the well reaches the tile edge, so abutting units share one well
             fill(tile, "nwell")
+        if self.flavour == "lvt":
+            fill(tile, "lvtn")
         tile.device(self.device.cell, dx, dy)
 
         # source and drain strips reach the lowest bar
