@@ -69,13 +69,13 @@ The findings of the first review are listed below.
      - powerdown and supply benches at tt (build steps 4 and 5).
    * - DR-6
      - high
-     - One vcm can't serve both common modes of a PMOS-input OTA. |VGS| of the
+     - One vcm can't serve both common modes of a PMOS-input OTA. \|VGS\| of the
        reference pair is 1.06 V at tt, 27 C and 1.18 V at ss, -40 C, so the
        input common mode must be near 0.3 V.
      - The summing-node common mode comes from a replica of the pair, and the
        sizing checks every device's headroom at 21 corners.
      - Sizing headroom test at 21 corners (build step 4), dc_gain and
-       settling at ss_cold_low (build step 5). The |VGS| figures were measured
+       settling at ss_cold_low (build step 5). The \|VGS\| figures were measured
        again, 1.061 V and 1.179 V (integrator1 review cases, section 1).
    * - DR-7
      - high
@@ -155,20 +155,20 @@ design description and the bench that guards it stands in signoff/pending.
    * - R2-1
      - high
      - A short across Ci during reset pulls the summing node to the output
-       common mode. With |VGS| of 1.179 V at ss, -40 C, 1.62 V the pair is
+       common mode. With \|VGS\| of 1.179 V at ss, -40 C, 1.62 V the pair is
        then off, and only Cs restores the common mode, over about ten periods
        of every conversion.
      - During reset, Ci's output plate is held at vcm and its summing plate at
-       vsum (integrator1 design description, section 2).
-     - pair |VGS| measured (review cases, section 1). Bench reset_cm at every
+       vsum (integrator1 design description, section 3).
+     - pair \|VGS\| measured (review cases, section 1). Bench reset_cm at every
        corner (build step 5), brief:bench:reset_cm.
    * - R2-2
      - high
      - A standard-threshold transmission gate (nfet 4/0.15, pfet 16/0.15)
-       reaches 147 kOhm at 0.90 V at ss, -40 C, 1.62 V, and 0.39 V of a 1.2 V
+       reaches 174 kOhm at 0.88 V at ss, -40 C, 1.62 V, and 0.47 V of a 1.2 V
        step remains on 550 fF after 90 ns. No row measured input sampling.
-     - Low-threshold switches in the Cs path (1.98 kOhm at the same corner),
-       under 10 kOhm at every level and corner (description, section 3).
+     - Low-threshold switches (2.08 kOhm at the same corner) with a series
+       limit per path (description, section 4, as changed by R3-1 and R3-3).
      - tgate_ron_ss.sp and tgate_ron_lvt_ss.sp (review cases, section 2).
        Bench sample at every corner (build step 5), brief:bench:sample.
    * - R2-3
@@ -177,8 +177,9 @@ design description and the bench that guards it stands in signoff/pending.
        summing node by the same amount. At +0.09 V the tail source keeps
        51 mV instead of 141 mV at ss, -40 C, 1.62 V.
      - The port table states both common modes and a difference within
-       20 mV, and the headroom check takes the summing node at vsum +/- 20 mV
-       (description, section 1).
+       20 mV, and the headroom check takes the summing node at vsum plus and
+       minus the whole difference (description, section 1, as changed by
+       R3-4).
      - pair_vgs_ss.sp (review cases, section 3). Headroom check (build step 4)
        and settle and modulator64 at the extremes (build steps 5 and 8).
    * - R2-4
@@ -192,9 +193,10 @@ design description and the bench that guards it stands in signoff/pending.
      - high
      - Chopper switches driven from one wire overlap at each toggle and short
        the Ci pair. With 1.64 kOhm switches at tt a 0.1 ns overlap loses
-       3.3 % of the state, an integrator DC gain of about 30.
+       3.3 % of the state through the output chopper, and 20 % through the
+       input chopper at the summing node (244 Ohm).
      - Non-overlapping chop phases made inside integrator1, break-before-make
-       (description, section 4).
+       (description, section 5).
      - Hand calculation in tgate_ron_tt.sp (review cases, section 4). Bench
        leak at every corner, used as the model's leakage (build steps 5 and
        7), brief:bench:leak.
@@ -204,6 +206,112 @@ design description and the bench that guards it stands in signoff/pending.
        so a bias node with a 10 ms time constant passes while it is 200 mV
        off.
      - The settled values come from a second run started at the solved
-       operating point (description, section 5).
+       operating point (description, section 6, as changed by R3-2).
      - powerup bench (build step 5), brief:bench:powerup. Not simulated here,
        because the ota does not exist yet.
+
+3 Design review of the changes
+==============================
+
+The changes of section 2 were reviewed against the requirements and the plan
+alone, by working concrete cases through them in three passes (ordinary
+operation, limits and mode changes, budgets). The review ran its own short
+ngspice decks outside the repository, at the corners named, and its other
+figures are hand calculations. Every finding below was taken into the
+integrator1 design description, and none of the parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R3-1
+     - critical
+     - The reset switches to vcm and the output chopper pass about 0.9 V but
+       were left as standard-threshold gates (174 kOhm at 0.88 V, ss, -40 C,
+       1.62 V). A 90 ns reset then leaves 0.153 V of a 0.4 V state, an
+       input-referred error of 2 x 0.153 / (0.3 x 1501) = 0.68 mV, and SNDR
+       near 61 dB. No bench measured the differential residue.
+     - Every switch that passes 0.3 V to vdd - 0.3 V is low-threshold, and
+       reset_cm prints out_diff_residue_uv at 21 corners for the model
+       (description, sections 3 and 4).
+     - reset_cm and sndr benches (build steps 5 and 7),
+       brief:bench:reset_cm.
+   * - R3-2
+     - high
+     - With rst held through power-up the outputs are pinned to vcm, so the
+       strobes pass whatever the OTA and CMFB do. A CMFB node held only by
+       capacitors has no DC solution (ngspice falls back to a transient
+       operating point that depends on the capacitor ratio), and the
+       reference run needs the enables high from the start.
+     - rst only during ph1, strobes at the end of ph2, reference bias from an
+       ota operating point with the testbench servo loaded with .ic, and a
+       settling check of the reference run (description, section 6).
+     - powerup bench (build step 5), brief:bench:powerup.
+   * - R3-3
+     - medium
+     - A 10 kOhm rule per switch ignores two switches in series. On ph2,
+       20 kOhm x 550 fF = 11 ns leaves 2.6 % at 40 ns, 26 times the settling
+       row. On ph1, 11 ns leaves 350 uV of a 1.24 V step after 90 ns.
+     - Series limits per path, 7.5 kOhm on ph1 and 2.4 kOhm on ph2, and the
+       ph1 length stated (description, sections 2 and 4).
+     - sample and settle benches (build step 5), brief:bench:sample.
+   * - R3-4
+     - medium
+     - With the input common mode at vdd/2 - 50 mV on 1.62 V and a fixed
+       0.9 V reference, dV is 140 mV and the tail source keeps 1 mV at ss,
+       -40 C, 1.62 V. The 20 mV check did not cover the stated ranges.
+     - Ratiometric references within 20 mV of vdd/2, so dV spans +/- 70 mV,
+       and the headroom check and benches take the whole span (description,
+       section 1).
+     - Sizing headroom check at 21 corners (build step 4).
+   * - R3-5
+     - medium
+     - The ota benches stated no input common mode, and integrator1 benches
+       from reset see only part of dV (6.0 mV after one period, 18.4 mV
+       after ten, of 20 mV). reset_cm had no pass band.
+     - ota benches at vsum +/- 70 mV, reset_cm over 16 periods within 2 mV of
+       vsum + dV (description, sections 1 and 3).
+     - ota benches (build step 4), reset_cm (build step 5).
+   * - R3-6
+     - medium
+     - One state_loss_pct drops the level dependence of leakage. An OTA with
+       60 dB at +/- 0.5 V and 75 dB at 0 V leaks 0.14 % and 0.025 % per
+       period, which the model would see as distortion.
+     - state_loss_pct at five state levels and the dcgain curve kept in the
+       model (description, section 5).
+     - leak bench and model (build steps 5 and 7), brief:bench:leak.
+   * - R3-7
+     - low
+     - The overlap figure of 3 % was for the output chopper. At the summing
+       node the switch is 244 Ohm at tt and a 0.1 ns overlap loses 20 %, and
+       "positive dead time" had no margin.
+     - Dead time of at least 0.5 ns at ff, -40 C, 1.98 V on the extracted
+       netlist, printed as chop_dead_ns (description, section 5).
+     - tgate_ron_tt.sp (review cases, section 4); leak bench (build step 5).
+   * - R3-8
+     - low
+     - The lvt devices had no unit tiles, gm/ID table entries or switch
+       variant.
+     - nfet_01v8_lvt and pfet_01v8_lvt units (description, section 8).
+     - tile_nfet_lvt_w4_l0p15_nf1 and tile_pfet_lvt_w4_l0p35_nf4 clean in
+       drc, lvs and pex (build step 1). Tables and switch variant in build
+       steps 3 and 4.
+   * - R3-9
+     - low
+     - With clocks running in power-down one lvt switch takes 33 fC a cycle,
+       0.16 uA at 5 MHz. An off pfet_01v8_lvt 16/0.35 leaks 16.6 nA at tt,
+       27 C, so three lvt inverters pass the 50 nA stretch row.
+     - powerdown holds the clocks static, and only the transmission-gate
+       devices are lvt (description, sections 4 and 6).
+     - powerdown bench (build step 5), brief:bench:powerdown.
+   * - R3-10
+     - low
+     - The four added runs cost 8 to 10 minutes of single-core schematic time
+       at 21 corners, and no budget held them.
+     - They join the cost table per bench (description, section 7).
+     - Cost table (build step 6).

@@ -20,7 +20,7 @@ Xn a vdd b 0   sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15
 Xp a 0   b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 
 .control
-dc Vsig 0.1 1.52 0.05
+dc Vsig 0.1 1.52 0.01
 let r = 1m / abs(i(vprobe))
 set width = 120
 print v(a) r

@@ -20,7 +20,7 @@ Xn a vdd b 0   sky130_fd_pr__nfet_01v8 w=4  l=0.15
 Xp a 0   b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15
 
 .control
-dc Vsig 0.1 1.7 0.05
+dc Vsig 0.1 1.7 0.01
 let r = 1m / abs(i(vprobe))
 set width = 120
 print v(a) r
@@ -48,6 +48,12 @@ let tau_overlap = 2 * r_mid * 0.915p
 let overlap_loss = 1 - exp(-0.1n / tau_overlap)
 let overlap_gain = 1 / overlap_loss
 print tau_overlap overlap_loss overlap_gain
+
+* the input chopper sits at the summing node, near 0.3 V
+meas dc r_sum find r at=0.3
+let tau_overlap_sum = 2 * r_sum * 0.915p
+let overlap_loss_sum = 1 - exp(-0.1n / tau_overlap_sum)
+print tau_overlap_sum overlap_loss_sum
 .endc
 
 .end

@@ -34,20 +34,20 @@ The switch is one nfet_01v8 instance of W = 4 um, L = 0.15 um in parallel with
 one pfet_01v8 instance of W = 16 um, L = 0.15 um. The NMOS gate is at VDD and
 its body at 0 V, the PMOS gate at 0 V and its body at VDD. A DC source holds
 1 mV across the switch while the signal level is swept from 0.1 V to
-VDD - 0.1 V in 0.05 V steps, and the on-resistance is 1 mV over the current.
+VDD - 0.1 V in 0.01 V steps, and the on-resistance is 1 mV over the current.
 The settling error is the part of a 1.2 V step left on 550 fF after 90 ns,
 1.2 V x exp(-90 ns / (R x 550 fF)), taken at the worst on-resistance.
 
 At tt 27 C 1.8 V the resistance peaks at 1.92 kOhm (0.95 V) and a 550 fF
 sample settles in about 85 time constants. At ss -40 C 1.62 V both devices are
 nearly off around mid-supply, and the resistance rises from 914 Ohm at 0.60 V
-to 147 kOhm at 0.90 V. The time constant there is 80.8 ns, so 0.394 V of a
+to 174 kOhm at 0.88 V. The time constant there is 95.5 ns, so 0.468 V of a
 1.2 V step remains after 90 ns.
 
 The ss -40 C 1.62 V sweep was repeated with low-threshold devices of the same
 widths, nfet_01v8_lvt at L = 0.15 um and pfet_01v8_lvt at its minimum length
-of 0.35 um. The resistance then peaks at 1.98 kOhm (0.85 V), close to the
-standard devices at tt, and the sample settles in about 83 time constants.
+of 0.35 um. The resistance then peaks at 2.08 kOhm (0.83 V), close to the
+standard devices at tt, and the sample settles in about 79 time constants.
 
 The case holds as measured. The standard-threshold switch cannot settle a
 550 fF sample at mid-supply at ss -40 C 1.62 V, while the low-threshold switch
@@ -81,9 +81,13 @@ The time constant is 3.00 ns, the loss is 3.28 % per overlap and the
 equivalent DC gain is 30.5. Rounding the series capacitance to 0.92 pF gives
 3.26 % and 30.7.
 
-The case holds as measured. A 0.1 ns overlap at the typical on-resistance
-loses 3.3 % of the integrator charge per overlap, equal to a DC gain of about
-30.
+The input chopper sits at the summing node, near 0.3 V, where the same switch
+measures 244 Ohm at tt. Through two such switches the time constant is
+0.45 ns, and a 0.1 ns overlap loses 20 % of the integrator charge.
+
+The case holds as measured. A 0.1 ns overlap loses 3.3 % of the integrator
+charge through the output chopper at mid-supply and 20 % through the input
+chopper at the summing node.
 
 
 5 Figures
@@ -104,13 +108,15 @@ ss -40 C 1.62 V      tail headroom, summing node 0.39 V      51 mV            pa
 tt 27 C 1.8 V        switch R_on, worst (at 0.95 V)          1.92 kOhm        tgate_ron_tt.sp
 tt 27 C 1.8 V        switch R_on at 0.90 V                   1.64 kOhm        tgate_ron_tt.sp
 tt 27 C 1.8 V        settling error, 90 ns, 1.2 V step       1.2e-37 V        tgate_ron_tt.sp
-ss -40 C 1.62 V      switch R_on, worst (at 0.90 V)          147 kOhm         tgate_ron_ss.sp
-ss -40 C 1.62 V      worst time constant with 550 fF         80.8 ns          tgate_ron_ss.sp
-ss -40 C 1.62 V      settling error, 90 ns, 1.2 V step       0.394 V          tgate_ron_ss.sp
-ss -40 C 1.62 V      lvt switch R_on, worst (at 0.85 V)      1.98 kOhm        tgate_ron_lvt_ss.sp
-ss -40 C 1.62 V      lvt settling error, 90 ns, 1.2 V step   1.5e-36 V        tgate_ron_lvt_ss.sp
+ss -40 C 1.62 V      switch R_on, worst (at 0.88 V)          174 kOhm         tgate_ron_ss.sp
+ss -40 C 1.62 V      worst time constant with 550 fF         95.5 ns          tgate_ron_ss.sp
+ss -40 C 1.62 V      settling error, 90 ns, 1.2 V step       0.468 V          tgate_ron_ss.sp
+ss -40 C 1.62 V      lvt switch R_on, worst (at 0.83 V)      2.08 kOhm        tgate_ron_lvt_ss.sp
+ss -40 C 1.62 V      lvt settling error, 90 ns, 1.2 V step   7.3e-35 V        tgate_ron_lvt_ss.sp
 tt 27 C 1.8 V        overlap loss, t_ov = 0.1 ns             3.28 %           tgate_ron_tt.sp
 tt 27 C 1.8 V        equivalent integrator DC gain           30.5             tgate_ron_tt.sp
+tt 27 C 1.8 V        switch R_on at 0.30 V                   244 Ohm          tgate_ron_tt.sp
+tt 27 C 1.8 V        overlap loss at 0.30 V, t_ov = 0.1 ns   20.1 %           tgate_ron_tt.sp
 ===================  ======================================  ===============  ======================
 
 The decks are in benches/study and were run one at a time with ngspice 45,
@@ -130,8 +136,8 @@ tgate_ron_lvt_ss.sp     ``ngspice -b tgate_ron_lvt_ss.sp``
 6 Limits of these figures
 =========================
 
-The on-resistance is sampled on a 0.05 V grid. Near the ss peak the curve is
-steep, so the true maximum between grid points can be higher than 147 kOhm.
+The on-resistance is sampled on a 0.01 V grid. A first run on a 0.05 V grid
+gave 147 kOhm at 0.90 V, because the steep peak fell between its points.
 For the switch only ss was run at -40 C 1.62 V, and sf and fs at the same
 temperature and supply were not. The headroom figures give the voltage left
 across the tail source but not the voltage it needs, because the tail device
