@@ -7,6 +7,8 @@ from laygo2.object.physical import Pin
 
 from vibra_tiles.grid import MET1_PITCH, MET2_PITCH, X_PITCH, Y_PITCH, placement_grid, routing_grids
 from vibra_tiles.netlist import render
+from vibra_tiles.primitives.mirror import Mirror
+from vibra_tiles.primitives.pair import Pair
 from vibra_tiles.units.mim import MimUnit
 from vibra_tiles.units.nfet import nfet
 from vibra_tiles.units.ntap import ntap
@@ -107,4 +109,6 @@ CELLS = {cell.name: cell for cell in (
     MosRow("tile_nfet_lvt_w4_l0p15_nf1", "nfet", 4.0, 0.15, 1, flavour="lvt"),
     MosRow("tile_pfet_lvt_w4_l0p35_nf4", "pfet", 4.0, 0.35, 4, flavour="lvt"),
     MimCell("tile_mim_w6p6_l6p6", 6.6, 6.6),
+    Pair("pair_ref", "pfet", 4.0, 1.0, units=4),
+    Mirror("mirror_ref", "nfet", 1.0, 4.0, units=4),
 )}

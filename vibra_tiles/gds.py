@@ -193,22 +193,31 @@ def _box(xy):
 # via cells, centred on the origin
 # ---------------------------------------------------------------------------
 def via_shapes(name):
-    """(layer, box) list of a via cell: cut, lower and upper metal."""
+    """(layer, box) list of a via cell: cut, lower and upper metal.
+
+    The lower metal runs horizontally and the upper vertically, as on the
+    routing grids (met1 and met3 across, met2 and met4 along), so each
+    metal takes its larger enclosure along its own direction.
+    """
     stacks = {
-        "mcon": ("li1", "mcon", "met1", tech.rule("ct.1"), 0, tech.rule("m1.4"), 0, tech.rule("m1.5")),
-        "via1": ("met1", "via1", "met2", tech.rule("via.1a"), tech.rule("via.4a"),
-                 tech.rule("m2.4"), tech.rule("via.5a"), tech.rule("m2.5")),
-        "via2": ("met2", "via2", "met3", tech.rule("via2.1a"), tech.rule("via2.4"),
-                 tech.rule("m3.4"), tech.rule("via2.4"), tech.rule("via2.5")),
-        "via3": ("met3", "via3", "met4", tech.rule("via3.1"), tech.rule("via3.4"),
-                 tech.rule("m4.3"), tech.rule("via3.5"), tech.rule("m4.3")),
+        # cut, size, lower, across, along, upper, across, along
+        "via1": ("via1", "via.1a", "met1", "via.4a", "via.5a", "met2", "m2.4", "m2.5"),
+        "via2": ("via2", "via2.1a", "met2", "via2.4", "via2.4a", "met3", "via2.5", "via2.5"),
+        "via3": ("via3", "via3.1", "met3", "via3.4", "via3.5", "met4", "m4.3", "m4.3"),
     }
     if name not in stacks:
         raise LayoutError(f"no via {name}")
-    lower, cut, upper, size, lower_all, upper_all, lower_end, upper_end = stacks[name]
-    half = size // 2
+    cut, size, lower, lower_across, lower_along, upper, upper_across, upper_along = stacks[name]
+    half = tech.rule(size) // 2
+    lower_x, lower_y = half + tech.rule(lower_along), half + tech.rule(lower_across)
+    if name == "via2":
+        # met2 runs vertically and met3 horizontally
+        lower_x, lower_y = half + tech.rule(lower_across), half + tech.rule(lower_along)
+        upper_x, upper_y = half + tech.rule(upper_along), half + tech.rule(upper_across)
+    else:
+        upper_x, upper_y = half + tech.rule(upper_across), half + tech.rule(upper_along)
     return [
         (cut, (-half, -half, half, half)),
-        (lower, (-half - lower_end, -half - lower_all, half + lower_end, half + lower_all)),
-        (upper, (-half - upper_end, -half - upper_all, half + upper_end, half + upper_all)),
+        (lower, (-lower_x, -lower_y, lower_x, lower_y)),
+        (upper, (-upper_x, -upper_y, upper_x, upper_y)),
     ]

@@ -115,7 +115,8 @@ RULES = {
     "m2.5":       85,
     "via2.1a":    200,
     "via2.4":     40,    # met2 enclosure of via2
-    "via2.5":     85,    # met3 enclosure of via2, one direction
+    "via2.4a":    85,    # met2 enclosure of via2, one direction (Magic asks 45)
+    "via2.5":     85,    # met3 enclosure of via2, two adjacent edges
     "m3.1":       300,
     "m3.2":       300,
     "m3.4":       65,    # met3 enclosure of via2

@@ -129,16 +129,15 @@ class MosUnit:
         centres = [(p.left + p.right) // 2 + dx for p in pads]
         for x in centres:
             tile.via("mcon", x, gate_y)
-        end = cut + tech.rule("m1.5")
-        reach = max(centres[-1] - centres[0] + 2 * end,
-                    math.ceil(tech.rule("m1.6") / bar_height() / 10) * 10)
-        middle = (centres[0] + centres[-1]) // 2
-        tile.pin("G", "met1", middle - reach // 2, gate_y - half_bar,
-                 middle + reach - reach // 2, gate_y + half_bar)
-
-        # source and drain bars
+        # the gate bar spans the unit like the source and drain bars, so that
+        # a primitive can drop a via on it at any met2 track of the unit
         left = strips[0].left + dx - tech.rule("m1.5")
         right = strips[-1].right + dx + tech.rule("m1.5")
+        end = cut + tech.rule("m1.5")
+        tile.pin("G", "met1", min(left, centres[0] - end), gate_y - half_bar,
+                 max(right, centres[-1] + end), gate_y + half_bar)
+
+        # source and drain bars
         for index, offset in enumerate(offsets):
             terminal = "S" if index % 2 == 0 else "D"
             y = gate_y + offset
