@@ -50,9 +50,10 @@ class MatchedArray:
             partner = rows[count - 1 - index]
             if row.mirrored != (index >= count // 2):
                 raise ValueError(f"{name}: row {row.name} is on the wrong half for its orientation")
-            if (partner.w, partner.l, partner.fingers) != (row.w, row.l, row.fingers) or \
-                    partner.pattern != row.pattern.translate(str.maketrans("AB", "BA")):
-                raise ValueError(f"{name}: rows {row.name} and {partner.name} are not mirror images")
+            # the centroid check, not this, judges the order of the units
+            if (partner.w, partner.l, partner.fingers, len(partner.pattern)) != \
+                    (row.w, row.l, row.fingers, len(row.pattern)):
+                raise ValueError(f"{name}: rows {row.name} and {partner.name} differ in size")
         self.name, self.kind, self.rows = name, kind, rows
         make = nfet if kind == "nfet" else pfet
         self.units = [make(row.w, row.l, row.fingers) for row in rows]

@@ -37,6 +37,7 @@ class Mirror(MatchedArray):
                 mirrored=True),
         ]
         super().__init__(name, kind, rows)
+        self.centroid_sets = [({"S"}, {"NIN", "NOUT"}), ({"NIN", "NOUT"}, {"IN", "OUT"})]
 
     def schematic(self):
         elements = [e for row in self.rows for e in row.elements("B")]

@@ -27,6 +27,8 @@ class Pair(MatchedArray):
         ]
         super().__init__(name, kind, rows)
         self.w, self.l, self.per_side = w, l, units
+        # drains group the units for the centroid check
+        self.centroid_sets = [({"S"}, {"DA", "DB"})]
 
     def schematic(self):
         elements = [e for row in self.rows for e in row.elements("B")]
