@@ -8,7 +8,10 @@ STAMP   := $(VENV)/.installed
 STAGE   := tools/stage
 SIGNOFF ?= signoff
 
-.PHONY: all layouts schematics signoff pytest pending test clean
+# the tree at hand, never an installed copy, so that a patched copy runs its own code
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all layouts schematics check-centroid signoff mc500 pytest pending test clean
 
 all: signoff
 
@@ -30,8 +33,16 @@ layouts: $(STAMP)
 schematics: $(STAMP)
 	@$(STAGE) schematics $(PY) -m vibra_tiles.build schematics
 
+check-centroid: layouts
+	@$(STAGE) centroid $(PY) -m vibra_tiles.build centroid
+
 signoff: layouts
 	@$(STAGE) signoff-tiles $(SIGNOFF) run signoff/tiles.toml
+
+# 500 mismatch samples of each matching bench, outside CI
+mc500: layouts
+	$(PY) -m vibra_tiles.stats pair_mc offset_mv --samples 500 --out doc/mc500.rst
+	$(PY) -m vibra_tiles.stats mirror_mc ratio_err_pct --samples 500 --out doc/mc500.rst
 
 # ---------------------------------------------------------------------------
 # tests
@@ -43,7 +54,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
-test: pytest signoff
+test: pytest check-centroid signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

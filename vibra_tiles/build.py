@@ -36,9 +36,26 @@ def schematics(names, outdir=CELLS_DIR):
     return written
 
 
+def centroid(names, gds_dir=GDS_DIR):
+    """Run the centroid check on every matched cell; the worst exit status."""
+    from vibra_tiles.checks import centroid as check
+
+    status = 0
+    matched = [name for name in names if getattr(CELLS[name], "centroid_sets", None)]
+    if not matched:
+        print("no matched cell among the chosen ones", file=sys.stderr)
+        return 2
+    for name in matched:
+        argv = [os.path.join(gds_dir, f"{name}.gds"), "--cell", name]
+        for sources, groups in CELLS[name].centroid_sets:
+            argv += ["--set", ",".join(sorted(sources)) + ":" + ",".join(sorted(groups))]
+        status = max(status, check.main(argv))
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vibra_tiles.build")
-    parser.add_argument("what", choices=("layouts", "schematics", "list"))
+    parser.add_argument("what", choices=("layouts", "schematics", "centroid", "list"))
     parser.add_argument("cells", nargs="*", help="default: every cell")
     parser.add_argument("--kit", default=tech.KIT)
     args = parser.parse_args(argv)
@@ -53,6 +70,8 @@ def main(argv=None):
     if args.what == "list":
         print(" ".join(names))
         return 0
+    if args.what == "centroid":
+        return centroid(names)
     build = layouts if args.what == "layouts" else schematics
     for path in build(names):
         print(f"wrote {os.path.relpath(path, ROOT)}")

@@ -1,0 +1,164 @@
+# ---------------------------------------------------------------------------
+# test_centroid.py: centroid check on hand-drawn layouts
+# ---------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from cases import centroid_cases as cases
+
+from vibra_tiles.checks.centroid import CentroidError, check
+from vibra_tiles.grid import X_PITCH, Y_PITCH
+
+PAIR = [({"S"}, {"DA", "DB"})]
+ROOT = Path(__file__).parent.parent
+
+
+def _cli(path, cell, *sets):
+    arguments = [sys.executable, "-m", "vibra_tiles.checks.centroid", str(path), "--cell", cell]
+    for text in sets:
+        arguments += ["--set", text]
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+
+
+# ---------------------------------------------------------------------------
+# common centroid of a 2 x 4 array
+# ---------------------------------------------------------------------------
+def test_abba_on_one_centroid(tmp_path):
+    # A at columns 0 3 (row 0) and 1 2 (row 1): x = 0.905 + 2.3 * 6 / 4 = 4.355 um
+    # B at columns 1 2 (row 0) and 0 3 (row 1): the same, and both rows halve to y = 5.05 um
+    result = check(cases.abba(tmp_path), "abba", PAIR)
+    assert (result.dx, result.dy, result.passed) == (0, 0, True)
+    assert result.groups["DA"].count == result.groups["DB"].count == 4
+    assert (result.groups["DA"].x, result.groups["DA"].y) == (4355, 5050)
+
+
+def test_abba_with_one_swap(tmp_path):
+    # A at (0, 0) and B at (1, 0) swapped, so row 0 reads B A B A
+    # A columns 1 3 1 2, sum 7; B columns 0 2 0 3, sum 5
+    # dx = 2300 nm * (7 - 5) / 4 = 1150 nm, dy = 0
+    result = check(cases.abba(tmp_path, swap=True), "abba", PAIR)
+    assert (result.dx, result.dy, result.passed) == (1150, 0, False)
+
+
+def test_spare_fingers(tmp_path):
+    # S to S is a dummy, S to DX lies in no set
+    result = check(cases.spares(tmp_path), "spares", PAIR)
+    assert (result.dummies, result.unmatched, sorted(result.groups)) == (1, 1, ["DA", "DB"])
+
+
+# ---------------------------------------------------------------------------
+# one pitch is the limit
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("extra, passed", [(0, True), (1, False)])
+def test_limit_in_x(tmp_path, extra, passed):
+    # A at x = 0 and 6000 nm, mean 3000 nm; B at 3000 nm + one pitch + extra
+    result = check(cases.offset_x(tmp_path, X_PITCH + extra), "offset_x", PAIR)
+    assert (result.dx, result.dy, result.passed) == (X_PITCH + extra, 0, passed)
+
+
+@pytest.mark.parametrize("extra, passed", [(0, True), (1, False)])
+def test_limit_in_y(tmp_path, extra, passed):
+    # A at y = 0 and 11000 nm, mean 5500 nm; B at 5500 nm + one pitch + extra
+    result = check(cases.offset_y(tmp_path, Y_PITCH + extra), "offset_y", PAIR)
+    assert (result.dx, result.dy, result.passed) == (0, Y_PITCH + extra, passed)
+
+
+# ---------------------------------------------------------------------------
+# worst pair independent of order
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("members", [["DA", "DB"], ["DB", "DA"]])
+def test_group_order(tmp_path, members):
+    result = check(cases.diagonal(tmp_path), "diagonal", [(["S"], members)])
+    assert (result.worst, result.dx, result.dy) == (("DA", "DB"), 2300, 4080)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_set_order(tmp_path, order):
+    # DA (0, 0) to DD (9660, 4080): 9660 / 460 = 21 pitches, every other pair fewer
+    sets = [({"S"}, ["DA", "DB"]), ({"T"}, ["DD", "DC"])][::order]
+    result = check(cases.two_sets(tmp_path), "two_sets", sets)
+    assert (result.worst, result.dx, result.dy) == (("DA", "DD"), 9660, 4080)
+
+
+@pytest.mark.parametrize("members", [["DA", "DB", "DC"], ["DC", "DB", "DA"], ["DB", "DC", "DA"]])
+def test_worst_of_three(tmp_path, members):
+    # DA-DB 2300 nm (5 pitches), DA-DC 11500 nm (25), DB-DC 13800 nm (30)
+    result = check(cases.three_groups(tmp_path), "three_groups", [({"S"}, members)])
+    assert (result.worst, result.dx, result.dy) == (("DB", "DC"), 13800, 5100)
+
+
+# ---------------------------------------------------------------------------
+# errors
+# ---------------------------------------------------------------------------
+def test_missing_file(tmp_path):
+    with pytest.raises(CentroidError, match="no file .*none.gds"):
+        check(tmp_path / "none.gds", "abba", PAIR)
+
+
+def test_garbled_file(tmp_path):
+    with pytest.raises(CentroidError, match="cannot read .*garbled.gds"):
+        check(cases.garbled(tmp_path), "garbled", PAIR)
+
+
+def test_no_such_cell(tmp_path):
+    with pytest.raises(CentroidError, match="no cell pair in"):
+        check(cases.abba(tmp_path), "pair", PAIR)
+
+
+def test_floating_unit(tmp_path):
+    with pytest.raises(CentroidError, match=r"finger at \(0.905, 7.600\) um .* reaches no named net"):
+        check(cases.floating(tmp_path), "floating", PAIR)
+
+
+def test_empty_group(tmp_path):
+    with pytest.raises(CentroidError, match="group net DC has no finger"):
+        check(cases.abba(tmp_path), "abba", [({"S"}, {"DA", "DB", "DC"})])
+
+
+def test_single_group(tmp_path):
+    with pytest.raises(CentroidError, match="fewer than two groups"):
+        check(cases.abba(tmp_path), "abba", [({"S"}, {"DA"})])
+
+
+# ---------------------------------------------------------------------------
+# decoy labels
+# ---------------------------------------------------------------------------
+def test_label_inside_unit(tmp_path):
+    result = check(cases.abba(tmp_path, decoy="unit"), "abba", PAIR)
+    assert (result.groups["DA"].count, result.groups["DB"].count, result.passed) == (4, 4, True)
+
+
+def test_label_off_datatype(tmp_path):
+    with pytest.raises(CentroidError, match="reaches no named net"):
+        check(cases.floating(tmp_path, decoy="datatype"), "floating", PAIR)
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+def test_cli_pass(tmp_path):
+    run = _cli(cases.abba(tmp_path), "abba", "S:DA,DB")
+    lines = run.stdout.splitlines()
+    assert run.returncode == 0
+    assert lines[-2:] == ["worst: DA-DB dx=0.000 um dy=0.000 um", "CENTROID PASS abba"]
+
+
+def test_cli_fail(tmp_path):
+    run = _cli(cases.abba(tmp_path, swap=True), "abba", "S:DA,DB")
+    assert run.returncode == 1
+    assert run.stdout.splitlines()[-1] == "CENTROID FAIL abba: DA-DB dx=1.150 um dy=0.000 um over one pitch"
+
+
+@pytest.mark.parametrize("case, sets", [
+    ("missing", "S:DA,DB"), ("garbled", "S:DA,DB"), ("floating", "S:DA,DB"), ("abba", "S:DA,DB,DC"),
+])
+def test_cli_errors(tmp_path, case, sets):
+    if case == "missing":
+        path = tmp_path / "none.gds"
+    else:
+        path = getattr(cases, case)(tmp_path)
+    run = _cli(path, case, sets)
+    assert run.returncode == 2
+    assert run.stdout.startswith(f"CENTROID ERROR {case}: ")
