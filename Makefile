@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 # the tree at hand, never an installed copy, so that a patched copy runs its own code
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts schematics check-centroid signoff mc500 pytest pending test clean
+.PHONY: all layouts schematics check-centroid check-ring signoff mc500 pytest pending test clean
 
 all: signoff
 
@@ -36,6 +36,9 @@ schematics: $(STAMP)
 check-centroid: layouts
 	@$(STAGE) centroid $(PY) -m vibra_tiles.build centroid
 
+check-ring: layouts
+	@$(STAGE) ring $(PY) -m vibra_tiles.build ring
+
 signoff: layouts
 	@$(STAGE) signoff-tiles $(SIGNOFF) run signoff/tiles.toml
 
@@ -54,7 +57,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
-test: pytest check-centroid signoff
+test: pytest check-centroid check-ring signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -7,6 +7,7 @@ import sys
 
 from vibra_tiles import gds, tech
 from vibra_tiles.cells import CELLS
+from vibra_tiles.primitives.guardring import RingCell
 from vibra_tiles.units import devices
 
 ROOT = devices.ROOT
@@ -53,9 +54,28 @@ def centroid(names, gds_dir=GDS_DIR):
     return status
 
 
+def ring(names, gds_dir=GDS_DIR):
+    """Run the ring check on every ring cell; the worst exit status."""
+    from vibra_tiles.checks import ring as check
+
+    rings = [name for name in names if isinstance(CELLS[name], RingCell)]
+    if not rings:
+        print("no ring cell among the chosen ones", file=sys.stderr)
+        return 2
+    status = 0
+    for name in rings:
+        cell = CELLS[name]
+        # the guarded box comes from the generator, from the units already drawn
+        paths = {d.cell: d.gds for d in cell.devices()}
+        cell.layout(paths)
+        box = ",".join(f"{value / 1000:.3f}" for value in cell.box)
+        status = max(status, check.main([os.path.join(gds_dir, f"{name}.gds"), "--cell", name, "--box", box]))
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vibra_tiles.build")
-    parser.add_argument("what", choices=("layouts", "schematics", "centroid", "list"))
+    parser.add_argument("what", choices=("layouts", "schematics", "centroid", "ring", "list"))
     parser.add_argument("cells", nargs="*", help="default: every cell")
     parser.add_argument("--kit", default=tech.KIT)
     args = parser.parse_args(argv)
@@ -72,6 +92,8 @@ def main(argv=None):
         return 0
     if args.what == "centroid":
         return centroid(names)
+    if args.what == "ring":
+        return ring(names)
     build = layouts if args.what == "layouts" else schematics
     for path in build(names):
         print(f"wrote {os.path.relpath(path, ROOT)}")

@@ -39,6 +39,6 @@ class Mirror(MatchedArray):
         super().__init__(name, kind, rows)
         self.centroid_sets = [({"S"}, {"NIN", "NOUT"}), ({"NIN", "NOUT"}, {"IN", "OUT"})]
 
-    def schematic(self):
+    def schematic(self, name=None):
         elements = [e for row in self.rows for e in row.elements("B")]
-        return render.render(self.name, self.ports, elements)
+        return render.render(name or self.name, self.ports, elements)

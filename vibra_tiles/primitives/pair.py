@@ -30,9 +30,9 @@ class Pair(MatchedArray):
         # drains group the units for the centroid check
         self.centroid_sets = [({"S"}, {"DA", "DB"})]
 
-    def schematic(self):
+    def schematic(self, name=None):
         elements = [e for row in self.rows for e in row.elements("B")]
-        return render.render(self.name, self.ports, elements)
+        return render.render(name or self.name, self.ports, elements)
 
 
 def _abba(units):

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# test_primitives.py: pair, mirror, switch and guard-ring generators
+# ---------------------------------------------------------------------------
+import re
+
+import pytest
+
+from vibra_tiles.grid import X_PITCH, Y_PITCH
+from vibra_tiles.primitives.guardring import GuardRing
+from vibra_tiles.primitives.mirror import Mirror
+from vibra_tiles.primitives.pair import Pair
+from vibra_tiles.primitives.switch import Switch
+
+
+def _count(text, pattern):
+    return len(re.findall(pattern, text, re.M))
+
+
+def test_pair_rows_hold_equal_sides():
+    pair = Pair("p", "pfet", 4.0, 1.0, units=4)
+    top, bottom = pair.rows
+    assert top.pattern == "XABBAX" and bottom.pattern == "XBAABX"
+    for side in "AB":
+        assert sum(row.pattern.count(side) for row in pair.rows) == 4
+
+
+def test_pair_schematic_devices():
+    text = Pair("p", "pfet", 4.0, 1.0, units=4).schematic()
+    assert _count(text, r"^X\S+ DA GA S B ") == 4
+    assert _count(text, r"^X\S+ DB GB S B ") == 4
+    assert _count(text, r"^X\S+ S S S B ") == 4
+
+
+def test_pair_odd_units_refused():
+    with pytest.raises(ValueError, match="even number"):
+        Pair("p", "pfet", 4.0, 1.0, units=3)
+
+
+def test_mirror_schematic_devices():
+    text = Mirror("m", "nfet", 1.0, 4.0, units=4).schematic()
+    assert _count(text, r"^X\S+ NIN IN S B .* l=4$") == 4
+    assert _count(text, r"^X\S+ NOUT IN S B .* l=4$") == 4
+    assert _count(text, r"^X\S+ IN VC NIN B ") == 4
+    assert _count(text, r"^X\S+ OUT VC NOUT B ") == 4
+    with pytest.raises(ValueError, match="1:1"):
+        Mirror("m", "nfet", 1.0, 4.0, ratio=2)
+
+
+def test_switch_flavours():
+    text = Switch("s", pmos=(4.0, 0.35), flavour="lvt").schematic()
+    assert _count(text, r"sky130_fd_pr__nfet_01v8_lvt") == 1
+    assert _count(text, r"sky130_fd_pr__pfet_01v8_lvt") == 1
+    # the inverter stays standard threshold
+    assert _count(text, r"^XMinv_\w+ CKB CK .*_01v8 ") == 2
+
+
+def test_guard_ring_on_the_grid():
+    ring = GuardRing("ptap", (0, 0, 10000, 5000))
+    x0, y0, x1, y1 = ring.outer
+    assert x0 % X_PITCH == 0 and x1 % X_PITCH == 0
+    assert y0 % Y_PITCH == 0 and y1 % Y_PITCH == 0
+    assert x0 < 0 and y0 < 0 and x1 > 10000 and y1 > 5000
+    assert len(ring.segments()) == 4
+
+
+def test_guard_ring_empty_box_refused():
+    with pytest.raises(ValueError, match="empty"):
+        GuardRing("ntap", (0, 0, 0, 100))
