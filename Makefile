@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 # the tree at hand, never an installed copy, so that a patched copy runs its own code
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts schematics check-centroid check-ring signoff mc500 pytest pending test clean
+.PHONY: all layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
 
 all: signoff
 
@@ -39,6 +39,12 @@ check-centroid: layouts
 check-ring: layouts
 	@$(STAGE) ring $(PY) -m vibra_tiles.build ring
 
+# Ci/Cs of the reference capacitor array, extracted, against the hand value 20/6
+check-capratio: layouts
+	@$(STAGE) capratio sh -c '$(SIGNOFF) extract signoff/tiles.toml caps_ref && \
+	    $(PY) -m vibra_tiles.checks.capratio build/extracted/caps_ref.spice \
+	    --ratio IP:SP --ratio IN:SN --expect 10/3'
+
 signoff: layouts
 	@$(STAGE) signoff-tiles $(SIGNOFF) run signoff/tiles.toml
 
@@ -57,7 +63,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
-test: pytest check-centroid check-ring signoff
+test: pytest check-centroid check-ring check-capratio signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

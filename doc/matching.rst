@@ -136,8 +136,7 @@ low and high supply corner gives the same figures.
 
 Both rows are judged on 40 mismatch samples at tt with signoff's fixed
 seeds, as the 3 sigma about the mean. The schematic runs were made first, and
-the extracted runs on the layouts built by
-``/tmp/vt/bin/python -m vibra_tiles.build layouts pair_ref mirror_ref``.
+the extracted runs on the layouts built by ``make layouts``.
 The runs are listed below.
 
 .. list-table::
@@ -406,10 +405,48 @@ S4 are given below, with the headroom figures of run S3.
      - 0.378
      - 0.394
 
-The cells are extracted with signoff's default capacitance-only parasitics,
-so the extracted netlists carry no wiring resistance. At DC they behave as
-the schematic does, and runs S2 and S4 cannot show an IR drop in the source
-or drain straps.
+Runs S2 and S4 were made with signoff's default capacitance-only
+parasitics, so their netlists carry no wiring resistance and cannot show an
+IR drop in the source or drain straps. Both cells are therefore extracted
+with parasitics "rc" in signoff/tiles.toml, and the sign-off run
+``signoff run signoff/tiles.toml`` (run R1, on the layouts of the same
+commit) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 16 14 10
+
+   * - row
+     - figure, run R1
+     - corner
+     - limit
+     - status
+   * - pair_offset
+     - -6.791 mV (mean - 3 sigma)
+     - tt, 40 samples
+     - +/- 7.5 mV
+     - met
+   * - pair_systematic
+     - 1.7e-7 mV
+     - fs_hot_high
+     - +/- 0.1 mV
+     - met
+   * - mirror_ratio
+     - 4.682 % (mean + 3 sigma)
+     - tt, 40 samples
+     - +/- 5.5 %
+     - met
+   * - mirror_systematic
+     - 0.0237 %
+     - sf_hot_low
+     - +/- 0.5 %
+     - met
+
+The wiring resistance adds nothing measurable, because the A and B halves
+see the same wire. The extracted coupling capacitances of pair_ref in run R1
+show the same balance: 1.032 fF and 1.035 fF from DA and DB to the well,
+1.325 fF from each of GA and GB to the well, and 7.33 fF and 7.29 fF from DA
+and DB to S.
 
 
 5 Long runs

@@ -8,17 +8,17 @@ from pathlib import Path
 import pytest
 from cases import centroid_cases as cases
 
+from vibra_tiles.checks import centroid
 from vibra_tiles.checks.centroid import CentroidError, check
 from vibra_tiles.grid import X_PITCH, Y_PITCH
 
 PAIR = [({"S"}, {"DA", "DB"})]
+CAPS = [["TA", "TB"], ["TC", "TD"]]
 ROOT = Path(__file__).parent.parent
 
 
-def _cli(path, cell, *sets):
-    arguments = [sys.executable, "-m", "vibra_tiles.checks.centroid", str(path), "--cell", cell]
-    for text in sets:
-        arguments += ["--set", text]
+def _cli(path, cell, *options):
+    arguments = [sys.executable, "-m", "vibra_tiles.checks.centroid", str(path), "--cell", cell, *options]
     return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -136,29 +136,101 @@ def test_label_off_datatype(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# MiM cap arrays
+# ---------------------------------------------------------------------------
+def test_mim_on_one_centroid(tmp_path):
+    # each group holds columns 0 3 or 1 2 of rows 0 3 or 1 2, so every mean is column 1.5, row 1.5
+    # capm centre (1500, 1500) in a unit: x = 1500 + 4600 * 1.5 = 8400 nm, y = 1500 + 5440 * 1.5 = 9660 nm
+    result = check(cases.mim_array(tmp_path), "mim_array", caps=CAPS)
+    assert (result.dx, result.dy, result.passed, result.dummy_caps) == (0, 0, True, 0)
+    assert {(group.count, group.x, group.y) for group in result.groups.values()} == {(4, 8400, 9660)}
+    assert sorted(result.groups) == ["TA", "TB", "TC", "TD"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mim_with_one_swap(tmp_path, order):
+    # row 0 reads B A B A: A columns 1 3 0 3, sum 7; B columns 0 2 1 2, sum 5
+    # dx = 4600 nm * (7 - 5) / 4 = 2300 nm, twice that of A or B to C and D
+    caps = [members[::order] for members in CAPS[::order]]
+    result = check(cases.mim_array(tmp_path, swap=True), "mim_array", caps=caps)
+    assert (result.worst, result.dx, result.dy, result.passed) == (("TA", "TB"), 2300, 0, False)
+
+
+def test_mim_spares(tmp_path):
+    result = check(cases.mim_spares(tmp_path), "mim_spares", caps=[["TA", "TB"]])
+    assert (result.dummy_caps, sorted(result.groups), result.passed) == (4, ["TA", "TB"], True)
+
+
+def test_mim_series(tmp_path):
+    # A bottom plates land on the TB track, yet each top plate stays on its own group
+    result = check(cases.mim_series(tmp_path), "mim_series", caps=[["TA", "TB"]])
+    assert {(group.count, group.x, group.y) for group in result.groups.values()} == {(2, 8400, 1500)}
+    assert (sorted(result.groups), result.passed) == (["TA", "TB"], True)
+
+
+def test_mim_series_without_split(tmp_path, monkeypatch):
+    # a via3 over capm that also joins the plate below shorts every net of the case
+    monkeypatch.setattr(centroid, "LINKS", centroid.LINKS + (("met3", "via3_capm"),))
+    with pytest.raises(CentroidError, match="nets BOT and TA are shorted"):
+        check(cases.mim_series(tmp_path), "mim_series", caps=[["TA", "TB"]])
+
+
+def test_mim_floating(tmp_path):
+    with pytest.raises(CentroidError, match=r"cap at \(10.700, 6.940\) um .* reaches no named net"):
+        check(cases.mim_floating(tmp_path), "mim_floating", caps=[["TA", "TB"]])
+
+
+@pytest.mark.parametrize("sets, caps, message", [
+    ([], [], "no set of fingers or caps given"),
+    ([], [["TA"]], "cap set 'TA' has fewer than two groups"),
+    ([], [["TA", "TB"], ["TC", "TD", "TE"]], "group net TE has no cap"),
+    ([({"S"}, {"TA", "TB"})], [["TA", "TB"]], "group net TA is given for both fingers and caps"),
+])
+def test_mim_bad_sets(tmp_path, sets, caps, message):
+    with pytest.raises(CentroidError, match=message):
+        check(cases.mim_array(tmp_path), "mim_array", sets, caps)
+
+
+# ---------------------------------------------------------------------------
 # command line
 # ---------------------------------------------------------------------------
 def test_cli_pass(tmp_path):
-    run = _cli(cases.abba(tmp_path), "abba", "S:DA,DB")
+    run = _cli(cases.abba(tmp_path), "abba", "--set", "S:DA,DB")
     lines = run.stdout.splitlines()
     assert run.returncode == 0
     assert lines[-2:] == ["worst: DA-DB dx=0.000 um dy=0.000 um", "CENTROID PASS abba"]
 
 
 def test_cli_fail(tmp_path):
-    run = _cli(cases.abba(tmp_path, swap=True), "abba", "S:DA,DB")
+    run = _cli(cases.abba(tmp_path, swap=True), "abba", "--set", "S:DA,DB")
     assert run.returncode == 1
     assert run.stdout.splitlines()[-1] == "CENTROID FAIL abba: DA-DB dx=1.150 um dy=0.000 um over one pitch"
 
 
-@pytest.mark.parametrize("case, sets", [
-    ("missing", "S:DA,DB"), ("garbled", "S:DA,DB"), ("floating", "S:DA,DB"), ("abba", "S:DA,DB,DC"),
+def test_cli_caps_pass(tmp_path):
+    run = _cli(cases.mim_array(tmp_path), "mim_array", "--caps", "TA,TB", "--caps", "TC,TD")
+    lines = run.stdout.splitlines()
+    assert run.returncode == 0
+    assert (lines[0], len(lines)) == ("caps: 0 dummy", 7)
+    assert lines[-2:] == ["worst: TA-TB dx=0.000 um dy=0.000 um", "CENTROID PASS mim_array"]
+
+
+def test_cli_caps_fail(tmp_path):
+    run = _cli(cases.mim_array(tmp_path, swap=True), "mim_array", "--caps", "TD,TC,TB,TA")
+    assert run.returncode == 1
+    assert run.stdout.splitlines()[-1] == "CENTROID FAIL mim_array: TA-TB dx=2.300 um dy=0.000 um over one pitch"
+
+
+@pytest.mark.parametrize("case, options", [
+    ("missing", ["--set", "S:DA,DB"]), ("garbled", ["--set", "S:DA,DB"]),
+    ("floating", ["--set", "S:DA,DB"]), ("abba", ["--set", "S:DA,DB,DC"]),
+    ("mim_floating", ["--caps", "TA,TB"]), ("mim_array", ["--caps", ","]), ("mim_array", []),
 ])
-def test_cli_errors(tmp_path, case, sets):
+def test_cli_errors(tmp_path, case, options):
     if case == "missing":
         path = tmp_path / "none.gds"
     else:
         path = getattr(cases, case)(tmp_path)
-    run = _cli(path, case, sets)
+    run = _cli(path, case, *options)
     assert run.returncode == 2
     assert run.stdout.startswith(f"CENTROID ERROR {case}: ")

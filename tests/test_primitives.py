@@ -66,3 +66,38 @@ def test_guard_ring_on_the_grid():
 def test_guard_ring_empty_box_refused():
     with pytest.raises(ValueError, match="empty"):
         GuardRing("ntap", (0, 0, 0, 100))
+
+
+# ---------------------------------------------------------------------------
+# capacitor array
+# ---------------------------------------------------------------------------
+from vibra_tiles.primitives.caparray import CapArray, point_symmetric  # noqa: E402
+
+RATIOS = {"IP": 20, "IN": 20, "SP": 6, "SN": 6}
+
+
+def test_cap_units_follow_the_ratios():
+    array = CapArray("c", RATIOS, rows=4, w=6.62, l=6.62)
+    flat = [group for row in array.grid for group in row]
+    assert {group: flat.count(group) for group in RATIOS} == RATIOS
+    text = array.schematic()
+    for group, count in RATIOS.items():
+        assert _count(text, rf"^X\S+ T{group} B{group} ") == count
+    # the ring of dummies around 4 x 13
+    assert _count(text, r"^X\S+ DUM DUM ") == 2 * 15 + 2 * 4
+
+
+def test_point_symmetry():
+    grid = point_symmetric(4, 13, RATIOS)
+    for r in range(4):
+        for c in range(13):
+            assert grid[r][c] == grid[3 - r][12 - c]
+
+
+def test_no_common_centroid_refused():
+    with pytest.raises(ValueError, match="odd count"):
+        point_symmetric(2, 13, {"IP": 10, "IN": 10, "SP": 3, "SN": 3})
+    with pytest.raises(ValueError, match="odd in both"):
+        point_symmetric(5, 5, {"IP": 12, "IN": 12, "SP": 1})
+    with pytest.raises(ValueError, match="do not fill"):
+        point_symmetric(4, 13, {"IP": 20, "IN": 20})

@@ -42,14 +42,17 @@ def centroid(names, gds_dir=GDS_DIR):
     from vibra_tiles.checks import centroid as check
 
     status = 0
-    matched = [name for name in names if getattr(CELLS[name], "centroid_sets", None)]
+    matched = [name for name in names if getattr(CELLS[name], "centroid_sets", None)
+               or getattr(CELLS[name], "centroid_caps", None)]
     if not matched:
         print("no matched cell among the chosen ones", file=sys.stderr)
         return 2
     for name in matched:
         argv = [os.path.join(gds_dir, f"{name}.gds"), "--cell", name]
-        for sources, groups in CELLS[name].centroid_sets:
+        for sources, groups in getattr(CELLS[name], "centroid_sets", ()):
             argv += ["--set", ",".join(sorted(sources)) + ":" + ",".join(sorted(groups))]
+        for groups in getattr(CELLS[name], "centroid_caps", ()):
+            argv += ["--caps", ",".join(sorted(groups))]
         status = max(status, check.main(argv))
     return status
 

@@ -7,6 +7,7 @@ from laygo2.object.physical import Pin
 
 from vibra_tiles.grid import MET1_PITCH, MET2_PITCH, X_PITCH, Y_PITCH, placement_grid, routing_grids
 from vibra_tiles.netlist import render
+from vibra_tiles.primitives.caparray import CapArray
 from vibra_tiles.primitives.guardring import RingCell
 from vibra_tiles.primitives.mirror import Mirror
 from vibra_tiles.primitives.pair import Pair
@@ -113,6 +114,8 @@ CELLS = {cell.name: cell for cell in (
     MimCell("tile_mim_w6p6_l6p6", 6.6, 6.6),
     Pair("pair_ref", "pfet", 4.0, 1.0, units=4),
     Mirror("mirror_ref", "nfet", 1.0, 4.0, units=4),
+    CapArray("caps_ref", {"IP": 20, "IN": 20, "SP": 6, "SN": 6}, rows=4, w=6.62, l=6.62,
+             order=("IP", "SP", "SN", "IN")),
     Switch("switch_svt"),
     Switch("switch_lvt", nmos=(2.0, 0.15), pmos=(4.0, 0.35), flavour="lvt"),
     RingCell("ring_pair_ref", Pair("pair_ref", "pfet", 4.0, 1.0, units=4), "ntap"),

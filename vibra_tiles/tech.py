@@ -134,6 +134,11 @@ RULES = {
 }
 
 
+# cap_mim_m3_1 at tt: C = area density x (W + dW) x (L + dW)
+MIM_FF_PER_UM2 = 2.0
+MIM_DW_UM = 0.15
+
+
 def rule(name):
     """A rule value in nm; an unknown rule name is an error."""
     try:

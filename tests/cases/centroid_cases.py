@@ -165,3 +165,100 @@ def garbled(folder):
     path = folder / "garbled.gds"
     path.write_bytes(random.Random(7).randbytes(4096))
     return path
+
+
+# ---------------------------------------------------------------------------
+# MiM cap arrays
+# ---------------------------------------------------------------------------
+CAP_PITCH = (4600, 5440)
+
+# unit shapes (nm): met3 plate, capm over it, the top cut inside capm and the bottom cut beside it
+PLATE = kdb.Box(0, 0, 3400, 3000)
+CAPM = kdb.Box(300, 300, 2700, 2700)
+TOP_CUT = kdb.Box(1400, 1400, 1600, 1600)
+BOTTOM_CUT = kdb.Box(2900, 1400, 3100, 1600)
+
+# met4 tracks of a row (y ranges) and the stubs of each cut (x ranges)
+CAP_TRACKS = ((3700, 4000), (-1000, -700))
+TOP_STUB = (1300, 1700)
+BOTTOM_STUB = (2800, 3200)
+
+# pattern letters
+TOPS = {"A": "TA", "B": "TB", "C": "TC", "D": "TD", "X": "DUM"}
+
+
+def _mim(layout):
+    unit = layout.create_cell("mim")
+    unit.shapes(_layer(layout, "met3")).insert(PLATE)
+    unit.shapes(_layer(layout, "capm")).insert(CAPM)
+    for cut in (TOP_CUT, BOTTOM_CUT):
+        unit.shapes(_layer(layout, "via3")).insert(cut)
+    return unit
+
+
+def _stub(x, y, span, cut, track):
+    bottom, top_edge = min(track[0], cut.bottom - 100), max(track[1], cut.top + 100)
+    return kdb.Box(x + span[0], y + bottom, x + span[1], y + top_edge)
+
+
+def draw_mim(folder, name, rows, bottoms=None):
+    """Rows are patterns of TOPS letters, row 0 at the bottom; a dot is a unit with no top wire.
+
+    Bottoms maps a letter to the net of its bottom plates (BOT unless given).
+    """
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU_UM
+    unit = _mim(layout)
+    top = layout.create_cell(name)
+    met4 = _layer(layout, "met4")
+    width, height = CAP_PITCH
+    for row, pattern in enumerate(rows):
+        y = row * height
+        right = (len(pattern) - 1) * width + PLATE.right
+        nets = list(dict.fromkeys(TOPS[letter] for letter in pattern if letter in TOPS))
+        if len(nets) > 2:
+            raise ValueError(f"row {row} needs two top nets at most")
+        tracks = dict(zip(nets, CAP_TRACKS))
+
+        # row tracks with their ports at the left end
+        for net, (bottom, top_edge) in tracks.items():
+            top.shapes(met4).insert(kdb.Box(0, y + bottom, right, y + top_edge))
+            _port(layout, top, "met4", kdb.Box(0, y + bottom, 300, y + top_edge), net)
+
+        # top cut up or down to its track; bottom cut to a track or to its own port
+        for column, letter in enumerate(pattern):
+            x = column * width
+            top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(x, y)))
+            if letter in TOPS:
+                top.shapes(met4).insert(_stub(x, y, TOP_STUB, TOP_CUT, tracks[TOPS[letter]]))
+            net = (bottoms or {}).get(letter, "BOT")
+            if net in tracks:
+                top.shapes(met4).insert(_stub(x, y, BOTTOM_STUB, BOTTOM_CUT, tracks[net]))
+            else:
+                pad = BOTTOM_CUT.enlarged(100, 100).moved(x, y)
+                top.shapes(met4).insert(pad)
+                _port(layout, top, "met4", pad, net)
+
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def mim_array(folder, swap=False):
+    rows = ["ABBA", "CDDC", "CDDC", "ABBA"]
+    if swap:
+        rows[0] = "BABA"
+    return draw_mim(folder, "mim_array", rows)
+
+
+def mim_spares(folder):
+    return draw_mim(folder, "mim_spares", ["ABBA", "XXXX"])
+
+
+def mim_floating(folder):
+    return draw_mim(folder, "mim_floating", ["ABBA", "BA.B"])
+
+
+def mim_series(folder):
+    # bottom plates of A on the TB track, so TB meets capm of B and met3 of A
+    return draw_mim(folder, "mim_series", ["ABBA"], bottoms={"A": "TB"})

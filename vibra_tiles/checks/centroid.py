@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# centroid.py: common-centroid check of matched MOS fingers
+# centroid.py: common-centroid check of MOS fingers and MiM caps
 # ---------------------------------------------------------------------------
 import argparse
 import itertools
@@ -16,6 +16,7 @@ from vibra_tiles.grid import X_PITCH, Y_PITCH
 
 # source/drain diffusion up to met4, lower layer first
 STACK = ("sd", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
+LINKS = tuple(zip(STACK, STACK[1:])) + (("capm", "via3_capm"), ("via3_capm", "met4"))
 
 
 class CentroidError(Exception):
@@ -35,6 +36,7 @@ class Result:
     passed: bool
     dummies: int
     unmatched: int
+    dummy_caps: int = 0
 
 
 # ---------------------------------------------------------------------------
@@ -82,55 +84,84 @@ def _ports(layout, top):
 
 
 def _trace(layers, metal, spot):
-    reach = {name: kdb.Region() for name in STACK}
+    reach = {name: kdb.Region() for link in LINKS for name in link}
     reach[metal] = layers[metal].interacting(spot)
-    steps = list(zip(STACK, STACK[1:]))
     # grow until no layer gains a polygon
     count = 0
     while count != (count := sum(region.count() for region in reach.values())):
-        for below, above in steps + steps[::-1]:
+        for below, above in LINKS + LINKS[::-1]:
             reach[above] = layers[above].interacting(reach[below] + reach[above])
             reach[below] = layers[below].interacting(reach[above] + reach[below])
-    return reach["sd"]
+    return reach
 
 
 # ---------------------------------------------------------------------------
-# fingers and their nets
+# nets, fingers and caps
 # ---------------------------------------------------------------------------
-def _fingers(path, layout, top):
-    layers = {name: _flat(layout, top, name) for name in STACK[1:]}
+def _nets(path, layout, top):
+    layers = {name: _flat(layout, top, name) for name in STACK[1:] + ("capm",)}
     diff, poly = _flat(layout, top, "diff"), _flat(layout, top, "poly")
-    gates = (diff & poly).merged()
+    layers["gate"] = (diff & poly).merged()
     layers["sd"] = (diff - poly).merged()
 
-    # sd pieces of every port net
+    # A via3 over capm lands on the bottom plate as well, so it links capm to met4 only, never met3.
+    layers["via3_capm"] = layers["via3"] & layers["capm"]
+    layers["via3"] -= layers["capm"]
+
+    # sd and capm pieces of every port net
     nets = {}
     for name, metal, spot in _ports(layout, top):
-        nets[name] = nets.get(name, kdb.Region()) + _trace(layers, metal, spot)
+        net = nets.setdefault(name, {"sd": kdb.Region(), "capm": kdb.Region()})
+        reach = _trace(layers, metal, spot)
+        for end in net:
+            net[end] += reach[end]
     for (first, one), (second, other) in itertools.combinations(sorted(nets.items()), 2):
-        if not (one & other).is_empty():
+        if any(not (one[end] & other[end]).is_empty() for end in one):
             raise CentroidError(f"nets {first} and {second} are shorted in {path}")
+    return layers, nets
+
+
+def _fingers(path, layers, nets):
+    pieces = {name: net["sd"] for name, net in nets.items()}
     named = kdb.Region()
-    for pieces in nets.values():
-        named += pieces
-    nets[None] = layers["sd"] - named
+    for region in pieces.values():
+        named += region
+    pieces[None] = layers["sd"] - named
 
     # gate pieces keyed by their bounding box
+    gates = layers["gate"]
     fingers = {_box(polygon): set() for polygon in gates.each()}
-    for name, pieces in nets.items():
-        for polygon in gates.interacting(pieces.sized(1)).each():
+    for name, region in pieces.items():
+        for polygon in gates.interacting(region.sized(1)).each():
             fingers[_box(polygon)].add(name)
 
-    for (left, bottom, right, top_edge), names in fingers.items():
+    for box, names in fingers.items():
         if not names - {None}:
-            x, y = (left + right) / 2000, (bottom + top_edge) / 2000
-            raise CentroidError(f"finger at ({x:.3f}, {y:.3f}) um in {path} reaches no named net")
+            raise CentroidError(f"finger at {_at(box)} in {path} reaches no named net")
     return fingers
+
+
+def _caps(path, layers, nets):
+    # one capm polygon is one unit, keyed by its bounding box
+    units = {_box(polygon): None for polygon in layers["capm"].each()}
+    for name, net in nets.items():
+        for polygon in net["capm"].each():
+            units[_box(polygon)] = name
+
+    for box, name in units.items():
+        if name is None:
+            raise CentroidError(f"cap at {_at(box)} in {path} reaches no named net")
+    return units
 
 
 def _box(polygon):
     box = polygon.bbox()
     return box.left, box.bottom, box.right, box.top
+
+
+def _at(box):
+    left, bottom, right, top_edge = box
+    return f"({(left + right) / 2000:.3f}, {(bottom + top_edge) / 2000:.3f}) um"
 
 
 def _group(names, sets):
@@ -148,32 +179,52 @@ def _group(names, sets):
 # ---------------------------------------------------------------------------
 # check
 # ---------------------------------------------------------------------------
-def check(path, cell, sets, x_pitch=X_PITCH, y_pitch=Y_PITCH):
+def check(path, cell, sets=(), caps=(), x_pitch=X_PITCH, y_pitch=Y_PITCH):
     sets = [(set(sources), set(members)) for sources, members in sets]
+    caps = [set(members) for members in caps]
+    if not sets and not caps:
+        raise CentroidError("no set of fingers or caps given")
     for sources, members in sets:
         if len(members) < 2:
             text = f"{','.join(sorted(sources))}:{','.join(sorted(members))}"
             raise CentroidError(f"set {text} has fewer than two groups")
+    for members in caps:
+        if len(members) < 2:
+            raise CentroidError(f"cap set '{','.join(sorted(members))}' has fewer than two groups")
+    kinds = {name: "finger" for _, members in sets for name in members}
+    for name in sorted(set().union(*caps)):
+        if kinds.setdefault(name, "cap") != "cap":
+            raise CentroidError(f"group net {name} is given for both fingers and caps")
     layout, top = _load(path, cell)
-    fingers = _fingers(path, layout, top)
+    layers, nets = _nets(path, layout, top)
+
+    # unit boxes of every group
+    boxes = {name: [] for name in kinds}
+    dummies = unmatched = dummy_caps = 0
+    if sets:
+        for box, names in _fingers(path, layers, nets).items():
+            group = _group(names, sets)
+            if group is None and None not in names and any(names <= sources for sources, _ in sets):
+                dummies += 1
+            elif group is None:
+                unmatched += 1
+            else:
+                boxes[group].append(box)
+    if caps:
+        for box, name in _caps(path, layers, nets).items():
+            if kinds.get(name) == "cap":
+                boxes[name].append(box)
+            else:
+                dummy_caps += 1
 
     # centres kept doubled and exact, so a distance of exactly one pitch passes
-    sums = {name: [0, 0, 0] for _, members in sets for name in members}
-    dummies = unmatched = 0
-    for (left, bottom, right, top_edge), names in fingers.items():
-        group = _group(names, sets)
-        if group is None and None not in names and any(names <= sources for sources, _ in sets):
-            dummies += 1
-        elif group is None:
-            unmatched += 1
-        else:
-            sums[group][0] += 1
-            sums[group][1] += left + right
-            sums[group][2] += bottom + top_edge
-    for name, (count, _, _) in sums.items():
-        if count == 0:
-            raise CentroidError(f"group net {name} has no finger in {cell} of {path}")
-    centres = {name: (Fraction(x, 2 * count), Fraction(y, 2 * count)) for name, (count, x, y) in sums.items()}
+    centres = {}
+    for name, found in boxes.items():
+        if not found:
+            raise CentroidError(f"group net {name} has no {kinds[name]} in {cell} of {path}")
+        double = 2 * len(found)
+        centres[name] = (Fraction(sum(box[0] + box[2] for box in found), double),
+                         Fraction(sum(box[1] + box[3] for box in found), double))
 
     # worst pair, found in name order so the input order never matters
     worst, score = None, -1
@@ -184,9 +235,9 @@ def check(path, cell, sets, x_pitch=X_PITCH, y_pitch=Y_PITCH):
         if ratio > score:
             worst, score, distance = (one, other), ratio, (dx, dy)
 
-    groups = {name: Group(name, sums[name][0], float(x), float(y)) for name, (x, y) in sorted(centres.items())}
+    groups = {name: Group(name, len(boxes[name]), float(x), float(y)) for name, (x, y) in sorted(centres.items())}
     return Result(cell, groups, worst, float(distance[0]), float(distance[1]),
-                  score <= 1, dummies, unmatched)
+                  score <= 1, dummies, unmatched, dummy_caps)
 
 
 # ---------------------------------------------------------------------------
@@ -205,15 +256,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vibra_tiles.checks.centroid")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--set", dest="sets", action="append", required=True, metavar="SOURCES:GROUPS")
+    parser.add_argument("--set", dest="sets", action="append", default=[], metavar="SOURCES:GROUPS")
+    parser.add_argument("--caps", action="append", default=[], metavar="GROUPS")
     args = parser.parse_args(argv)
+    caps = [{name.strip() for name in text.split(",") if name.strip()} for text in args.caps]
     try:
-        result = check(args.gds, args.cell, [_parse_set(text) for text in args.sets])
+        result = check(args.gds, args.cell, [_parse_set(text) for text in args.sets], caps)
     except CentroidError as error:
         print(f"CENTROID ERROR {args.cell}: {error}")
         return 2
 
-    print(f"fingers: {result.dummies} dummy, {result.unmatched} unmatched")
+    if args.sets:
+        print(f"fingers: {result.dummies} dummy, {result.unmatched} unmatched")
+    if args.caps:
+        print(f"caps: {result.dummy_caps} dummy")
     for group in result.groups.values():
         print(f"{group.name:<10} {group.count:>4}  x={group.x / 1000:.3f} um  y={group.y / 1000:.3f} um")
     pair = "-".join(result.worst)
