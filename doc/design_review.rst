@@ -28,8 +28,8 @@ The findings of the first review are listed below.
        row re-simulated at 21 corners, against 60 allowed.
      - Aim at 40 minutes. bitstream runs at tt only, sndr uses one ngspice
        session per corner, and each step from 6 on keeps a cost table.
-     - .ci/run prints the wall time of each stage (build step 1). The cost
-       table per bench comes with build step 6.
+     - .ci/run prints the wall time of each stage. The cost table per bench
+       comes with build step 6.
    * - DR-2
      - critical
      - Without a reset, a residue of 0.2 V gives about 0.5 mV of output error,
@@ -108,8 +108,11 @@ The findings of the first review are listed below.
      - No limit, seed or instance changes. signoff's 40 seeds run on the
        schematics before layout, and the mirror's systematic error is designed
        under 0.1 %.
-     - Schematic runs of pair_mc and mirror_mc recorded in doc/ (build
-       step 2).
+     - signoff's 40 seeds on the schematics and on the extracted cells,
+       runs M1 to M4 and S1 to S4, and the sign-off run R1 with wire
+       resistance (Reference pair and mirror, matching, sections 3 and 4).
+       All four rows are met. The mirror's systematic error is at most
+       0.024 % over 21 corners on the schematic.
    * - DR-11
      - medium
      - The default reltol of 1e-3 on a 0.9 V node is about 0.9 mV, more than
@@ -298,9 +301,9 @@ integrator1 design description, and none of the parts is built yet.
      - The lvt devices had no unit tiles, gm/ID table entries or switch
        variant.
      - nfet_01v8_lvt and pfet_01v8_lvt units (description, section 8).
-     - tile_nfet_lvt_w4_l0p15_nf1 and tile_pfet_lvt_w4_l0p35_nf4 clean in
-       drc, lvs and pex (build step 1). Tables and switch variant in build
-       steps 3 and 4.
+     - tile_nfet_lvt_w4_l0p15_nf1, tile_pfet_lvt_w4_l0p35_nf4 and the
+       low-threshold switch switch_lvt clean in drc, lvs and pex in
+       signoff/tiles.toml. The gm/ID table entries come with build step 4.
    * - R3-9
      - low
      - With clocks running in power-down one lvt switch takes 33 fC a cycle,

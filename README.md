@@ -20,6 +20,10 @@ power-down through the cascodes.
 | `make` | builds every layout from source and signs it off |
 | `make test` | runs the tests, builds every layout, signs off and prints `signoff/pending` |
 | `make schematics` | writes the schematics in `cells/` from the cells' parameters |
+| `make check-centroid` | the centroid check on every matched cell (pair, mirror, capacitor array) |
+| `make check-ring` | the ring check on every guard-ring cell |
+| `make check-capratio` | the extracted Ci/Cs of the reference capacitor array against 10/3 |
+| `make mc500` | 500 mismatch samples of pair_mc and mirror_mc, outside CI, into `doc/mc500.rst` |
 
 Both `make` and `make test` work on a fresh clone: the first run makes a
 virtual environment in `.venv` from `pyproject.toml`. `.ci/run` is the CI
@@ -52,13 +56,15 @@ The repository is laid out by stage.
 |---|---|
 | `vibra_tiles/tech.py`, `grid.py`, `gds.py` | sky130A layers and rule values, the grids, the GDS writer |
 | `vibra_tiles/units/` | the unit tiles, one file each |
-| `vibra_tiles/cells.py` | the test cells of the tiles library |
+| `vibra_tiles/primitives/` | pair, mirror, capacitor array, switch and guard rings |
+| `vibra_tiles/checks/` | the centroid, ring and capacitor-ratio checks |
+| `vibra_tiles/cells.py` | the cells of the tiles library that are signed off |
 | `vibra_tiles/netlist/` | schematic rendering and its Jinja2 templates |
 | `magic/units.tcl` | draws every unit device in one Magic session |
 | `cells/` | schematics, generated and committed |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/` | ngspice decks (`benches/study/` holds short study decks) |
-| `doc/` | design review, integrator1 description and study notes |
+| `doc/` | the tiles datasheet, matching results, design review, integrator1 description and study notes |
 | `tests/` | pytest, with own inputs in `tests/cases/` and patches in `tests/faults/` |
 
 Everything else that is built goes to `build/` and is never committed.
