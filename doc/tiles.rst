@@ -103,7 +103,7 @@ tile_pfet_lvt_w4_l0p35_nf4   pfet_01v8_lvt 4/0.35, 4 fingers        20.80
 tile_mim_w6p6_l6p6           one MiM unit                           82.11
 pair_ref                     reference pair, 4 units a side         225.84
 mirror_ref                   reference mirror, 4 units a side       626.23
-caps_ref                     Cs and Ci a side, 6:6:20:20 of 91.7 fF 12864
+caps_ref                     Cs and Ci a side, 6:6:20:20 units      12864
 switch_svt                   transmission gate, standard devices    45.04
 switch_lvt                   transmission gate, lvt devices         45.04
 ring_pair_ref                pair_ref in an n-tap ring              345.33

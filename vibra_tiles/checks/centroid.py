@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import itertools
-import os
 import sys
 from collections import namedtuple
 from dataclasses import dataclass
@@ -12,6 +11,7 @@ from fractions import Fraction
 import klayout.db as kdb
 
 from vibra_tiles import tech
+from vibra_tiles.checks import load
 from vibra_tiles.grid import X_PITCH, Y_PITCH
 
 # source/drain diffusion up to met4, lower layer first
@@ -43,19 +43,7 @@ class Result:
 # layout
 # ---------------------------------------------------------------------------
 def _load(path, cell):
-    if not os.path.isfile(path):
-        raise CentroidError(f"no file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"cannot read {path}: {error}") from None
-    if abs(layout.dbu - tech.DBU_UM) > 1e-9:
-        raise CentroidError(f"{path} has a database unit of {layout.dbu} um, not {tech.DBU_UM} um")
-    top = layout.cell(cell)
-    if top is None:
-        raise CentroidError(f"no cell {cell} in {path}")
-    return layout, top
+    return load(path, cell, CentroidError)
 
 
 def _flat(layout, top, name):

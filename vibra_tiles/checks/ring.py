@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import math
-import os
 import sys
 from collections import namedtuple
 from dataclasses import dataclass
@@ -11,6 +10,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from vibra_tiles import tech
+from vibra_tiles.checks import load
 
 # ring layers and the spacing rule that bounds a gap worth locating
 LAYERS = {"tap": "difftap.3", "li1": "li.3"}
@@ -36,19 +36,7 @@ class Result:
 # layout
 # ---------------------------------------------------------------------------
 def _load(path, cell):
-    if not os.path.isfile(path):
-        raise RingError(f"no file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"cannot read {path}: {error}") from None
-    if abs(layout.dbu - tech.DBU_UM) > 1e-9:
-        raise RingError(f"{path} has a database unit of {layout.dbu} um, not {tech.DBU_UM} um")
-    top = layout.cell(cell)
-    if top is None:
-        raise RingError(f"no cell {cell} in {path}")
-    return layout, top
+    return load(path, cell, RingError)
 
 
 def _flat(layout, top, name):
