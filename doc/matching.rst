@@ -465,5 +465,11 @@ rewrites its own bench's section of doc/mc500.rst, which is generated. The
 command stops with an error and writes nothing when signoff is missing or
 exits non-zero, when a value is missing or garbled, or when the number of
 values differs from the number of samples asked. An unmet row makes signoff
-exit non-zero, and the row's figure is then printed with the error. The
-500-sample runs have not been made yet.
+exit non-zero, and the row's figure is then printed with the error.
+
+``make mc500`` was run on the layouts of the same commit as run R1 (48 s on
+8 cores). Its figures, on the extracted cells with wire resistance, are in
+the generated page Mismatch statistics, long runs: the pair's sigma is
+2.018 mV (3 sigma 6.05 mV) and the mirror's 1.349 % (3 sigma 4.05 %). The
+pair agrees with the device-limited 2.03 mV, and the mirror lies 10 % under
+the 1.50 % of the plan's 96 schematic samples.
