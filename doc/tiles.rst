@@ -67,9 +67,11 @@ pair        rows X A B B A X and, mirrored about the line between them,
             X B A A B X; dummies tied to S; drops on met2 to met3 trunks that
             sit on mirrored tracks with A and B exchanged; risers in side
             channels, A nets left and B nets right
-mirror      low-voltage cascode mirror in four rows, cascode, mirror, mirror,
-            cascode, on the same scheme, so that all four groups share one
-            centroid; VC from outside, NIN and NOUT brought out
+mirror      low-voltage cascode mirror of ratio 1:N in four rows, cascode,
+            mirror, mirror, cascode, on the same scheme, so that all four
+            groups share one centroid; for N above 1 each row is a
+            palindrome repeated unswapped above; VC from outside, NIN and
+            NOUT brought out
 caparray    MiM units dealt point-symmetrically over an array with an even
             dimension, a ring of dummy units tied to DUM; each group has its
             own top and bottom plate nets, on met3 trunks in channels between
@@ -86,9 +88,9 @@ guardring   four overlapping segments of tap, li1 and met1 around a box, with
 ==================
 
 The cells of signoff/tiles.toml are listed below with the areas of the
-sign-off run ``signoff run signoff/tiles.toml`` (run R2, on the commit that
-added the capacitor array). Every cell is clean in drc, lvs and pex in that
-run, and its last line was SIGNOFF PASS.
+sign-off run ``signoff run signoff/tiles.toml`` (run R3, on the commit that
+added mirror_1to2, 25 s on 8 cores). Every cell is clean in drc, lvs and pex
+in that run, and its last line was SIGNOFF PASS.
 
 ===========================  =====================================  =========
 cell                         contents                               area, um2
@@ -103,6 +105,7 @@ tile_pfet_lvt_w4_l0p35_nf4   pfet_01v8_lvt 4/0.35, 4 fingers        20.80
 tile_mim_w6p6_l6p6           one MiM unit                           82.11
 pair_ref                     reference pair, 4 units a side         225.84
 mirror_ref                   reference mirror, 4 units a side       626.23
+mirror_1to2                  1:2 mirror, 4 input and 8 output units 805.15
 caps_ref                     Cs and Ci a side, 6:6:20:20 units      12864
 switch_svt                   transmission gate, standard devices    45.04
 switch_lvt                   transmission gate, lvt devices         45.04
@@ -125,12 +128,13 @@ outside the guarded box and fails unless each is one polygon with one hole
 that holds every gate. The capacitor-ratio check sums the MiM units and the
 wiring between the two plates of each group in the extracted netlist.
 
-The figures of these checks in run R2 are listed below.
+The figures of these checks on the layouts of run R3 are listed below.
 
 ==================  =============================================  ==========
 check               figure                                         limit
 ==================  =============================================  ==========
-centroid            pair_ref, mirror_ref, caps_ref: 0 um in x, y   0.46, 0.34
+centroid            pair_ref, mirror_ref, mirror_1to2, caps_ref:   0.46, 0.34
+                    0 um in x and y
 ring                ring_pair_ref, ring_mirror_ref: 1 piece, 1     1, 1
                     hole, every gate inside, tap and li1
 capacitor ratio     Ci+/Cs+ 3.33875, Ci-/Cs- 3.33893 against 10/3  0.5 %
@@ -146,7 +150,7 @@ with the script.
 ================
 
 The faults below are patches under tests/faults, applied by signoff to a copy
-of the project. Each was caught in run R2.
+of the project. Each was caught in run R3.
 
 =============  ====================================================  ============
 fault          change                                                caught by

@@ -42,8 +42,20 @@ def test_mirror_schematic_devices():
     assert _count(text, r"^X\S+ NOUT IN S B .* l=4$") == 4
     assert _count(text, r"^X\S+ IN VC NIN B ") == 4
     assert _count(text, r"^X\S+ OUT VC NOUT B ") == 4
-    with pytest.raises(ValueError, match="1:1"):
-        Mirror("m", "nfet", 1.0, 4.0, ratio=2)
+    with pytest.raises(ValueError, match="whole number"):
+        Mirror("m", "nfet", 1.0, 4.0, ratio=1.5)
+
+
+def test_mirror_of_ratio_two():
+    mirror = Mirror("m", "nfet", 1.0, 4.0, units=4, ratio=2)
+    for row in mirror.rows:
+        core = row.pattern.strip("X")
+        assert core == core[::-1]
+        assert core.count("A") == 2 and core.count("B") == 4
+    text = mirror.schematic()
+    assert _count(text, r"^X\S+ NIN IN S B .* l=4$") == 4
+    assert _count(text, r"^X\S+ NOUT IN S B .* l=4$") == 8
+    assert _count(text, r"^X\S+ OUT VC NOUT B ") == 8
 
 
 def test_switch_flavours():

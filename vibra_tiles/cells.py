@@ -114,6 +114,7 @@ CELLS = {cell.name: cell for cell in (
     MimCell("tile_mim_w6p6_l6p6", 6.6, 6.6),
     Pair("pair_ref", "pfet", 4.0, 1.0, units=4),
     Mirror("mirror_ref", "nfet", 1.0, 4.0, units=4),
+    Mirror("mirror_1to2", "nfet", 1.0, 4.0, units=4, ratio=2),
     CapArray("caps_ref", {"IP": 20, "IN": 20, "SP": 6, "SN": 6}, rows=4, w=6.62, l=6.62,
              order=("IP", "SP", "SN", "IN")),
     Switch("switch_svt"),

@@ -35,8 +35,8 @@ class MatchedArray:
 
     Every unit drops its gate, source and drain on met2 to met3 trunks that
     run across the array. The trunks of the mirrored half sit at the mirrored
-    tracks with A and B exchanged, so each side of the array sees the same
-    wire. met2 risers in side channels join the trunks of one net, A nets on
+    tracks, with A and B exchanged where the row's pattern is, so that each
+    side of a 1:1 array sees the same wire. met2 risers in side channels join the trunks of one net, A nets on
     the left, B nets on the right and shared nets on both sides.
     """
 
@@ -141,7 +141,12 @@ class MatchedArray:
         for index in range(half):
             trunks[index] = self._trunks(self.rows[index], tiles[index], origins[index][1],
                                          heights[index])
-            swap = _swap_map(self.rows[index])
+            partner = self.rows[len(self.rows) - 1 - index]
+            # a row repeated unswapped (unequal sides) keeps its nets on the mirrored tracks
+            if partner.pattern == self.rows[index].pattern:
+                swap = {net: net for net in trunks[index]}
+            else:
+                swap = _swap_map(self.rows[index])
             trunks[len(self.rows) - 1 - index] = {swap[net]: 2 * centre - track
                                                   for net, track in trunks[index].items()}
         x_left = MET2_PITCH
