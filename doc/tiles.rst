@@ -105,7 +105,7 @@ tile_pfet_lvt_w4_l0p35_nf4   pfet_01v8_lvt 4/0.35, 4 fingers        20.80
 tile_mim_w6p6_l6p6           one MiM unit                           82.11
 pair_ref                     reference pair, 4 units a side         225.84
 mirror_ref                   reference mirror, 4 units a side       626.23
-mirror_1to2                  1:2 mirror, 4 input and 8 output units 805.15
+mirror_1to2                  1:2 mirror, 4 in and 8 out units       805.15
 caps_ref                     Cs and Ci a side, 6:6:20:20 units      12864
 switch_svt                   transmission gate, standard devices    45.04
 switch_lvt                   transmission gate, lvt devices         45.04
