@@ -19,10 +19,8 @@ all: signoff
 # environment
 # ---------------------------------------------------------------------------
 $(STAMP): pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
-	touch $@
+	@$(STAGE) venv tools/venv $(PYTHON) $(VENV)
+	@touch $@
 
 # ---------------------------------------------------------------------------
 # build
