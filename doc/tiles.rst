@@ -137,7 +137,7 @@ centroid            pair_ref, mirror_ref, mirror_1to2, caps_ref:   0.46, 0.34
                     0 um in x and y
 ring                ring_pair_ref, ring_mirror_ref: 1 piece, 1     1, 1
                     hole, every gate inside, tap and li1
-capacitor ratio     Ci+/Cs+ 3.33875, Ci-/Cs- 3.33893 against 10/3  0.5 %
+capacitor ratio     Ci+/Cs+ 3.33875, Ci-/Cs- 3.33892 against 10/3  0.5 %
                     (+0.163 % and +0.168 %)
 ==================  =============================================  ==========
 

@@ -15,6 +15,10 @@ LIBRARY = "vibra_tiles"
 DUMMY = "DUM"
 HALF_TRUNK = tech.rule("via3.1") // 2 + tech.rule("via3.4")
 HALF_RISER = tech.rule("m4.1") // 2
+# met3 landing of a via3, to which the trunks reach past their outer risers
+HALF_PAD = tech.rule("via3.1") // 2 + tech.rule("via3.5")
+# half width of the met4 strap joining a dummy's plates
+HALF_BRIDGE = 500
 
 
 def point_symmetric(rows, columns, counts):
@@ -98,9 +102,8 @@ class CapArray:
 
         # rows: dummy, core rows with channels between, dummy
         channels = []
-        y = 0
         row_y = [0]
-        y += height
+        y = height
         for index in range(self.rows + 1):
             # the order turns over from channel to channel, so that each half
             # takes the outer tracks equally often
@@ -147,18 +150,17 @@ class CapArray:
             design.append(Rect(xy=np.array([[x0 + bx0, row_y[0] + by0], [x0 + bx1, row_y[-1] + by1]]),
                                layer=["met4", "drawing"]))
 
-        # trunks and risers
+        # trunks, the DUM shield landing on both dummy straps
         for tracks in channels:
             for net, track in tracks.items():
-                design.append(Rect(xy=np.array([[MET4_PITCH - HALF_TRUNK - 60, track - HALF_TRUNK],
-                                                [total_width - MET4_PITCH + HALF_TRUNK + 60,
-                                                 track + HALF_TRUNK]]),
+                design.append(Rect(xy=np.array([[MET4_PITCH - HALF_PAD, track - HALF_TRUNK],
+                                                [total_width - MET4_PITCH + HALF_PAD, track + HALF_TRUNK]]),
                                    layer=["met3", "drawing"]))
-        strap = shapes["strap"]
-        for tracks in channels:
             if DUMMY in tracks:
                 for x0 in (left, left + (columns - 1) * width):
-                    self._via(design, x0 + (strap[0] + strap[2]) // 2, tracks[DUMMY])
+                    self._via(design, x0 + (bx0 + bx1) // 2, tracks[DUMMY])
+
+        # risers
         for index, group in enumerate(self.groups):
             for net, x in ((f"T{group}", MET4_PITCH * (index + 1)),
                            (f"B{group}", total_width - MET4_PITCH * (index + 1))):
@@ -173,7 +175,7 @@ class CapArray:
                                   layer=["met4", "pin"], netname=net, name=net))
 
         # the dummy strap carries the DUM label
-        x = left + (strap[0] + strap[2]) // 2
+        x = left + (bx0 + bx1) // 2
         y = row_y[1] + height // 2
         design.append(Pin(xy=np.array([[x - HALF_RISER, y - HALF_RISER], [x + HALF_RISER, y + HALF_RISER]]),
                           layer=["met4", "pin"], netname=DUMMY, name=DUMMY))
@@ -187,7 +189,6 @@ class CapArray:
         cell, dx, dy = tile.devices[0]
         found = devices.shapes(paths[cell], cell)
         plate = found["met3"][0]
-        capm = found["capm"][0]
         metal = sorted(found["met4"], key=lambda b: b.left)
         top, strap = metal[0], metal[-1]
         move = lambda b: (b.left + dx, b.bottom + dy, b.right + dx, b.top + dy)
@@ -196,7 +197,6 @@ class CapArray:
             "top": move(top),
             "strap": move(strap),
             "plate": move(plate),
-            "capm": move(capm),
             "margin_y": plate.bottom + dy,
         }
 
@@ -215,8 +215,8 @@ class CapArray:
         _, ty0, tx1, ty1 = shapes["top"]
         bx0 = shapes["strap"][0]
         middle = (ty0 + ty1) // 2
-        design.append(Rect(xy=np.array([[x0 + tx1 - 500, y0 + middle - 500],
-                                        [x0 + bx0 + 100, y0 + middle + 500]]),
+        design.append(Rect(xy=np.array([[x0 + tx1 - HALF_BRIDGE, y0 + middle - HALF_BRIDGE],
+                                        [x0 + bx0 + HALF_BRIDGE, y0 + middle + HALF_BRIDGE]]),
                            layer=["met4", "drawing"]))
 
     def _via(self, design, x, y):
