@@ -25,8 +25,9 @@ $(STAMP): pyproject.toml
 # ---------------------------------------------------------------------------
 # build
 # ---------------------------------------------------------------------------
+# the README's placement example is a signed-off cell
 layouts: $(STAMP)
-	@$(STAGE) layouts $(PY) -m vibra_tiles.build layouts
+	@$(STAGE) layouts sh -c '$(PY) -m vibra_tiles.build layouts && $(PY) examples/demo_placement.py'
 
 schematics: $(STAMP)
 	@$(STAGE) schematics $(PY) -m vibra_tiles.build schematics

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from vibra_tiles.grid import X_PITCH, Y_PITCH
-from vibra_tiles.primitives.guardring import GuardRing
+from vibra_tiles.primitives.guardring import GuardRing, RingCell
 from vibra_tiles.primitives.mirror import Mirror
 from vibra_tiles.primitives.pair import Pair
 from vibra_tiles.primitives.switch import Switch
@@ -66,18 +66,77 @@ def test_switch_flavours():
     assert _count(text, r"^XMinv_\w+ CKB CK .*_01v8 ") == 2
 
 
+def test_switch_fingers():
+    text = Switch("s", nmos=(1.0, 0.3, 2), pmos=(2.0, 0.3, 2)).schematic()
+    assert _count(text, r"^XMgate_n_f\d Z CK A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3$") == 2
+    assert _count(text, r"^XMgate_p_f\d Z CKB A VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3$") == 2
+    assert _count(text, r"^XMinv_\w+_f0 ") == 2
+    for size in ((1.0,), (1.0, 0.3, 0), (1.0, 0.3, 1.5), (1.0, 0.3, 2, 1)):
+        with pytest.raises(ValueError, match="is not \\(W, L\\) or \\(W, L, fingers\\)"):
+            Switch("s", nmos=size)
+
+
+@pytest.mark.parametrize("kind, model", [("pmos", "pfet"), ("pfet", "pfet"), ("nmos", "nfet"), ("nfet", "nfet")])
+def test_device_kind_names(kind, model):
+    assert Pair("p", kind, 4.0, 1.0).kind == model
+    assert Mirror("m", kind, 1.0, 4.0).kind == model
+    assert f"sky130_fd_pr__{model}_01v8 " in Pair("p", kind, 4.0, 1.0).schematic()
+
+
+@pytest.mark.parametrize("make", [lambda: Pair("p", "nokind", 4.0, 1.0), lambda: Mirror("m", "pnp", 1.0, 4.0)])
+def test_unknown_device_kind_refused(make):
+    with pytest.raises(ValueError, match="unknown device kind"):
+        make()
+
+
 def test_guard_ring_on_the_grid():
-    ring = GuardRing("ptap", (0, 0, 10000, 5000))
-    x0, y0, x1, y1 = ring.outer
-    assert x0 % X_PITCH == 0 and x1 % X_PITCH == 0
-    assert y0 % Y_PITCH == 0 and y1 % Y_PITCH == 0
-    assert x0 < 0 and y0 < 0 and x1 > 10000 and y1 > 5000
-    assert len(ring.segments()) == 4
+    ring = GuardRing("r", "ptap", (10 * X_PITCH, 15 * Y_PITCH))
+    x0, y0, x1, y1 = ring.box
+    width, height = ring.size
+    assert x0 % X_PITCH == 0 and y0 % Y_PITCH == 0 and width % X_PITCH == 0 and height % Y_PITCH == 0
+    assert ring.hole == [x0 // X_PITCH, y0 // Y_PITCH]
+    # the box sits in the middle, the ring reaches the cell's edge
+    assert (x1 - x0, y1 - y0) == (10 * X_PITCH, 15 * Y_PITCH)
+    assert (width - x1, height - y1) == (x0, y0)
+    assert ring.bands[-1][2] == (0, 0, width, height)
+    assert ring.ports == ("VSUB",)
 
 
-def test_guard_ring_empty_box_refused():
-    with pytest.raises(ValueError, match="empty"):
-        GuardRing("ntap", (0, 0, 0, 100))
+def test_n_well_ring_has_a_p_tap_ring_outside():
+    ring = GuardRing("r", "ntap", (10 * X_PITCH, 15 * Y_PITCH))
+    assert [band[0] for band in ring.bands] == ["ntap", "ptap"]
+    assert ring.bands[0][2] == ring.bands[1][1]
+    assert ring.ports == ("VNW", "VSUB")
+    assert [port for port, x, y in ring.tabs()] == ["VNW", "VSUB"]
+    layers = {layer for layer, box in ring.shapes()}
+    assert {"tap", "li1", "met1", "licon", "mcon", "nsdm", "psdm", "nwell"} <= layers
+
+
+@pytest.mark.parametrize("size, ports, message", [
+    ((0, 340), None, "empty"),
+    ((460, -340), None, "empty"),
+    ((500, 340), None, "whole number of pitches"),
+    ((460, 340), ("B",), "2 distinct port names"),
+    ((460, 340), ("B", "B"), "2 distinct port names"),
+])
+def test_guard_ring_bad_input_refused(size, ports, message):
+    with pytest.raises(ValueError, match=message):
+        GuardRing("r", "ntap", size, ports)
+
+
+def test_guard_ring_kind_refused():
+    with pytest.raises(ValueError, match="unknown guard ring 'nwell'"):
+        GuardRing("r", "nwell", (460, 340))
+
+
+def test_ring_matches_the_bodies():
+    pair = Pair("p", "pfet", 4.0, 1.0)
+    assert RingCell("rp", pair, "ntap").ports == ("DA", "DB", "GA", "GB", "S", "B", "VSUB")
+    assert RingCell("rm", Mirror("m", "nmos", 1.0, 4.0), "ptap").ring_ports == ("B",)
+    with pytest.raises(ValueError, match="guards the bodies of nfet devices"):
+        RingCell("rp", pair, "ptap")
+    with pytest.raises(ValueError, match="guards the bodies of pfet devices"):
+        RingCell("rs", Switch("s"), "ntap")
 
 
 # ---------------------------------------------------------------------------

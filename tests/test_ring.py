@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 from cases import ring_cases as cases
 
-from vibra_tiles.checks.ring import RingError, check
+from vibra_tiles.checks import ring
+from vibra_tiles.checks.ring import RingError
 
 BOX = cases.BOX
 HOLE = (-0.5, -0.5, 4.5, 3.5)
@@ -19,9 +20,15 @@ def _figures(result):
     return {name: (layer.pieces, layer.holes, layer.inside) for name, layer in result.layers.items()}
 
 
-def _cli(path, cell, box="0,0,4,3"):
+def _cli(path, cell, box="0,0,4,3", ports=("GR",)):
     arguments = [sys.executable, "-m", "vibra_tiles.checks.ring", str(path), "--cell", cell, "--box", box]
+    for port in ports:
+        arguments += ["--port", port]
     return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+
+
+def check(path, cell, box, ports=("GR",)):
+    return ring.check(path, cell, box, ports)
 
 
 # ---------------------------------------------------------------------------
@@ -66,15 +73,15 @@ def test_strap_gap(tmp_path, gap, passed):
 
 def test_second_piece(tmp_path):
     result = check(cases.second_piece(tmp_path), "second_piece", BOX)
-    assert _figures(result) == {"tap": (2, 1, 2), "li1": (2, 1, 2)}
-    assert result.reason == "tap is 2 pieces, a second one at (5.500, 0.000)-(5.910, 3.000) um"
+    assert _figures(result) == {"tap": (2, 1, 0), "li1": (2, 1, 0)}
+    assert result.reason == "tap ring has no hole, open, spanning (5.500, 0.000)-(5.910, 3.000) um"
 
 
 def test_row_across_box_edge(tmp_path):
     # one unit past the box edge, the row joins the ring as a second piece
     result = check(cases.inner_row(tmp_path, 1), "inner_row", BOX)
-    assert _figures(result) == {"tap": (2, 1, 2), "li1": (1, 1, 2)}
-    assert result.reason.startswith("tap is 2 pieces, a second one at (0.200, 2.591)")
+    assert _figures(result) == {"tap": (2, 1, 0), "li1": (1, 1, 2)}
+    assert result.reason.startswith("tap ring has no hole, open, spanning (0.200, 2.591)")
 
 
 def test_corner_contact(tmp_path):
@@ -100,7 +107,7 @@ def test_empty_hole(tmp_path):
 def test_stray_device(tmp_path):
     result = check(cases.stray(tmp_path), "stray", BOX)
     assert (result.gates, result.layers["tap"].inside, result.passed) == (2, 1, False)
-    assert result.reason == "gate at (7.475, 1.500) um lies outside the tap hole"
+    assert result.reason == "gate at (7.475, 1.500) um lies outside the tap hole at (-0.500, -0.500)-(4.500, 3.500) um"
 
 
 @pytest.mark.parametrize("overlap, passed", [(0, True), (1, False)])
@@ -110,7 +117,60 @@ def test_gate_on_hole_edge(tmp_path, overlap, passed):
     assert _figures(result) == {"tap": (1, 1, 2 - overlap), "li1": (1, 1, 2)}
     assert result.passed == passed
     if overlap:
-        assert result.reason == "gate at (0.975, -0.001) um lies outside the tap hole"
+        assert result.reason == ("gate at (0.975, -0.001) um lies outside the tap hole "
+                                 "at (-0.500, -0.500)-(4.500, 3.500) um")
+
+
+# ---------------------------------------------------------------------------
+# ports and ties
+# ---------------------------------------------------------------------------
+def test_cut_tie(tmp_path):
+    # the tab keeps its label but lost its via1 to the ring
+    result = check(cases.cut_tie(tmp_path), "cut_tie", BOX)
+    assert _figures(result) == {"tap": (1, 1, 2), "li1": (1, 1, 2)}
+    assert result.ports["GR"].rings == ()
+    assert result.reason == "port GR at (2.000, -0.705) um reaches no ring through metal"
+
+
+@pytest.mark.parametrize("ports", [("GR", "SUB"), ("SUB", "GR")])
+def test_double_ring(tmp_path, ports):
+    result = check(cases.double(tmp_path), "double", BOX, ports)
+    assert _figures(result) == {"tap": (2, 2, 2), "li1": (2, 2, 2)}
+    assert {name: port.rings for name, port in result.ports.items()} == {"GR": (1,), "SUB": (2,)}
+    assert result.passed
+
+
+@pytest.mark.parametrize("ports", [("GR", "SUB"), ("SUB", "GR")])
+def test_outer_tie_cut(tmp_path, ports):
+    result = check(cases.double(tmp_path, outer="cut"), "double", BOX, ports)
+    assert result.reason == "port SUB at (2.000, -1.715) um reaches no ring through metal"
+
+
+def test_ring_without_port(tmp_path):
+    result = check(cases.double(tmp_path), "double", BOX, ("GR",))
+    assert result.reason == "tap ring 2 at (-1.920, -1.920)-(5.920, 4.920) um has no port"
+
+
+@pytest.mark.parametrize("ports", [("GR", "SUB"), ("SUB", "GR")])
+def test_shorted_rings(tmp_path, ports):
+    result = check(cases.double_shorted(tmp_path), "double_shorted", BOX, ports)
+    assert result.ports["GR"].rings == (1, 2) and result.ports["SUB"].rings == (1, 2)
+    assert result.reason == "port GR at (2.000, -0.705) um reaches 2 rings, which it shorts"
+
+
+def test_port_without_label(tmp_path):
+    result = check(cases.square(tmp_path), "square", BOX, ("GR", "VNW"))
+    assert result.reason == "port VNW has no label on a pin shape in the top cell"
+
+
+def test_label_without_metal(tmp_path):
+    with pytest.raises(RingError, match=r"port label GR at \(2.000, 5.000\) um has no met2 under it"):
+        check(cases.loose_label(tmp_path), "loose_label", BOX)
+
+
+def test_no_port_given(tmp_path):
+    with pytest.raises(RingError, match="no port given"):
+        check(cases.square(tmp_path), "square", BOX, ())
 
 
 # ---------------------------------------------------------------------------
@@ -162,6 +222,7 @@ def test_cli_pass(tmp_path):
     assert run.stdout.splitlines() == [
         "tap   pieces  1  holes  1  gates inside   2 of 2",
         "li1   pieces  1  holes  1  gates inside   2 of 2",
+        "port  GR       rings 1",
         "RING PASS square",
     ]
 
@@ -170,7 +231,7 @@ def test_cli_fail(tmp_path):
     run = _cli(cases.second_piece(tmp_path), "second_piece")
     assert run.returncode == 1
     assert run.stdout.splitlines()[-1] == (
-        "RING FAIL second_piece: tap is 2 pieces, a second one at (5.500, 0.000)-(5.910, 3.000) um")
+        "RING FAIL second_piece: tap ring has no hole, open, spanning (5.500, 0.000)-(5.910, 3.000) um")
 
 
 @pytest.mark.parametrize("case, box", [

@@ -10,7 +10,7 @@ from vibra_tiles.cells import CELLS
 from vibra_tiles.primitives.guardring import RingCell
 from vibra_tiles.units import devices
 
-ROOT = devices.ROOT
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS_DIR = os.path.join(ROOT, "build", "gds")
 CELLS_DIR = os.path.join(ROOT, "cells")
 
@@ -72,7 +72,10 @@ def ring(names, gds_dir=GDS_DIR):
         paths = {d.cell: d.gds for d in cell.devices()}
         cell.layout(paths)
         box = ",".join(f"{value / 1000:.3f}" for value in cell.box)
-        status = max(status, check.main([os.path.join(gds_dir, f"{name}.gds"), "--cell", name, "--box", box]))
+        argv = [os.path.join(gds_dir, f"{name}.gds"), "--cell", name, "--box", box]
+        for port in cell.ring_ports:
+            argv += ["--port", port]
+        status = max(status, check.main(argv))
     return status
 
 

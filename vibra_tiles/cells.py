@@ -119,6 +119,7 @@ CELLS = {cell.name: cell for cell in (
              order=("IP", "SP", "SN", "IN")),
     Switch("switch_svt"),
     Switch("switch_lvt", nmos=(2.0, 0.15), pmos=(4.0, 0.35), flavour="lvt"),
+    Switch("switch_svt_nf2", nmos=(1.0, 0.3, 2), pmos=(2.0, 0.3, 2)),
     RingCell("ring_pair_ref", Pair("pair_ref", "pfet", 4.0, 1.0, units=4), "ntap"),
     RingCell("ring_mirror_ref", Mirror("mirror_ref", "nfet", 1.0, 4.0, units=4), "ptap"),
 )}

@@ -98,8 +98,9 @@ class Writer:
             raise LayoutError(f"cell name {name} is used twice")
         cell = self.layout.create_cell(name)
         self._cells[name] = cell
+        # a placed primitive keeps its port labels, and a unit tile has none
         for element in vinst.native_elements.values():
-            self.add(cell, element, labels=False)
+            self.add(cell, element)
         return cell
 
     def master(self, inst):
@@ -112,12 +113,11 @@ class Writer:
         raise LayoutError(f"instance {inst.name}: unknown library {inst.libname}")
 
     # shapes
-    def add(self, cell, element, labels=True):
+    def add(self, cell, element):
         if isinstance(element, Instance):
             self.place(cell, element)
         elif isinstance(element, Pin):
-            if labels:
-                self.pin(cell, element)
+            self.pin(cell, element)
         elif isinstance(element, Rect):
             # laygo2 routes are centre lines widened by their extensions
             box = _box(element.xy).enlarged(int(element.hextension), int(element.vextension))

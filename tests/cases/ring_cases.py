@@ -12,6 +12,7 @@ BOX = (0, 0, 4, 3)
 INNER = kdb.Box(-500, -500, 4500, 3500)
 WIDTH = 410
 STRAP = 170
+OUTER_GAP = 600
 
 # device of a diff rectangle and a poly stripe, gate (400, 1000)-(550, 2000)
 DIFF = kdb.Box(0, 1000, 1000, 2000)
@@ -42,18 +43,32 @@ def _strap(box):
 # ---------------------------------------------------------------------------
 # ring and device cells
 # ---------------------------------------------------------------------------
-def _ring(layout, skip, tap_gap, strap_gap):
-    ring = layout.create_cell("ring")
+def _ring(layout, name, inner, skip, tap_gap, strap_gap, tie):
+    ring = layout.create_cell(name)
     offset = (WIDTH - STRAP) // 2
     layers = (("tap", 0, tap_gap), ("li1", offset, strap_gap), ("met1", offset, 0))
-    for name, inset, gap in layers:
-        sides = _sides(INNER.enlarged(inset, inset), WIDTH - 2 * inset)
+    for layer, inset, gap in layers:
+        sides = _sides(inner.enlarged(inset, inset), WIDTH - 2 * inset)
         # the left side falls short of the top side by the gap
         sides["left"].top -= gap
         for side, box in sides.items():
             if side != skip:
-                ring.shapes(_layer(layout, name)).insert(box)
-    return ring
+                ring.shapes(_layer(layout, layer)).insert(box)
+
+    # contacts and the port tab in the middle of the bottom side
+    x, y = inner.center().x, inner.bottom - WIDTH // 2
+    cut = kdb.Box(x - 85, y - 85, x + 85, y + 85)
+    for layer in ("licon", "mcon") + (("via1",) if tie else ()):
+        ring.shapes(_layer(layout, layer)).insert(cut)
+    tab = kdb.Box(x - 150, y - 300, x + 150, y + 300)
+    ring.shapes(_layer(layout, "met2")).insert(tab)
+    return ring, tab
+
+
+def _label(layout, top, port, box):
+    layer = tech.LAYERS["met2"][0]
+    top.shapes(layout.layer(layer, tech.PIN)).insert(box)
+    top.shapes(layout.layer(layer, tech.LABEL)).insert(kdb.Text(port, box.center().x, box.center().y))
 
 
 def _device(layout):
@@ -68,14 +83,30 @@ def _device(layout):
 # top cell
 # ---------------------------------------------------------------------------
 def draw(folder, name, devices=((500, 0), (2500, 0)), ring=True, skip=None, tap_gap=0, strap_gap=0,
-         taps=()):
-    """Devices are (x, y) offsets in nm; taps are extra tap boxes in nm, each with its li1 strap."""
+         taps=(), tie=True, outer=None, labels=None, met2=()):
+    """Devices are (x, y) offsets in nm; taps are extra tap boxes in nm, each with its li1 strap.
+
+    The ring's port GR is a met2 tab tied by a via1 unless tie is False.
+    outer draws a second ring of its own port SUB around the first, tied
+    unless outer is "cut". labels are (name, x, y) of met2 port labels
+    over pin shapes with no metal under them.
+    """
     layout = kdb.Layout()
     layout.dbu = tech.DBU_UM
     top = layout.create_cell(name)
+    rings = []
     if ring:
-        cell = _ring(layout, skip, tap_gap, strap_gap)
+        rings.append(("GR", _ring(layout, "ring", INNER, skip, tap_gap, strap_gap, tie)))
+    if outer:
+        around = INNER.enlarged(WIDTH + OUTER_GAP, WIDTH + OUTER_GAP)
+        rings.append(("SUB", _ring(layout, "outer", around, None, 0, 0, outer != "cut")))
+    for port, (cell, tab) in rings:
         top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans()))
+        _label(layout, top, port, tab)
+    for box in met2:
+        top.shapes(_layer(layout, "met2")).insert(box)
+    for port, x, y in labels or ():
+        _label(layout, top, port, kdb.Box(x - 150, y - 150, x + 150, y + 150))
     device = _device(layout)
     for x, y in devices:
         top.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans(x, y)))
@@ -136,6 +167,24 @@ def gate_edge(folder, overlap):
 def inner_row(folder, overhang):
     # tap row along the top edge of the box, pushed overhang nm across it
     return draw(folder, "inner_row", taps=[kdb.Box(200, 2590 + overhang, 3800, 3000 + overhang)])
+
+
+def cut_tie(folder):
+    return draw(folder, "cut_tie", tie=False)
+
+
+def double(folder, outer=True):
+    return draw(folder, "double", outer=outer)
+
+
+def double_shorted(folder):
+    # a met2 strip joining the two tabs
+    return draw(folder, "double_shorted", outer=True, met2=[kdb.Box(1900, -2015, 2100, -405)])
+
+
+def loose_label(folder):
+    # a second GR label over a pin shape with no metal under it
+    return draw(folder, "loose_label", labels=[("GR", 2000, 5000)])
 
 
 def bare(folder):

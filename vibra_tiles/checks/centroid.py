@@ -10,8 +10,7 @@ from fractions import Fraction
 
 import klayout.db as kdb
 
-from vibra_tiles import tech
-from vibra_tiles.checks import load
+from vibra_tiles.checks import flat, load, port_labels, trace
 from vibra_tiles.grid import X_PITCH, Y_PITCH
 
 # source/drain diffusion up to met4, lower layer first
@@ -46,49 +45,12 @@ def _load(path, cell):
     return load(path, cell, CentroidError)
 
 
-def _flat(layout, top, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(top.begin_shapes_rec(index)).merged()
-
-
-def _ports(layout, top):
-    # Only texts of the top cell itself count, so a label written on a unit never names a net.
-    ports = []
-    for metal in tech.METALS:
-        layer = tech.LAYERS[metal][0]
-        label = layout.find_layer(layer, tech.LABEL)
-        pin = layout.find_layer(layer, tech.PIN)
-        if label is None or pin is None:
-            continue
-        pins = kdb.Region(top.shapes(pin))
-        for shape in top.shapes(label).each(kdb.Shapes.STexts):
-            x, y = shape.text.x, shape.text.y
-            spot = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
-            if not pins.interacting(spot).is_empty():
-                ports.append((shape.text.string, metal, spot))
-    return ports
-
-
-def _trace(layers, metal, spot):
-    reach = {name: kdb.Region() for link in LINKS for name in link}
-    reach[metal] = layers[metal].interacting(spot)
-    # grow until no layer gains a polygon
-    count = 0
-    while count != (count := sum(region.count() for region in reach.values())):
-        for below, above in LINKS + LINKS[::-1]:
-            reach[above] = layers[above].interacting(reach[below] + reach[above])
-            reach[below] = layers[below].interacting(reach[above] + reach[below])
-    return reach
-
-
 # ---------------------------------------------------------------------------
 # nets, fingers and caps
 # ---------------------------------------------------------------------------
 def _nets(path, layout, top):
-    layers = {name: _flat(layout, top, name) for name in STACK[1:] + ("capm",)}
-    diff, poly = _flat(layout, top, "diff"), _flat(layout, top, "poly")
+    layers = {name: flat(layout, top, name) for name in STACK[1:] + ("capm",)}
+    diff, poly = flat(layout, top, "diff"), flat(layout, top, "poly")
     layers["gate"] = (diff & poly).merged()
     layers["sd"] = (diff - poly).merged()
 
@@ -98,9 +60,9 @@ def _nets(path, layout, top):
 
     # sd and capm pieces of every port net
     nets = {}
-    for name, metal, spot in _ports(layout, top):
+    for name, metal, spot in port_labels(layout, top, CentroidError):
         net = nets.setdefault(name, {"sd": kdb.Region(), "capm": kdb.Region()})
-        reach = _trace(layers, metal, spot)
+        reach = trace(layers, LINKS, metal, spot)
         for end in net:
             net[end] += reach[end]
     for (first, one), (second, other) in itertools.combinations(sorted(nets.items()), 2):

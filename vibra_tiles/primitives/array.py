@@ -7,12 +7,12 @@ from laygo2.object.physical import Instance, Pin, Rect
 
 from vibra_tiles import tech
 from vibra_tiles.grid import MET2_PITCH, MET3_PITCH, VIA_LIBRARY, X_PITCH, Y_PITCH, placement_grid, snap_up
+from vibra_tiles.primitives.base import LIBRARY, Primitive, device_kind
 from vibra_tiles.units.nfet import nfet
 from vibra_tiles.units.ntap import ntap
 from vibra_tiles.units.pfet import pfet
 from vibra_tiles.units.ptap import ptap
 
-LIBRARY = "vibra_tiles"
 TERMINALS = ("G", "D", "S")
 # met2 track of each terminal's drop inside a unit, counted from its left edge
 SLOTS = {"G": 1, "S": 2, "D": 3}
@@ -30,7 +30,7 @@ def _swap_map(row):
     return swap
 
 
-class MatchedArray:
+class MatchedArray(Primitive):
     """Rows of units, the top half the mirror image of the bottom half.
 
     Every unit drops its gate, source and drain on met2 to met3 trunks that
@@ -54,12 +54,15 @@ class MatchedArray:
             if (partner.w, partner.l, partner.fingers, len(partner.pattern)) != \
                     (row.w, row.l, row.fingers, len(row.pattern)):
                 raise ValueError(f"{name}: rows {row.name} and {partner.name} differ in size")
-        self.name, self.kind, self.rows = name, kind, rows
-        make = nfet if kind == "nfet" else pfet
+        self.name, self.kind, self.rows = name, device_kind(name, kind), rows
+        make = nfet if self.kind == "nfet" else pfet
         self.units = [make(row.w, row.l, row.fingers) for row in rows]
 
     def devices(self):
         return [unit.device for unit in self.units]
+
+    def elements(self):
+        return [element for row in self.rows for element in row.elements("B")]
 
     # nets
     def _sides(self):
@@ -191,6 +194,8 @@ class MatchedArray:
                               layer=["met3", "pin"], netname=net, name=net))
         body = bottom.pins["B"]
         design.append(Pin(xy=np.array(body.xy), layer=["met1", "pin"], netname="B", name="B"))
+        # body straps, for a guard ring to tie by metal
+        self.straps = [np.sort(np.array(tap.pins["B"].xy), axis=0) for tap in (bottom, top)]
         self.size = (width, height)
         return design
 

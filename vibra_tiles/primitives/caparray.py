@@ -8,10 +8,10 @@ from laygo2.object.physical import Instance, Pin, Rect
 from vibra_tiles import tech
 from vibra_tiles.grid import MET3_PITCH, MET4_PITCH, VIA_LIBRARY, Y_PITCH, snap_up
 from vibra_tiles.netlist import render
+from vibra_tiles.primitives.base import LIBRARY, Primitive
 from vibra_tiles.units import devices
 from vibra_tiles.units.mim import MimUnit
 
-LIBRARY = "vibra_tiles"
 DUMMY = "DUM"
 HALF_TRUNK = tech.rule("via3.1") // 2 + tech.rule("via3.4")
 HALF_RISER = tech.rule("m4.1") // 2
@@ -49,7 +49,7 @@ def point_symmetric(rows, columns, counts):
     return grid
 
 
-class CapArray:
+class CapArray(Primitive):
     """A common-centroid array of MiM units with a ring of dummy units.
 
     Every group has its own top-plate net and bottom-plate net (T<group>,
@@ -76,14 +76,14 @@ class CapArray:
     def devices(self):
         return [self.unit.device]
 
-    def schematic(self, name=None):
+    def elements(self):
         elements = []
         for r, row in enumerate(self.grid):
             for c, group in enumerate(row):
                 elements += render.mim(f"C{r}_{c}", self.w, self.l, f"T{group}", f"B{group}")
         for index in range(2 * (self.columns + 2) + 2 * self.rows):
             elements += render.mim(f"CD{index}", self.w, self.l, DUMMY, DUMMY)
-        return render.render(name or self.name, self.ports, elements)
+        return elements
 
     # layout
     def layout(self, paths):

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # mirror.py: common-centroid cascode current mirror
 # ---------------------------------------------------------------------------
-from vibra_tiles.netlist import render
 from vibra_tiles.primitives.array import MatchedArray
+from vibra_tiles.primitives.base import device_kind
 from vibra_tiles.primitives.pair import _abba, _swap
 from vibra_tiles.primitives.matched import Row
 
@@ -22,6 +22,7 @@ class Mirror(MatchedArray):
     ports = ("IN", "OUT", "NIN", "NOUT", "VC", "S", "B")
 
     def __init__(self, name, kind, w, l, units=4, cascode_w=1.0, cascode_l=1.0, ratio=1):
+        kind = device_kind(name, kind)
         if int(ratio) != ratio or ratio < 1:
             raise ValueError(f"{name}: the ratio 1:{ratio} is not a whole number")
         if units < 2 or units % 2:
@@ -45,9 +46,6 @@ class Mirror(MatchedArray):
         super().__init__(name, kind, rows)
         self.centroid_sets = [({"S"}, {"NIN", "NOUT"}), ({"NIN", "NOUT"}, {"IN", "OUT"})]
 
-    def schematic(self, name=None):
-        elements = [e for row in self.rows for e in row.elements("B")]
-        return render.render(name or self.name, self.ports, elements)
 
 
 def _palindrome(inputs, outputs):

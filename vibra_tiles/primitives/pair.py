@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # pair.py: two-row ABBA / BAAB common-centroid pair
 # ---------------------------------------------------------------------------
-from vibra_tiles.netlist import render
 from vibra_tiles.primitives.array import MatchedArray
+from vibra_tiles.primitives.base import device_kind
 from vibra_tiles.primitives.matched import Row
 
 
@@ -16,6 +16,7 @@ class Pair(MatchedArray):
     ports = ("DA", "DB", "GA", "GB", "S", "B")
 
     def __init__(self, name, kind, w, l, units=4, fingers=1):
+        kind = device_kind(name, kind)
         if units < 2 or units % 2:
             raise ValueError(f"{name}: the pair needs an even number of units a side, not {units}")
         pattern = _abba(units)
@@ -30,9 +31,6 @@ class Pair(MatchedArray):
         # drains group the units for the centroid check
         self.centroid_sets = [({"S"}, {"DA", "DB"})]
 
-    def schematic(self, name=None):
-        elements = [e for row in self.rows for e in row.elements("B")]
-        return render.render(name or self.name, self.ports, elements)
 
 
 def _abba(units):

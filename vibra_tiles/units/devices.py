@@ -11,9 +11,8 @@ from vibra_tiles import tech
 from vibra_tiles.gds import LayoutError, read_device
 from vibra_tiles.grid import on_manufacturing_grid
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-UNITS_SCRIPT = os.path.join(ROOT, "magic", "units.tcl")
-UNITS_DIR = os.path.join(ROOT, "build", "units")
+# the Magic script ships inside the package, so an installed copy finds it too
+UNITS_SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "magic", "units.tcl")
 
 MIN_W = {"nfet": 0.42, "pfet": 0.42}
 MIN_L = {("nfet", "svt"): 0.15, ("pfet", "svt"): 0.15,
@@ -51,7 +50,7 @@ class Device:
 
     @property
     def gds(self):
-        return os.path.join(UNITS_DIR, f"{self.cell}.gds")
+        return os.path.join(units_dir(), f"{self.cell}.gds")
 
 
 def model(kind, flavour="svt"):
@@ -100,8 +99,24 @@ def magicrc():
     return path
 
 
-def draw(devices, outdir=UNITS_DIR):
+def units_dir():
+    """Where the unit devices are drawn: build/units under the working folder."""
+    return os.path.join(os.getcwd(), "build", "units")
+
+
+def _magic_says(result):
+    """Magic's own error lines, or its last lines where it names none."""
+    lines = (result.stderr + result.stdout).strip().splitlines()
+    errors = [line for line in lines if "error" in line.lower() or line.startswith("units.tcl:")]
+    return "\n".join((errors or lines)[-8:]) or "(Magic printed nothing)"
+
+
+def draw(devices, outdir=None, script=UNITS_SCRIPT):
     """Draw every device in one Magic session; return {cell: gds path}."""
+    outdir = outdir or units_dir()
+    if not os.path.isfile(script):
+        raise LayoutError(f"{script}: the Magic script of the unit devices is missing "
+                          "(it ships as package data of vibra_tiles)")
     devices = sorted(set(devices), key=lambda d: d.cell)
     os.makedirs(outdir, exist_ok=True)
     request = os.path.join(outdir, "request.txt")
@@ -112,16 +127,21 @@ def draw(devices, outdir=UNITS_DIR):
         if os.path.exists(path):
             os.remove(path)
     env = dict(os.environ, VT_UNITS_REQUEST=request, VT_UNITS_DIR=outdir)
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), UNITS_SCRIPT]
-    result = subprocess.run(command, env=env, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=600)
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", magicrc(), script]
+    try:
+        result = subprocess.run(command, env=env, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, timeout=600)
+    except FileNotFoundError:
+        raise LayoutError("magic is not on PATH") from None
     with open(os.path.join(outdir, "magic.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise LayoutError(f"magic ended with {result.returncode}; see {outdir}/magic.log")
+        raise LayoutError(f"magic ended with {result.returncode}:\n{_magic_says(result)}")
     paths = {}
     for device in devices:
         path = os.path.join(outdir, f"{device.cell}.gds")
+        if not os.path.isfile(path):
+            raise LayoutError(f"magic wrote no GDS for device {device.cell}:\n{_magic_says(result)}")
         read_device(path, device.cell)
         paths[device.cell] = path
     return paths

@@ -29,6 +29,46 @@ Both `make` and `make test` work on a fresh clone: the first run makes a
 virtual environment in `.venv` from `pyproject.toml`. `.ci/run` is the CI
 entry: it installs what is missing and runs `make test`.
 
+## Use from your own script
+
+Every primitive (`Pair`, `Mirror`, `CapArray`, `Switch`, `GuardRing` and
+`RingCell`) is a laygo2 template with its full extent as its boundary and its
+ports as pins. The script below, `examples/demo_placement.py`, places a PMOS
+pair inside an n-well guard ring with its outer p-tap ring, and a capacitor
+array of ratio 6:20 beside them. It writes `build/gds/demo_placement.gds`,
+where each primitive is a subcell with its own labels, and the schematic
+`cells/demo_placement.spice`, both relative to the working folder. `make
+layouts` runs it, and `demo_placement` is a cell of `signoff/tiles.toml`.
+
+```python
+from laygo2.object.database import Design
+
+from vibra_tiles import place
+from vibra_tiles.grid import placement_grid
+from vibra_tiles.primitives import CapArray, GuardRing, Pair
+
+pair = Pair("demo_pair", "pfet", w=4.0, l=1.0, units=4)
+caps = CapArray("demo_caps", {"S": 6, "I": 20}, rows=2, w=6.62, l=6.62)
+paths = place.draw(pair, caps)
+pair_template, caps_template = pair.template(paths), caps.template(paths)
+ring = GuardRing("demo_ring", "ntap", pair_template.size(), ports=("B", "VSUB"))
+
+grid = placement_grid()
+design = Design(name="demo_placement", libname="demo")
+around = design.place(ring.template().generate(name="ring"), grid, [0, 0])
+inside = design.place(pair_template.generate(name="pair"), grid, ring.hole)
+beside = design.place(caps_template.generate(name="caps"), grid, grid.mn.bottom_right(around) + [4, 0])
+place.expose(design, around, inside, beside)
+place.write(design, paths, ring, pair, caps)
+```
+
+`place.draw` has Magic draw the unit devices under `build/units`.
+`place.expose` pins the ports of the placed primitives at the top, and
+`place.write` joins the primitives' devices by net name into the schematic,
+so ports of the same name (here the ring's `B` and the pair's `B`, both the
+n-well) are one net. The ring's `hole` is the placement-grid step at which
+the guarded primitive goes.
+
 ## Tools
 
 The project needs the following on the machine.
@@ -60,7 +100,8 @@ The repository is laid out by stage.
 | `vibra_tiles/checks/` | the centroid, ring and capacitor-ratio checks |
 | `vibra_tiles/cells.py` | the cells of the tiles library that are signed off |
 | `vibra_tiles/netlist/` | schematic rendering and its Jinja2 templates |
-| `magic/units.tcl` | draws every unit device in one Magic session |
+| `vibra_tiles/magic/units.tcl` | draws every unit device in one Magic session; it ships as package data |
+| `examples/` | the placement script of the README |
 | `cells/` | schematics, generated and committed |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/` | ngspice decks (`benches/study/` holds short study decks) |
