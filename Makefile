@@ -64,6 +64,8 @@ pending:
 
 test: pytest check-centroid check-ring check-capratio signoff
 	@$(MAKE) --no-print-directory pending
+	@echo "== verdict of signoff run signoff/tiles.toml"
+	@tail -n 1 build/signoff-tiles.txt
 
 clean:
 	rm -rf build

@@ -164,7 +164,7 @@ design description and the bench that guards it stands in signoff/pending.
      - During reset, Ci's output plate is held at vcm and its summing plate at
        vsum (integrator1 design description, section 3).
      - pair \|VGS\| measured (review cases, section 1). Bench reset_cm at every
-       corner (build step 5), brief:bench:reset_cm.
+       corner (build step 5), release1:bench:reset_cm.
    * - R2-2
      - high
      - A standard-threshold transmission gate (nfet 4/0.15, pfet 16/0.15)
@@ -173,7 +173,7 @@ design description and the bench that guards it stands in signoff/pending.
      - Low-threshold switches (2.08 kOhm at the same corner) with a series
        limit per path (description, section 4, as changed by R3-1 and R3-3).
      - tgate_ron_ss.sp and tgate_ron_lvt_ss.sp (review cases, section 2).
-       Bench sample at every corner (build step 5), brief:bench:sample.
+       Bench sample at every corner (build step 5), release1:bench:sample.
    * - R2-3
      - high
      - A difference between the reference and input common modes moves the
@@ -191,7 +191,7 @@ design description and the bench that guards it stands in signoff/pending.
        so the supply bench missed its current (48 uA shown where 53 uA flows).
      - The replica and its buffer move into ota, which gains the port vsum
        (description, section 1).
-     - supply bench on ota (build step 4), brief:cell:ota.
+     - supply bench on ota (build step 4), release1:cell:ota.
    * - R2-5
      - high
      - Chopper switches driven from one wire overlap at each toggle and short
@@ -202,7 +202,7 @@ design description and the bench that guards it stands in signoff/pending.
        (description, section 5).
      - Hand calculation in tgate_ron_tt.sp (review cases, section 4). Bench
        leak at every corner, used as the model's leakage (build steps 5 and
-       7), brief:bench:leak.
+       7), release1:bench:leak.
    * - R2-6
      - medium
      - The power-up bench compares each node with its own value at period 30,
@@ -210,7 +210,7 @@ design description and the bench that guards it stands in signoff/pending.
        off.
      - The settled values come from a second run started at the solved
        operating point (description, section 6, as changed by R3-2).
-     - powerup bench (build step 5), brief:bench:powerup. Not simulated here,
+     - powerup bench (build step 5), release1:bench:powerup. Not simulated here,
        because the ota does not exist yet.
 
 3 Design review of the changes
@@ -243,7 +243,7 @@ integrator1 design description, and none of the parts is built yet.
        reset_cm prints out_diff_residue_uv at 21 corners for the model
        (description, sections 3 and 4).
      - reset_cm and sndr benches (build steps 5 and 7),
-       brief:bench:reset_cm.
+       release1:bench:reset_cm.
    * - R3-2
      - high
      - With rst held through power-up the outputs are pinned to vcm, so the
@@ -254,7 +254,7 @@ integrator1 design description, and none of the parts is built yet.
      - rst only during ph1, strobes at the end of ph2, reference bias from an
        ota operating point with the testbench servo loaded with .ic, and a
        settling check of the reference run (description, section 6).
-     - powerup bench (build step 5), brief:bench:powerup.
+     - powerup bench (build step 5), release1:bench:powerup.
    * - R3-3
      - medium
      - A 10 kOhm rule per switch ignores two switches in series. On ph2,
@@ -262,7 +262,7 @@ integrator1 design description, and none of the parts is built yet.
        row. On ph1, 11 ns leaves 350 uV of a 1.24 V step after 90 ns.
      - Series limits per path, 7.5 kOhm on ph1 and 2.4 kOhm on ph2, and the
        ph1 length stated (description, sections 2 and 4).
-     - sample and settle benches (build step 5), brief:bench:sample.
+     - sample and settle benches (build step 5), release1:bench:sample.
    * - R3-4
      - medium
      - With the input common mode at vdd/2 - 50 mV on 1.62 V and a fixed
@@ -287,7 +287,7 @@ integrator1 design description, and none of the parts is built yet.
        period, which the model would see as distortion.
      - state_loss_pct at five state levels and the dcgain curve kept in the
        model (description, section 5).
-     - leak bench and model (build steps 5 and 7), brief:bench:leak.
+     - leak bench and model (build steps 5 and 7), release1:bench:leak.
    * - R3-7
      - low
      - The overlap figure of 3 % was for the output chopper. At the summing
@@ -311,7 +311,7 @@ integrator1 design description, and none of the parts is built yet.
        27 C, so three lvt inverters pass the 50 nA stretch row.
      - powerdown holds the clocks static, and only the transmission-gate
        devices are lvt (description, sections 4 and 6).
-     - powerdown bench (build step 5), brief:bench:powerdown.
+     - powerdown bench (build step 5), release1:bench:powerdown.
    * - R3-10
      - low
      - The four added runs cost 8 to 10 minutes of single-core schematic time

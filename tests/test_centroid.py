@@ -45,7 +45,44 @@ def test_abba_with_one_swap(tmp_path):
 def test_spare_fingers(tmp_path):
     # S to S is a dummy, S to DX lies in no set
     result = check(cases.spares(tmp_path), "spares", PAIR)
-    assert (result.dummies, result.unmatched, sorted(result.groups)) == (1, 1, ["DA", "DB"])
+    assert (result.dummies, sorted(result.groups), result.dx) == (1, ["DA", "DB"], 2300)
+    # gate centre of the unit at (2300, 5100): (2300 + 905, 5100 + 2500) nm
+    assert result.unmatched == [((3130, 6600, 3280, 8600), ("DX", "S"))]
+
+
+def test_stray_finger_fails_a_common_centroid(tmp_path):
+    result = check(cases.stray_finger(tmp_path), "stray_finger", PAIR)
+    assert (result.dx, result.dy, result.dummies) == (0, 0, 0)
+    assert result.unmatched == [((830, 11700, 980, 13700), ("DX", "S"))]
+    assert not result.passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_strays_in_both_orders(tmp_path, order):
+    run = _cli(cases.two_strays(tmp_path, order), "two_strays", "--set", "S:DA,DB")
+    assert run.stdout.splitlines()[-1] == ("CENTROID FAIL two_strays: 2 unmatched finger(s), "
+                                           "the first at (0.905, 12.700) um on DX, S")
+
+
+def test_open_drain(tmp_path):
+    # the finger's source reaches S and its drain no port, so it joins no group
+    result = check(cases.open_drain(tmp_path), "open_drain", PAIR)
+    assert result.unmatched == [((7730, 1500, 7880, 3500), ("S", "no net"))]
+    assert (result.groups["DA"].count, result.groups["DB"].count, result.passed) == (3, 4, False)
+
+
+def test_cli_unmatched(tmp_path):
+    run = _cli(cases.stray_finger(tmp_path), "stray_finger", "--set", "S:DA,DB")
+    lines = run.stdout.splitlines()
+    assert run.returncode == 1
+    assert "unmatched finger at (0.905, 12.700) um on DX, S" in lines
+    assert lines[-1] == ("CENTROID FAIL stray_finger: 1 unmatched finger(s), "
+                         "the first at (0.905, 12.700) um on DX, S")
+
+
+def test_label_without_metal(tmp_path):
+    with pytest.raises(CentroidError, match=r"port label DB at \(20.000, 0.000\) um has no met2 under it"):
+        check(cases.loose_label(tmp_path), "loose_label", PAIR)
 
 
 # ---------------------------------------------------------------------------

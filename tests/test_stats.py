@@ -2,6 +2,7 @@
 # test_stats.py: mismatch statistics and their parsing
 # ---------------------------------------------------------------------------
 import math
+import sys
 
 import pytest
 
@@ -20,7 +21,7 @@ def _runs(folder, bench, texts):
         run = folder / "spec" / bench / f"tt_sample_{number}"
         run.mkdir(parents=True)
         (run / "run.log").write_text(text)
-    (folder / "spec" / bench / "tt").mkdir()
+    (folder / "spec" / bench / "tt").mkdir(parents=True)
     (folder / "spec" / bench / "tt" / "run.log").write_text(_log("9.9e+01"))
 
 
@@ -81,20 +82,34 @@ def test_garbled_value_line_fails(value):
 
 def test_collect_reads_only_the_samples(tmp_path):
     _runs(tmp_path, "pair_mc", [_log("1.0"), _log("-3.0"), _log("2.0")])
-    assert stats.collect(tmp_path, "pair_mc", "offset_mv") == [1.0, -3.0, 2.0]
+    assert stats.collect(tmp_path, "pair_mc", "offset_mv", 3) == [1.0, -3.0, 2.0]
 
 
 def test_missing_runs_or_values_fail(tmp_path):
     with pytest.raises(StatsError, match="no runs of pair_mc"):
-        stats.collect(tmp_path, "pair_mc", "offset_mv")
+        stats.collect(tmp_path, "pair_mc", "offset_mv", 2)
 
     _runs(tmp_path / "one", "pair_mc", [_log("1.0"), _log()])
     with pytest.raises(StatsError, match="0 times"):
-        stats.collect(tmp_path / "one", "pair_mc", "offset_mv")
+        stats.collect(tmp_path / "one", "pair_mc", "offset_mv", 2)
 
     _runs(tmp_path / "two", "pair_mc", [_log("1.0", "2.0")])
     with pytest.raises(StatsError, match="2 times"):
-        stats.collect(tmp_path / "two", "pair_mc", "offset_mv")
+        stats.collect(tmp_path / "two", "pair_mc", "offset_mv", 1)
+
+
+def test_no_sample_folders_fail(tmp_path):
+    # signoff ran the corners but wrote no CORNER_sample_N folder
+    _runs(tmp_path, "pair_mc", [])
+    with pytest.raises(StatsError, match="no per-sample folders"):
+        stats.collect(tmp_path, "pair_mc", "offset_mv", 2)
+
+
+@pytest.mark.parametrize("count, asked", [(2, 3), (4, 3)])
+def test_sample_folders_just_past_the_count_fail(tmp_path, count, asked):
+    _runs(tmp_path, "pair_mc", [_log("1.0")] * count)
+    with pytest.raises(StatsError, match=f"where 1 to {asked} were asked"):
+        stats.collect(tmp_path, "pair_mc", "offset_mv", asked)
 
 
 # ---------------------------------------------------------------------------
@@ -105,6 +120,39 @@ def test_signoff_missing_or_failing(tmp_path):
         stats.run_signoff("pair_mc", 5, tmp_path, signoff=str(tmp_path / "signoff"))
     with pytest.raises(StatsError, match="exited with 1"):
         stats.run_signoff("pair_mc", 5, tmp_path, signoff="false")
+
+
+def _stand_in(tmp_path, values, status, row):
+    """A signoff stand-in that writes one log a sample, prints its row and exits with status."""
+    script = tmp_path / "signoff"
+    script.write_text(
+        f"#!{sys.executable}\n"
+        "import pathlib, sys\n"
+        "out = pathlib.Path(sys.argv[sys.argv.index('--out') + 1]) / 'spec' / sys.argv[3]\n"
+        f"for number, value in enumerate({values!r}, 1):\n"
+        "    (out / f'tt_sample_{number}').mkdir(parents=True)\n"
+        "    (out / f'tt_sample_{number}' / 'run.log').write_text(f'offset_mv = {value}\\n')\n"
+        f"print({row!r})\n"
+        f"sys.exit({status})\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+@pytest.mark.parametrize("status, row", [
+    (0, "row pair_offset, met: 3.0 mV (at least -7.5, at most 7.5)"),
+    (1, "row pair_offset, missed: 9.0 mV (at least -7.5, at most 7.5)"),
+])
+def test_report_written_whether_the_row_is_met_or_missed(tmp_path, capsys, status, row):
+    out = tmp_path / "mc500.rst"
+    signoff = _stand_in(tmp_path, [1.0, -2.0, 3.0], status, row)
+    code = stats.main(["pair_mc", "offset_mv", "--samples", "3", "--out", str(out),
+                       "--runs", str(tmp_path / "runs"), "--signoff", signoff])
+    assert code == status
+    text = out.read_text()
+    assert f"- {row}" in text
+    assert "   * - 3\n     - 0.6667" in text
+    if status:
+        assert "signoff exited with 1; the report holds its rows" in capsys.readouterr().err
 
 
 def test_main_fails_without_signoff(tmp_path, capsys):

@@ -87,32 +87,48 @@ def summarize(values, samples):
 # runs
 # ---------------------------------------------------------------------------
 def run_signoff(bench, samples, folder, config=CONFIG, signoff="signoff"):
+    """Run the bench; return the command, signoff's exit status and its row lines.
+
+    A run that ends non-zero but prints its rows has judged them (a row
+    missed), so its samples still count. One that prints no row is broken.
+    """
     command = [signoff, "sim", config, bench, "--samples", str(samples), "--out", str(folder)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         raise StatsError(f"{signoff} could not be started: {error.strerror}") from None
-    if done.returncode != 0:
-        lines = (done.stdout + done.stderr).strip().splitlines()
-        verdicts = [line for line in lines if line.startswith("row ")]
-        tail = "\n".join(verdicts + lines[-1:] if verdicts else lines[-5:])
-        raise StatsError(f"{shlex.join(command)} exited with {done.returncode}:\n{tail}")
-    return command
+    lines = (done.stdout + done.stderr).strip().splitlines()
+    rows = [line for line in lines if line.startswith("row ")]
+    if done.returncode != 0 and not rows:
+        raise StatsError(f"{shlex.join(command)} exited with {done.returncode}:\n" + "\n".join(lines[-5:]))
+    return command, done.returncode, rows
 
 
-def sample_logs(folder, bench):
+def sample_logs(folder, bench, samples):
+    """run.log of samples 1 to samples, in order, from signoff's per-sample folders."""
     runs = Path(folder) / "spec" / bench
     if not runs.is_dir():
         raise StatsError(f"no runs of {bench} in {runs}")
-    found = [(int(match.group(1)), path / "run.log")
-             for path in runs.iterdir() if (match := SAMPLE.search(path.name))]
-    return [log for _, log in sorted(found)]
+    found = {}
+    for path in runs.iterdir():
+        match = SAMPLE.search(path.name)
+        if match:
+            found.setdefault(int(match.group(1)), []).append(path)
+    if not found:
+        raise StatsError(f"no per-sample folders (CORNER_sample_N) in {runs}; "
+                         "signoff's run folders are not laid out as this script reads them")
+    wanted = list(range(1, samples + 1))
+    if sorted(found) != wanted or any(len(paths) != 1 for paths in found.values()):
+        numbers = sorted(found)
+        raise StatsError(f"{runs} holds sample folders {numbers[0]} to {numbers[-1]} ({len(numbers)} numbers, "
+                         f"{sum(map(len, found.values()))} folders) where 1 to {samples} were asked, one each")
+    return [found[number][0] / "run.log" for number in wanted]
 
 
-def collect(folder, bench, figure):
+def collect(folder, bench, figure, samples):
     """One value of the figure from each sample's log."""
     values = []
-    for log in sample_logs(folder, bench):
+    for log in sample_logs(folder, bench, samples):
         if not log.is_file():
             raise StatsError(f"no log {log}")
         found = parse_values(log.read_text(errors="replace"), figure)
@@ -125,7 +141,7 @@ def collect(folder, bench, figure):
 # ---------------------------------------------------------------------------
 # report
 # ---------------------------------------------------------------------------
-def _section(bench, figure, summary, commands):
+def _section(bench, figure, summary, commands, rows=()):
     heads = ("samples", "mean", "sigma", "3 sigma", "mean - 3 sigma", "mean + 3 sigma")
     cells = (str(summary.count), *(f"{value:.4g}" for value in
                                    (summary.mean, summary.sigma, summary.three_sigma, summary.low, summary.high)))
@@ -140,6 +156,9 @@ def _section(bench, figure, summary, commands):
     ]
     for row in (heads, cells):
         lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    if rows:
+        lines += ["", "signoff judged the rows as follows.", ""]
+        lines += [f"- {row}" for row in rows]
     return "\n".join(lines)
 
 
@@ -155,11 +174,11 @@ def _sections(text, path):
     return sections
 
 
-def write_report(path, bench, figure, summary, commands):
+def write_report(path, bench, figure, summary, commands, rows=()):
     """Rewrite this bench's section of the report and keep the other benches' sections."""
     path = Path(path)
     sections = _sections(path.read_text(), path) if path.exists() else {}
-    sections[bench] = _section(bench, figure, summary, commands)
+    sections[bench] = _section(bench, figure, summary, commands, rows)
 
     title = "Mismatch statistics, long runs"
     parts = [HEADER, "\n", "=" * len(title), "\n", title, "\n", "=" * len(title), "\n"]
@@ -177,10 +196,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m vibra_tiles.stats",
         description="Runs signoff sim CONFIG BENCH --samples N, reads FIGURE from every sample's log and "
-                    "writes the count, mean, sigma and 3 sigma about the mean to the report. The report "
-                    "holds one section for each bench: a run rewrites its own bench's section and keeps "
-                    "the others. An unmet row or a broken run makes signoff exit non-zero, and then "
-                    "nothing is written.")
+                    "writes the count, mean, sigma and 3 sigma about the mean, with signoff's row lines, to the "
+                    "report. The report holds one section for each bench: a run rewrites its own bench's "
+                    "section and keeps the others. A missed row is written and ends this command with 1; "
+                    "a broken run or missing sample folders write nothing.")
     parser.add_argument("bench")
     parser.add_argument("figure")
     parser.add_argument("--samples", type=int, required=True)
@@ -195,9 +214,9 @@ def main(argv=None):
     folder = Path(args.runs) / args.bench
     own = "python -m vibra_tiles.stats " + shlex.join(sys.argv[1:] if argv is None else argv)
     try:
-        command = run_signoff(args.bench, args.samples, folder, args.config, args.signoff)
-        summary = summarize(collect(ROOT / folder, args.bench, args.figure), args.samples)
-        write_report(ROOT / args.out, args.bench, args.figure, summary, (own, shlex.join(command)))
+        command, status, rows = run_signoff(args.bench, args.samples, folder, args.config, args.signoff)
+        summary = summarize(collect(ROOT / folder, args.bench, args.figure, args.samples), args.samples)
+        write_report(ROOT / args.out, args.bench, args.figure, summary, (own, shlex.join(command)), rows)
     except StatsError as error:
         print(f"stats: {args.bench}: {error}", file=sys.stderr)
         return 1
@@ -205,6 +224,11 @@ def main(argv=None):
     print(f"{args.bench} {args.figure}: {summary.count} samples, mean {summary.mean:.4g}, "
           f"sigma {summary.sigma:.4g}, 3 sigma {summary.three_sigma:.4g} "
           f"({summary.low:.4g} to {summary.high:.4g}); written to {os.path.relpath(ROOT / args.out)}")
+    for row in rows:
+        print(row)
+    if status != 0:
+        print(f"stats: {args.bench}: signoff exited with {status}; the report holds its rows", file=sys.stderr)
+        return 1
     return 0
 
 

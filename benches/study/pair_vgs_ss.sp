@@ -2,7 +2,7 @@ Reference pair half |VGS| and tail headroom, ss -40 C 1.62 V
 * ---------------------------------------------------------------------------
 * pair_vgs_ss.sp: pair half VGS at the slow cold corner
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .options num_threads=1
 

@@ -2,7 +2,7 @@ Reference pair half |VGS| and tail headroom, tt 27 C 1.8 V
 * ---------------------------------------------------------------------------
 * pair_vgs_tt.sp: pair half VGS at the typical corner
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .options num_threads=1
 

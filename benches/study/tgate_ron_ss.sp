@@ -2,7 +2,7 @@ CMOS transmission gate on-resistance, ss -40 C 1.62 V
 * ---------------------------------------------------------------------------
 * tgate_ron_ss.sp: sampling switch resistance at the slow cold corner
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .options num_threads=1
 

@@ -2,7 +2,7 @@ CMOS transmission gate on-resistance and chopper overlap loss, tt 27 C 1.8 V
 * ---------------------------------------------------------------------------
 * tgate_ron_tt.sp: sampling switch resistance at the typical corner
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .options num_threads=1
 

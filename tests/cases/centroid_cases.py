@@ -63,8 +63,12 @@ def _unit(layout, decoy):
 # ---------------------------------------------------------------------------
 # top cell
 # ---------------------------------------------------------------------------
-def draw(folder, name, units, floating=(), decoy=None):
-    """Units are (x, y, source, drain) in nm; a row takes one source and two drains at most."""
+def draw(folder, name, units, floating=(), decoy=None, open_drains=(), loose=()):
+    """Units are (x, y, source, drain) in nm; a row takes one source and two drains at most.
+
+    open_drains are indices of units whose drain stub is left out. loose
+    are (name, x, y) of met2 port labels over pin shapes with no metal.
+    """
     layout = kdb.Layout()
     layout.dbu = tech.DBU_UM
     unit = _unit(layout, decoy)
@@ -75,6 +79,7 @@ def draw(folder, name, units, floating=(), decoy=None):
         top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(x, y)))
 
     # row buses with their ports at the left end
+    sources_of = {(x, y): source for x, y, source, _ in units}
     rows = {}
     for x, y, source, drain in units:
         rows.setdefault(y, []).append((x, source, drain))
@@ -97,11 +102,16 @@ def draw(folder, name, units, floating=(), decoy=None):
 
         # drain stubs up to the upper bus or down to the lower one
         for x, _, drain in members:
+            if units.index((x, y, sources_of[(x, y)], drain)) in open_drains:
+                continue
             if drain == drains[0]:
                 stub = kdb.Box(x + STUB[0], y + DRAIN_CUT.bottom - 80, x + STUB[1], y + UPPER_BUS[1])
             else:
                 stub = kdb.Box(x + STUB[0], y + LOWER_BUS[0], x + STUB[1], y + DRAIN_CUT.top + 80)
             top.shapes(_layer(layout, "met2")).insert(stub)
+
+    for label, x, y in loose:
+        _port(layout, top, "met2", kdb.Box(x - 150, y - 150, x + 150, y + 150), label)
 
     # top cell texts off the label datatype, which must never name a net
     if decoy == "datatype":
@@ -125,6 +135,33 @@ def abba(folder, swap=False, decoy=None):
     units = [(column * UNIT_WIDTH, row * UNIT_HEIGHT, "S", f"D{letter}")
              for row, pattern in enumerate(rows) for column, letter in enumerate(pattern)]
     return draw(folder, "abba", units, decoy=decoy)
+
+
+def stray_finger(folder):
+    # a common-centroid quad and one more finger on net DX above it
+    units = [(column * UNIT_WIDTH, row * UNIT_HEIGHT, "S", f"D{letter}")
+             for row, pattern in enumerate(["ABBA", "BAAB"]) for column, letter in enumerate(pattern)]
+    return draw(folder, "stray_finger", units + [(0, 2 * UNIT_HEIGHT, "S", "DX")])
+
+
+def two_strays(folder, order):
+    # strays on DX and DY above the quad, drawn in the given order
+    units = [(column * UNIT_WIDTH, row * UNIT_HEIGHT, "S", f"D{letter}")
+             for row, pattern in enumerate(["ABBA", "BAAB"]) for column, letter in enumerate(pattern)]
+    strays = [(0, 2 * UNIT_HEIGHT, "S", "DX"), (2300, 2 * UNIT_HEIGHT, "S", "DY")]
+    return draw(folder, "two_strays", units + strays[::order])
+
+
+def open_drain(folder):
+    # the drain stub of the second A unit in row 0 is left out
+    units = [(column * UNIT_WIDTH, row * UNIT_HEIGHT, "S", f"D{letter}")
+             for row, pattern in enumerate(["ABBA", "BAAB"]) for column, letter in enumerate(pattern)]
+    return draw(folder, "open_drain", units, open_drains=[3])
+
+
+def loose_label(folder):
+    units = [(column * UNIT_WIDTH, 0, "S", f"D{letter}") for column, letter in enumerate("ABBA")]
+    return draw(folder, "loose_label", units, loose=[("DB", 20000, 0)])
 
 
 def spares(folder):

@@ -13,7 +13,11 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DEVICE = re.compile(rf"^X\S*\s+(\S+)\s+(\S+)\s+{MIM}\s+(.*)$")
 WIRE = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})$")
-PARAMETER = re.compile(rf"(\w+)=({NUMBER})")
+PARAMETER = re.compile(r"(\w+)=(\S+)")
+# largest error of a ratio against its hand value
+LIMIT_PCT = 0.5
+# device counts that multiply a line
+COUNTS = ("m", "mult")
 # resistors carry no capacitance; they are read and passed over
 RESISTOR = re.compile(rf"^R\S*\s+\S+\s+\S+\s+{NUMBER}[a-zA-Z]*$")
 
@@ -49,10 +53,16 @@ def capacitances(text, source="netlist"):
         device = DEVICE.match(line)
         if device:
             top, bottom, rest = device.groups()
-            values = dict(PARAMETER.findall(rest))
+            values = _values(rest, source, number, line)
             if "w" not in values or "l" not in values:
                 raise RatioError(f"{source}:{number}: MiM without w and l: {line}")
-            groups.setdefault((top, bottom), []).append(mim_ff(float(values["w"]), float(values["l"])))
+            count = 1.0
+            for key in COUNTS:
+                if key in values:
+                    if values[key] <= 0:
+                        raise RatioError(f"{source}:{number}: {key}={values[key]:g} is no device count: {line}")
+                    count *= values[key]
+            groups.setdefault((top, bottom), []).append(count * mim_ff(values["w"], values["l"]))
             continue
         wire = WIRE.match(line)
         if wire:
@@ -70,6 +80,19 @@ def capacitances(text, source="netlist"):
     return found
 
 
+def _values(text, source, number, line):
+    """Numeric w, l, m and mult of a device line, keys in lower case."""
+    values = {}
+    for key, value in PARAMETER.findall(text):
+        key = key.lower()
+        if key not in ("w", "l") + COUNTS:
+            continue
+        if not re.fullmatch(NUMBER, value):
+            raise RatioError(f"{source}:{number}: {key}={value} is not a plain number: {line}")
+        values[key] = float(value)
+    return values
+
+
 def ratios(path, pairs, expected):
     """Ratio of each (numerator, denominator) group pair from an extracted netlist."""
     if not os.path.isfile(path):
@@ -84,8 +107,21 @@ def ratios(path, pairs, expected):
         for group in (numerator, denominator):
             if group not in found:
                 raise RatioError(f"{path}: no capacitor between T{group} and B{group}")
+            if found[group] <= 0:
+                raise RatioError(f"{path}: no capacitance between T{group} and B{group}")
         result.append(Ratio(numerator, denominator, found[numerator] / found[denominator], expected))
     return result
+
+
+def _fraction(text):
+    """A positive hand value A/B, such as 10/3."""
+    parts = text.split("/")
+    if len(parts) != 2 or not all(re.fullmatch(NUMBER, part.strip()) for part in parts):
+        raise RatioError(f"--expect {text!r} is not A/B")
+    top, bottom = (float(part) for part in parts)
+    if top <= 0 or bottom <= 0:
+        raise RatioError(f"--expect {text!r} needs A and B above zero")
+    return top / bottom
 
 
 def main(argv=None):
@@ -93,15 +129,14 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--ratio", action="append", required=True, metavar="NUM:DEN")
     parser.add_argument("--expect", required=True, metavar="A/B", help="hand value, such as 10/3")
-    parser.add_argument("--tolerance-pct", type=float, default=0.5)
     args = parser.parse_args(argv)
     try:
-        top, bottom = (float(v) for v in args.expect.split("/"))
+        expected = _fraction(args.expect)
         pairs = [tuple(item.split(":")) for item in args.ratio]
-        if any(len(pair) != 2 for pair in pairs):
+        if any(len(pair) != 2 or not all(pair) for pair in pairs):
             raise RatioError(f"ratios {args.ratio} are not all NUM:DEN")
-        result = ratios(args.netlist, pairs, top / bottom)
-    except (RatioError, ValueError, ZeroDivisionError) as error:
+        result = ratios(args.netlist, pairs, expected)
+    except RatioError as error:
         print(f"CAPRATIO ERROR: {error}")
         return 2
 
@@ -109,11 +144,11 @@ def main(argv=None):
     for ratio in result:
         print(f"{ratio.numerator}/{ratio.denominator} = {ratio.value:.5f}  "
               f"hand {ratio.expected:.5f}  error {ratio.error_pct:+.3f} %")
-    if abs(worst.error_pct) <= args.tolerance_pct:
+    if abs(worst.error_pct) <= LIMIT_PCT:
         print(f"CAPRATIO PASS worst {worst.numerator}/{worst.denominator} {worst.error_pct:+.3f} %")
         return 0
     print(f"CAPRATIO FAIL {worst.numerator}/{worst.denominator} {worst.error_pct:+.3f} % "
-          f"over {args.tolerance_pct} %")
+          f"over {LIMIT_PCT} %")
     return 1
 
 

@@ -34,7 +34,7 @@ class Result:
     dy: float
     passed: bool
     dummies: int
-    unmatched: int
+    unmatched: list
     dummy_caps: int = 0
 
 
@@ -150,16 +150,19 @@ def check(path, cell, sets=(), caps=(), x_pitch=X_PITCH, y_pitch=Y_PITCH):
 
     # unit boxes of every group
     boxes = {name: [] for name in kinds}
-    dummies = unmatched = dummy_caps = 0
+    unmatched = []
+    dummies = dummy_caps = 0
     if sets:
         for box, names in _fingers(path, layers, nets).items():
             group = _group(names, sets)
             if group is None and None not in names and any(names <= sources for sources, _ in sets):
                 dummies += 1
             elif group is None:
-                unmatched += 1
+                # a finger on a stray net, or one whose drain reaches no port, belongs to no group
+                unmatched.append((box, tuple(sorted(name or "no net" for name in names))))
             else:
                 boxes[group].append(box)
+        unmatched.sort()
     if caps:
         for box, name in _caps(path, layers, nets).items():
             if kinds.get(name) == "cap":
@@ -187,7 +190,7 @@ def check(path, cell, sets=(), caps=(), x_pitch=X_PITCH, y_pitch=Y_PITCH):
 
     groups = {name: Group(name, len(boxes[name]), float(x), float(y)) for name, (x, y) in sorted(centres.items())}
     return Result(cell, groups, worst, float(distance[0]), float(distance[1]),
-                  score <= 1, dummies, unmatched, dummy_caps)
+                  score <= 1 and not unmatched, dummies, unmatched, dummy_caps)
 
 
 # ---------------------------------------------------------------------------
@@ -217,7 +220,9 @@ def main(argv=None):
         return 2
 
     if args.sets:
-        print(f"fingers: {result.dummies} dummy, {result.unmatched} unmatched")
+        print(f"fingers: {result.dummies} dummy, {len(result.unmatched)} unmatched")
+        for box, names in result.unmatched:
+            print(f"unmatched finger at {_at(box)} on {', '.join(names)}")
     if args.caps:
         print(f"caps: {result.dummy_caps} dummy")
     for group in result.groups.values():
@@ -228,6 +233,11 @@ def main(argv=None):
     if result.passed:
         print(f"CENTROID PASS {result.cell}")
         return 0
+    if result.unmatched:
+        box, names = result.unmatched[0]
+        print(f"CENTROID FAIL {result.cell}: {len(result.unmatched)} unmatched finger(s), "
+              f"the first at {_at(box)} on {', '.join(names)}")
+        return 1
     print(f"CENTROID FAIL {result.cell}: {pair} {figure} over one pitch")
     return 1
 

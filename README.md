@@ -1,27 +1,28 @@
 # vibra-tiles
 
 vibra-tiles is a Python library of laygo2 placement templates for the SkyWater
-sky130A PDK, all on one grid of 0.46 um by 0.34 um. Its unit tiles (nfet and
-pfet fingers, substrate and well taps, a MiM capacitor) wrap devices drawn by
-Magic's own sky130 generators, and its primitives (an ABBA pair with dummies, a
-cascode mirror, a common-centroid capacitor array, a CMOS switch and guard
-rings) are built from those tiles.
+sky130A PDK, all on one grid of 0.46 um by 0.34 um. Its MOS and MiM unit tiles
+wrap devices drawn by Magic's own sky130 generators, and its substrate and well
+tap tiles are drawn by the library itself (`vibra_tiles/units/taps.py`). Its
+primitives (an ABBA pair with dummies, a cascode mirror, a common-centroid
+capacitor array, a CMOS switch and guard rings) are built from those tiles.
 
-The library is proved by integrator1, the chopped first integrator of a
-2nd-order CIFB incremental delta-sigma ADC for a piezoresistive pressure-sensor
-interface: a pseudo class-AB folded-cascode OTA with a slew-boost mirror,
-550 fF sampling capacitors shared with the 1-bit DAC, chopping at fs/2 and
-power-down through the cascodes.
+The block that is to prove the library is integrator1, the chopped first
+integrator of a 2nd-order CIFB incremental delta-sigma ADC for a
+piezoresistive pressure-sensor interface: a pseudo class-AB folded-cascode OTA
+with a slew-boost mirror, 550 fF sampling capacitors shared with the 1-bit DAC,
+chopping at fs/2 and power-down through the cascodes. integrator1 is not built
+yet, and `signoff/pending` lists each of its cells, benches, rows and views.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every layout from source and signs it off |
-| `make test` | runs the tests, builds every layout, signs off and prints `signoff/pending` |
+| `make test` | runs the tests, builds every layout, signs off, prints `signoff/pending` and then the verdict again |
 | `make schematics` | writes the schematics in `cells/` from the cells' parameters |
 | `make check-centroid` | the centroid check on every matched cell (pair, mirror, capacitor array) |
-| `make check-ring` | the ring check on every guard-ring cell |
+| `make check-ring` | the ring check on every guard-ring cell: closed rings around the guarded box, each tied to its port by metal |
 | `make check-capratio` | the extracted Ci/Cs of the reference capacitor array against 10/3 |
 | `make mc500` | 500 mismatch samples of pair_mc and mirror_mc, outside CI, into `doc/mc500.rst` |
 
@@ -62,7 +63,9 @@ place.expose(design, around, inside, beside)
 place.write(design, paths, ring, pair, caps)
 ```
 
-`place.draw` has Magic draw the unit devices under `build/units`.
+The package also works installed (`pip install .`), where Magic's script of
+the unit devices comes along as package data. `place.draw` has Magic draw the
+unit devices under `build/units`.
 `place.expose` pins the ports of the placed primitives at the top, and
 `place.write` joins the primitives' devices by net name into the schematic,
 so ports of the same name (here the ring's `B` and the pair's `B`, both the
