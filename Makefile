@@ -44,8 +44,10 @@ check-capratio: layouts
 	    $(PY) -m vibra_tiles.checks.capratio build/extracted/caps_ref.spice \
 	    --ratio IP:SP --ratio IN:SN --expect 10/3'
 
+# the verdict is kept, so that make test can print it again after the pending list
 signoff: layouts
-	@$(STAGE) signoff-tiles $(SIGNOFF) run signoff/tiles.toml
+	@mkdir -p build
+	@$(STAGE) signoff-tiles bash -o pipefail -c '$(SIGNOFF) run signoff/tiles.toml | tee build/signoff-tiles.txt'
 
 # 500 mismatch samples of each matching bench, outside CI
 mc500: layouts

@@ -308,7 +308,9 @@ integrator1 design description, and none of the parts is built yet.
      - low
      - With clocks running in power-down one lvt switch takes 33 fC a cycle,
        0.16 uA at 5 MHz. An off pfet_01v8_lvt 16/0.35 leaks 16.6 nA at tt,
-       27 C, so three lvt inverters pass the 50 nA stretch row.
+       27 C, so three lvt inverters pass the 50 nA stretch row. Both figures
+       were first taken with uncommitted decks and were rerun with
+       benches/study/lvt_switch_tt.sp (32.8 fC, 0.164 uA, 16.65 nA).
      - powerdown holds the clocks static, and only the transmission-gate
        devices are lvt (description, sections 4 and 6).
      - powerdown bench (build step 5), release1:bench:powerdown.
@@ -318,3 +320,49 @@ integrator1 design description, and none of the parts is built yet.
        at 21 corners, and no budget held them.
      - They join the cost table per bench (description, section 7).
      - Cost table (build step 6).
+
+4 Guard-ring ties and placement templates
+=========================================
+
+The guard rings of the plan (architecture, section 4) were closed loops of tap,
+li1 and met1 with no port. They now carry ports, and the n-well ring around a
+PMOS primitive has a p-tap ring outside it. The primitives became laygo2
+templates, and Magic's script of the unit devices moved into the package. No
+fresh review of this change was run, because this session had no helper to
+give it to. The concrete cases below were worked instead, each with the run
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - case
+     - outcome
+     - test or run
+   * - GR-1
+     - The via between the n-tap ring's port tab and the ring is left out in
+       ring_pair_ref, and the via of the p-tap ring's tab in
+       ring_mirror_ref.
+     - LVS fails on both cells: the port B reaches no body, and the bodies
+       sit on a net of their own.
+     - Fault ring_tie_cut in signoff/tiles.toml, caught by lvs and by the
+       ring check.
+   * - GR-2
+     - The via of the outer p-tap ring's tab around the PMOS pair is left out.
+     - LVS passes, because nothing in ring_pair_ref sits on the substrate, so
+       a floating VSUB port and a substrate without a port look alike. The
+       ring check fails the cell, because the port VSUB reaches no ring.
+     - Ring check test test_outer_tie_cut; the LVS run was made by hand with
+       the via left out and is not kept as a fault.
+   * - GR-3
+     - A p-tap ring around the PMOS pair, or an n-tap ring around the NMOS
+       mirror, would tie the ring's B port to the wrong body.
+     - RingCell refuses a ring kind that does not match the primitive's
+       device kind.
+     - test_ring_matches_the_bodies
+   * - GR-4
+     - One port label reaches both rings through metal, shorting the well
+       and the substrate.
+     - The ring check fails the cell.
+     - test_shorted_rings

@@ -84,7 +84,7 @@ choppers and the CMFB switches. A standard-threshold gate (nfet 4/0.15, pfet
 low-threshold gate of the same widths (pfet at its least length of 0.35 um)
 stays under 2.08 kOhm. The clock inverters of the switches use standard
 devices, because an off pfet_01v8_lvt 16/0.35 leaks 16.6 nA at tt, 27 C
-(vibra-tiles review, R3-9).
+(vibra-tiles review, R3-9, rerun with benches/study/lvt_switch_tt.sp).
 
 The series resistance of each path is limited at every corner and at every
 level of its range, as listed below.
@@ -96,7 +96,8 @@ sampling (ph1)                   input and bottom-plate switch     7.5 kOhm
 charge transfer (ph2)            reference and ph2 switch          2.4 kOhm
 ===============================  ================================  ===========
 
-With 550 fF the sampling limit gives at least 11 time constants in a 90 ns ph1.
+With 550 fF the sampling limit gives a time constant of 7.5 kOhm x 550 fF =
+4.1 ns, so a 90 ns ph1 holds about 22 time constants.
 The charge-transfer limit keeps the switch pole within the 5.8 ns that the
 settling row allows, less the 4.5 ns aimed at for the OTA. The bench sample
 extracts the ph1 sampling error against input level at every corner
@@ -133,7 +134,8 @@ within 0.5 mV over its last 10 of 40 periods, and compares every strobed node
 of the power-up run with it.
 
 The powerdown bench holds every clock static, because one low-threshold switch
-takes about 0.16 uA of gate charge at 5 MHz (vibra-tiles review, R3-9).
+takes about 0.16 uA of gate charge at 5 MHz (vibra-tiles review, R3-9, rerun
+with benches/study/lvt_switch_tt.sp).
 
 7 Benches added
 ===============

@@ -66,10 +66,11 @@ schematic with
 
 ``signoff sim signoff/tiles.toml mirror_mc --schematic --samples 0 --at delta=0.2,0.25,0.3,0.35,0.4,0.45``
 
-The margins over VDSAT were read in the same sweep from a working copy of
-the deck that also printed the BSIM VDSAT of one input-side finger of each
-device type. Those probes work on the schematic only, so they are not part
-of the committed deck.
+The two columns of margins over VDSAT were read in the same sweep from a
+working copy of the deck that also printed the BSIM VDSAT of one input-side
+finger of each device type. Those probes work on the schematic only, and the
+working copy was not committed, so these two columns cannot be reproduced
+from this repository. The other columns come from the committed deck.
 
 The worst case of each column over the 21 corners is listed below.
 
@@ -462,10 +463,13 @@ Each command runs
 ``signoff sim signoff/tiles.toml BENCH --samples 500 --out build/stats/BENCH``
 on the extracted netlists, reads the figure from every sample's log and
 rewrites its own bench's section of doc/mc500.rst, which is generated. The
-command stops with an error and writes nothing when signoff is missing or
-exits non-zero, when a value is missing or garbled, or when the number of
-values differs from the number of samples asked. An unmet row makes signoff
-exit non-zero, and the row's figure is then printed with the error.
+section also quotes signoff's row lines. A row that misses at 500 samples is
+written to the report all the same, and the command then ends with status 1.
+The command stops with an error and writes nothing when signoff is missing,
+when it ends non-zero without judging a row, when the per-sample folders
+(CORNER_sample_N) are missing or do not number 1 to N, when a value is
+missing or garbled, or when the number of values differs from the number of
+samples asked.
 
 ``make mc500`` was run on the layouts of the same commit as run R1 (48 s on
 8 cores). Its figures, on the extracted cells with wire resistance, are in

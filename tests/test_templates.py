@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -112,9 +113,13 @@ def test_placement_script(tmp_path):
 # the package as installed
 # ---------------------------------------------------------------------------
 def test_installed_package_finds_its_magic_script(tmp_path):
+    # a copy of the sources, so that the build leaves nothing in the work tree
+    source = tmp_path / "source"
+    shutil.copytree(ROOT / "vibra_tiles", source / "vibra_tiles", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "pyproject.toml", source)
     target = tmp_path / "site"
     install = [sys.executable, "-m", "pip", "install", "--quiet", "--no-deps", "--no-build-isolation",
-               "--disable-pip-version-check", "--target", str(target), str(ROOT)]
+               "--disable-pip-version-check", "--target", str(target), str(source)]
     run = subprocess.run(install, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
     assert (target / "vibra_tiles" / "magic" / "units.tcl").is_file()

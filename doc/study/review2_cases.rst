@@ -120,7 +120,11 @@ tt 27 C 1.8 V        overlap loss at 0.30 V, t_ov = 0.1 ns   20.1 %           tg
 ===================  ======================================  ===============  ======================
 
 The decks are in benches/study and were run one at a time with ngspice 45,
-each taking about 4 s on one core.
+each taking about 4 s on one core. Each reads the PDK's model library from
+$PDK_ROOT, which ngspice expands in the .lib line. lvt_switch_tt.sp gives the
+two power-down figures of the review table, R3-9: an off pfet_01v8_lvt 16/0.35
+leaks 16.65 nA at tt, 27 C, and one low-threshold switch (nfet 4/0.15, pfet
+16/0.35) takes 32.8 fC of gate charge a cycle, 0.164 uA at 5 MHz.
 
 ======================  ============================================
 Deck                    Command, run in benches/study
@@ -130,6 +134,7 @@ pair_vgs_ss.sp          ``ngspice -b pair_vgs_ss.sp``
 tgate_ron_tt.sp         ``ngspice -b tgate_ron_tt.sp``
 tgate_ron_ss.sp         ``ngspice -b tgate_ron_ss.sp``
 tgate_ron_lvt_ss.sp     ``ngspice -b tgate_ron_lvt_ss.sp``
+lvt_switch_tt.sp        ``ngspice -b lvt_switch_tt.sp``
 ======================  ============================================
 
 
