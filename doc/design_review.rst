@@ -109,8 +109,9 @@ The findings of the first review are listed below.
        schematics before layout, and the mirror's systematic error is designed
        under 0.1 %.
      - signoff's 40 seeds on the schematics and on the extracted cells,
-       runs M1 to M4 and S1 to S4, and the sign-off run R1 with wire
-       resistance (Reference pair and mirror, matching, sections 3 and 4).
+       runs M1 to M4 and S1 to S4, and the sign-off runs with wire
+       resistance on commits de7ff84 and b28261d (Reference pair and mirror,
+       matching, sections 3 and 4).
        All four rows are met. The mirror's systematic error is at most
        0.024 % over 21 corners on the schematic.
    * - DR-11

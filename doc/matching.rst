@@ -409,16 +409,17 @@ S4 are given below, with the headroom figures of run S3.
 Runs S2 and S4 were made with signoff's default capacitance-only
 parasitics, so their netlists carry no wiring resistance and cannot show an
 IR drop in the source or drain straps. Both cells are therefore extracted
-with parasitics "rc" in signoff/tiles.toml, and the sign-off run
-``signoff run signoff/tiles.toml`` (run R1, on the layouts of the same
-commit) gave the figures below.
+with parasitics "rc" in signoff/tiles.toml. The sign-off run
+``signoff run signoff/tiles.toml`` on commit b28261d gave the figures below,
+the same to four digits as the first run with wire resistance, on commit
+de7ff84.
 
 .. list-table::
    :header-rows: 1
    :widths: 18 22 16 14 10
 
    * - row
-     - figure, run R1
+     - figure, commit b28261d
      - corner
      - limit
      - status
@@ -444,10 +445,10 @@ commit) gave the figures below.
      - met
 
 The wiring resistance adds nothing measurable, because the A and B halves
-see the same wire. The extracted coupling capacitances of pair_ref in run R1
-show the same balance: 1.032 fF and 1.035 fF from DA and DB to the well,
-1.325 fF from each of GA and GB to the well, and 7.33 fF and 7.29 fF from DA
-and DB to S.
+see the same wire. The extracted coupling capacitances of pair_ref in the run
+on commit de7ff84 show the same balance: 1.032 fF and 1.035 fF from DA and DB
+to the well, 1.325 fF from each of GA and GB to the well, and 7.33 fF and
+7.29 fF from DA and DB to S.
 
 
 5 Long runs
@@ -471,7 +472,7 @@ when it ends non-zero without judging a row, when the per-sample folders
 missing or garbled, or when the number of values differs from the number of
 samples asked.
 
-``make mc500`` was run on the layouts of the same commit as run R1 (48 s on
+``make mc500`` was run on the layouts of commit de7ff84 (48 s on
 8 cores). Its figures, on the extracted cells with wire resistance, are in
 the generated page Mismatch statistics, long runs: the pair's sigma is
 2.018 mV (3 sigma 6.05 mV) and the mirror's 1.349 % (3 sigma 4.05 %). The

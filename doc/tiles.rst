@@ -58,7 +58,10 @@ tile; a tap strip or a spacer is placed between them.
 3 Primitives
 ============
 
-The primitives are built from the units and are listed below.
+The primitives are built from the units and are listed below. Each is a laygo2
+template whose boundary is its full extent, rings included, and whose pins are
+its ports. A placed primitive is written to GDS as a subcell that keeps its
+own port labels.
 
 ==========  ===================================================================
 primitive   construction
@@ -78,19 +81,32 @@ caparray    MiM units dealt point-symmetrically over an array with an even
             the rows, with a DUM trunk between the bottom-plate and top-plate
             bundles; the trunk order turns over from channel to channel
 switch      transmission gate and its clock inverter, NMOS row over a p-tap,
-            PMOS row under an n-tap; the low-threshold variant uses lvt
-            devices in the gate and standard devices in the inverter
-guardring   four overlapping segments of tap, li1 and met1 around a box, with
-            the n-well over the whole ring for an n-tap ring
+            PMOS row under an n-tap, each device with its own W, L and finger
+            count; the low-threshold variant uses lvt devices in the gate and
+            standard devices in the inverter
+guardring   closed rings of tap, li1 and met1 around a box, each drawn as four
+            overlapping segments; a p-tap ring alone, or an n-tap ring with
+            the n-well over everything inside it and a p-tap ring outside it;
+            each ring has its port on a met2 tab joined to the ring's met1 by
+            a via1
+ringcell    a pair or mirror placed inside guard rings; the innermost ring
+            shares the well or substrate of the bodies, so it carries the
+            port B and the body straps are joined to it by met1; the outer
+            p-tap ring of a PMOS primitive carries VSUB
 ==========  ===================================================================
+
+A device kind is given as nfet or nmos, pfet or pmos, and any other kind is
+refused when the primitive is made. A multi-finger switch device needs an L
+of 0.3 um or more, because the generator staggers the gate contacts of
+shorter fingers and the unit refuses them.
 
 4 Cells signed off
 ==================
 
 The cells of signoff/tiles.toml are listed below with the areas of the
-sign-off run ``signoff run signoff/tiles.toml`` (run R3, on the commit that
-added mirror_1to2, 25 s on 8 cores). Every cell is clean in drc, lvs and pex
-in that run, and its last line was SIGNOFF PASS.
+sign-off run ``signoff run signoff/tiles.toml`` on commit b28261d (32 s on 8
+cores, through ``make signoff``). Every cell is clean in drc, lvs and pex in
+that run, and its last line was SIGNOFF PASS.
 
 ===========================  =====================================  =========
 cell                         contents                               area, um2
@@ -109,34 +125,52 @@ mirror_1to2                  1:2 mirror, 4 in and 8 out units       805.15
 caps_ref                     Cs and Ci a side, 6:6:20:20 units      12864
 switch_svt                   transmission gate, standard devices    45.04
 switch_lvt                   transmission gate, lvt devices         45.04
-ring_pair_ref                pair_ref in an n-tap ring              345.33
+switch_svt_nf2               transmission gate, 2 fingers a device  32.38
+ring_pair_ref                pair_ref in an n-tap and a p-tap ring  422.28
 ring_mirror_ref              mirror_ref in a p-tap ring             824.23
+demo_placement               the README's placement example         7865.7
 ===========================  =====================================  =========
 
 The matching rows of the reference pair and mirror are reported in Reference
 pair and mirror, matching. caps_ref spends most of its area on its routing
-channels and its dummy ring (52 active units of 91.7 fF in 12864 um2).
+channels and its dummy ring (52 active units of 91.7 fF in 12864 um2, 17.7 %
+of it active MiM). Its trunk coupling, the balance of its halves and its area
+stand in signoff/pending as rows to be mended in the integrator1 layout.
 
 5 Own checks
 ============
 
 The centroid check groups the units of a matched cell by the net that their
 drain (or a capacitor's top plate) reaches through the drawn metal, traced
-from the port labels, and fails when two group centroids lie more than one
-placement pitch apart in x or y. The ring check takes the tap and li1 pieces
-outside the guarded box and fails unless each is one polygon with one hole
-that holds every gate. The capacitor-ratio check sums the MiM units and the
-wiring between the two plates of each group in the extracted netlist.
+from the port labels of the top cell, and fails when two group centroids lie
+more than one placement pitch apart in x or y. A finger on a net outside the
+given groups, or one whose drain reaches no port, fails the check with its
+position, and so does a port label with no drawn metal under it.
 
-The figures of these checks on the layouts of run R3 are listed below.
+The ring check is given the box of the guarded primitive and the port of each
+ring. Tap and li1 lying wholly inside the box belong to the primitive, so a
+tap of the primitive that reaches out of the box fails as a broken ring.
+Every other piece of tap and of li1 must be one polygon with one hole that
+holds every gate of the cell. Each port label must reach exactly one tap ring
+through metal, contacts and li1, and every tap ring must be reached by
+exactly one port.
+
+The capacitor-ratio check sums the MiM units and the wiring between the two
+plates of each group in the extracted netlist. A device line multiplies by
+its m and mult, and a zero or negative count, or a size with a unit suffix,
+is refused.
+
+The figures of these checks on the layouts of commit b28261d are listed
+below.
 
 ==================  =============================================  ==========
 check               figure                                         limit
 ==================  =============================================  ==========
 centroid            pair_ref, mirror_ref, mirror_1to2, caps_ref:   0.46, 0.34
-                    0 um in x and y
-ring                ring_pair_ref, ring_mirror_ref: 1 piece, 1     1, 1
-                    hole, every gate inside, tap and li1
+                    0 um in x and y, no unmatched finger
+ring                ring_mirror_ref: 1 ring, port B; ring_pair_ref:  1 hole,
+                    2 rings, ports B and VSUB; each ring one        one port
+                    piece with one hole and every gate inside       a ring
 capacitor ratio     Ci+/Cs+ 3.33875, Ci-/Cs- 3.33892 against 10/3  0.5 %
                     (+0.163 % and +0.168 %)
 ==================  =============================================  ==========
@@ -144,13 +178,19 @@ capacitor ratio     Ci+/Cs+ 3.33875, Ci-/Cs- 3.33892 against 10/3  0.5 %
 A hand calculation from the wiring capacitance between the plates of each
 group in the same extracted netlist (93.2 fF for each Ci, 27.0 fF for each
 Cs) gives (20 x 91.67 + 93.2) / (6 x 91.67 + 27.0) = 3.3387, which agrees
-with the script.
+with the script. The unit value of 91.67 fF was compared with the PDK model:
+``ngspice -b benches/mim_unit.sp`` gives 91.666 fF for one 6.62 um unit at
+tt, and a test holds the two within 0.5 %.
+
+LVS cannot see a cut tie of the outer p-tap ring around the PMOS pair,
+because nothing else in ring_pair_ref sits on the substrate. The ring check
+stands in for it there.
 
 6 Planted faults
 ================
 
 The faults below are patches under tests/faults, applied by signoff to a copy
-of the project. Each was caught in run R3.
+of the project. Each was caught in the run of commit b28261d.
 
 =============  ====================================================  ============
 fault          change                                                caught by
@@ -158,5 +198,8 @@ fault          change                                                caught by
 pair_swap      the first A and B units of the pair's row 0 swapped   centroid
                                                                      check
 ring_gap       the left segment of every guard ring left out         ring check
+ring_tie_cut   the via1 under the innermost ring's port tab left     lvs
+               out
+ring_tie_cut   the same patch                                        ring check
 spacing_cut    the met1 spacing rule m1.2 in tech.py cut to 100 nm   drc
 =============  ====================================================  ============

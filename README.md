@@ -42,8 +42,10 @@ where each primitive is a subcell with its own labels, and the schematic
 layouts` runs it, and `demo_placement` is a cell of `signoff/tiles.toml`.
 
 ```python
+# ---------------------------------------------------------------------------
+# demo_placement.py: ringed PMOS pair beside a 6:20 capacitor array
+# ---------------------------------------------------------------------------
 from laygo2.object.database import Design
-
 from vibra_tiles import place
 from vibra_tiles.grid import placement_grid
 from vibra_tiles.primitives import CapArray, GuardRing, Pair
@@ -51,14 +53,13 @@ from vibra_tiles.primitives import CapArray, GuardRing, Pair
 pair = Pair("demo_pair", "pfet", w=4.0, l=1.0, units=4)
 caps = CapArray("demo_caps", {"S": 6, "I": 20}, rows=2, w=6.62, l=6.62)
 paths = place.draw(pair, caps)
-pair_template, caps_template = pair.template(paths), caps.template(paths)
-ring = GuardRing("demo_ring", "ntap", pair_template.size(), ports=("B", "VSUB"))
+ring = GuardRing("demo_ring", "ntap", pair.template(paths).size(), ports=("B", "VSUB"))
 
 grid = placement_grid()
 design = Design(name="demo_placement", libname="demo")
 around = design.place(ring.template().generate(name="ring"), grid, [0, 0])
-inside = design.place(pair_template.generate(name="pair"), grid, ring.hole)
-beside = design.place(caps_template.generate(name="caps"), grid, grid.mn.bottom_right(around) + [4, 0])
+inside = design.place(pair.template(paths).generate(name="pair"), grid, ring.hole)
+beside = design.place(caps.template(paths).generate(name="caps"), grid, grid.mn.bottom_right(around) + [4, 0])
 place.expose(design, around, inside, beside)
 place.write(design, paths, ring, pair, caps)
 ```
@@ -86,6 +87,8 @@ The project needs the following on the machine.
 `signoff run signoff/tiles.toml` signs off the tiles. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, the one list of what is unmet.
+Its rows of the project's own keys (`release1:KIND:NAME`, such as
+`release1:view:lef`) list what release 1 has not built or not met yet.
 
 laygo2 imports pyyaml but does not declare it, so `pyproject.toml` pins pyyaml
 itself. laygo2's own GDS export is not used, and `vibra_tiles/gds.py` writes
