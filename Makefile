@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 # the tree at hand, never an installed copy, so that a patched copy runs its own code
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
+.PHONY: all lut sizes study-ota layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
 
 all: signoff
 
@@ -21,6 +21,22 @@ all: signoff
 $(STAMP): pyproject.toml
 	@$(STAGE) venv tools/venv $(PYTHON) $(VENV)
 	@touch $@
+
+# ---------------------------------------------------------------------------
+# sizing: gm/ID tables, sizes.toml and the ota netlist
+# ---------------------------------------------------------------------------
+JOBS ?= 2
+
+lut: $(STAMP)
+	@$(STAGE) lut $(PY) -m vibra_tiles.sizing.lut --jobs $(JOBS)
+
+sizes: lut
+	@$(STAGE) sizes $(PY) -m vibra_tiles.sizing.ota --jobs $(JOBS)
+
+# the ota step in the charge-transfer network at four corners, outside CI
+study-ota:
+	@cd benches/study && for deck in ota_step_tt ota_step_ss_cold_low ota_step_ss_hot_low ota_step_ff_cold_high; do \
+	    echo "== $$deck"; ngspice -b $$deck.sp 2>&1 | grep -E '^(error_pct|idd_ua) |step$$' || exit 1; done
 
 # ---------------------------------------------------------------------------
 # build
@@ -64,7 +80,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 
-test: pytest check-centroid check-ring check-capratio signoff
+test: pytest sizes check-centroid check-ring check-capratio signoff
 	@$(MAKE) --no-print-directory pending
 	@echo "== verdict of signoff run signoff/tiles.toml"
 	@tail -n 1 build/signoff-tiles.txt

@@ -367,3 +367,86 @@ that shows it.
        and the substrate.
      - The ring check fails the cell.
      - test_shorted_rings
+
+5 Sizing of the ota
+===================
+
+The sizing fixes the ota's topology, so the plan (architecture, sections 6
+and 7) was to be handed to a fresh reviewer before any sizing code. No helper
+could be started on this machine, so no fresh review was run, and
+release1:review:sizing stays in signoff/pending. The cases below were worked
+through the plan instead, each with the run or test that shows it. The runs
+are `make sizes` and `make study-ota` on the commit that adds the sizing
+(ota sizing study, sections 3 and 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - case
+     - outcome
+     - test or run
+   * - SZ-1
+     - The folding-source gates are driven through coupling capacitors, and
+       their DC level must be refreshed by switches, but the ota ports of the
+       design description had no clock. The switched-capacitor CMFB also
+       needs the loads' nominal gate level as its reference.
+     - The ota takes ph1 (refresh while ph1 is high) and gives cmbias
+       (integrator1 design description, section 1).
+     - test_ota_netlist_devices checks the port list of cells/ota.spice.
+   * - SZ-2
+     - An NMOS refresh switch alone passing the folding gate level (about
+       0.7 V) at ss, -40 C, 1.62 V keeps about 0.9 V of gate drive against a
+       threshold raised by the body effect, so it barely conducts.
+     - The refresh switch is a transmission gate. Its level range per corner
+       is written to sizes.toml (0.53 to 0.71 V over 21 corners).
+     - make sizes; the resistance over 21 corners is open
+       (release1:sizing:refresh_switch).
+   * - SZ-3
+     - Each refresh samples kT/C noise on the folding gate, about 90 uV rms
+       on 0.5 pF. Referred to the summing node it is an offset of about
+       50 uV rms a side that changes every period, so it is noise per sample
+       that no density bench sees.
+     - Kept for the loop model (release1:model:refresh_noise).
+     - Hand calculation only.
+   * - SZ-4
+     - The bias sinks sit at a larger VDS than the cascoded reference and
+       carry about 8 % more. The tail then took 19.5 uA instead of 18 uA, the
+       cascode branches 1.3 uA instead of 2 uA, and cmbias sat 30 mV from the
+       gate level the loads needed.
+     - The tail's finger count is set from its measured finger current at
+       tt. cmbias still sits up to 26.4 mV off at ff_hot_high.
+     - make sizes (cmbias_error_mv per corner in sizes.toml);
+       release1:sizing:cmbias_offset.
+   * - SZ-5
+     - vsum comes from one diode-connected pfet at a higher density than an
+       input finger. The tail must keep its VDSAT plus margin with the
+       summing node at vsum + 70 mV at every corner.
+     - vsum spans 0.20 V (sf_cold_low) to 0.81 V over 21 corners, and no
+       saturated device falls under the 50 mV margin.
+     - make sizes (least headroom 64.3 mV, load_a at sf_cold_low, outputs at
+       -0.5 V, summing node at vsum - 70 mV);
+       test_headroom_just_past_margin_fails.
+   * - SZ-6
+     - With the load drains held about 0.35 V under vdd, the pmos cascode at
+       1.62 V and 125 C kept 10 to 30 mV of headroom with its output at
+       +0.25 V.
+     - pcas_drop shortened from 4 um to 2 um, which moves the load drains up.
+     - make sizes (no device under the margin).
+   * - SZ-7
+     - The sizing's settling model counts the kick, the slew on the boosted
+       side and linear settling, but not the boost's turn-off. On an earlier
+       netlist with 8 input fingers the study step at ss_hot_low left
+       0.128 % with a boost ratio of 4, 0.083 % with 5 and 0.027 % with 6.
+     - The boost ratio is the targets' choice (6). The model's prediction is
+       2.0 times the study at tt and 4.7 times at ss_hot_low.
+     - make study-ota against make sizes (ota sizing study, section 4);
+       release1:sizing:settle_model.
+   * - SZ-8
+     - Linear interpolation between table points 50 mV apart read a drain
+       current 22 % high below threshold at an off-grid point.
+     - Currents and conductances are interpolated as logarithms. The table
+       points used by the sizing agree with direct operating points of the
+       drawn devices within 2.2 %.
+     - test_table_against_direct_op_off_grid; table_check in sizes.toml.

@@ -26,9 +26,17 @@ inp, inn        summing nodes (OTA inputs)
 outp, outn      differential output
 cmfb            common-mode control from the switched-capacitor CMFB
 vsum            summing-node common-mode reference (replica output)
+cmbias          nominal gate level of the loads, the cmfb's reference
+ph1             refresh clock of the coupled folding-source gates
 en_bias,        enables, bias first
 en_amp
 ==============  =========================================================
+
+The folding sources are driven from the summing nodes through coupling
+capacitors, and their gates are returned to the bias level by switches while
+ph1 is high, so the ota takes ph1. The switched-capacitor CMFB in integrator1
+needs the loads' nominal gate level as its reference, which the ota gives on
+cmbias.
 
 The integrator1 port table of the architecture is kept. Its analog inputs carry
 the common-mode conditions below.

@@ -1,0 +1,223 @@
+# ---------------------------------------------------------------------------
+# test_sizing.py: tables, headroom, settling model and the ota netlist
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+
+import pytest
+
+from vibra_tiles.sizing import cmfb, lut, ota, spice
+from vibra_tiles.sizing.devices import Device, SizingError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+NFET_SLICE = os.path.join(CASES, "lut_nfet_l0p5_slice.txt")
+PFET_SLICE = os.path.join(CASES, "lut_pfet_l0p5_slice.txt")
+
+
+# ---------------------------------------------------------------------------
+# tables
+# ---------------------------------------------------------------------------
+def _direct(kind, vgs, vds, vsb, workdir):
+    sign = 1 if kind == "nfet" else -1
+    deck = (spice.header("one finger", "tt", 27)
+            + f"Vg g 0 {sign * vgs}\nVd d 0 {sign * vds}\nVb b 0 {-sign * vsb}\n"
+            + f"Xm d g 0 b {spice.MODELS[kind]} w={lut.FINGER_W[kind]} l=0.5\n"
+            + ".control\nop\nlet idd = abs(i(Vd))\n"
+            + f"print idd @m.xm.m{spice.MODELS[kind]}[gm]\n.endc\n.end\n")
+    found = spice.values(spice.run(deck, str(workdir), "direct"))
+    return found["idd"], found[f"@m.xm.m{spice.MODELS[kind]}[gm]"]
+
+
+@pytest.mark.parametrize("kind,path,vgs,vds,vsb", [
+    ("nfet", NFET_SLICE, 0.633, 0.37, 0.1),
+    ("pfet", PFET_SLICE, 0.987, 0.43, 0.1),
+])
+def test_table_against_direct_op_off_grid(tmp_path, kind, path, vgs, vds, vsb):
+    point = lut.Table(path).lookup(0.5, vgs, vds, vsb)
+    current, gm = _direct(kind, vgs, vds, vsb, tmp_path)
+    assert point["id"] == pytest.approx(current, rel=0.05)
+    assert point["gm"] == pytest.approx(gm, rel=0.05)
+
+
+def test_table_vgs_for_inverts_lookup():
+    table = lut.Table(NFET_SLICE)
+    vgs = table.vgs_for(0.5, 1e-6, 0.25)
+    assert table.lookup(0.5, vgs, 0.25)["id"] == pytest.approx(1e-6, rel=0.02)
+
+
+def test_table_refuses_points_outside():
+    table = lut.Table(NFET_SLICE)
+    with pytest.raises(lut.TableError, match="outside"):
+        table.lookup(0.5, 1.5, 0.3)
+    with pytest.raises(lut.TableError, match="not a table length"):
+        table.lookup(1.0, 0.6, 0.3)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(lut.TableError, match="no table"):
+        lut.Table(str(tmp_path / "nfet_w2_tt_27.npz"))
+
+
+def test_garbled_table_fails(tmp_path):
+    lines = open(NFET_SLICE).read().splitlines()
+    lines[20] = "0.1 0.2 three"
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(lut.TableError, match="not a number row"):
+        lut.Table(str(garbled))
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(open(NFET_SLICE).read().splitlines()[:-5]) + "\n")
+    with pytest.raises(lut.TableError, match="rows, expected"):
+        lut.Table(str(short))
+    binary = tmp_path / "binary.npz"
+    binary.write_bytes(b"not an archive")
+    with pytest.raises(lut.TableError, match="not a table"):
+        lut.Table(str(binary))
+
+
+# ---------------------------------------------------------------------------
+# targets
+# ---------------------------------------------------------------------------
+def test_missing_targets_fail(tmp_path):
+    with pytest.raises(SizingError, match="no targets file"):
+        ota.load_targets(str(tmp_path / "targets.toml"))
+
+
+def test_garbled_targets_fail(tmp_path):
+    text = open(ota.TARGETS).read()
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(text.replace("tau_ns        = 4.5", "tau_ns        = 4.5 ns"))
+    with pytest.raises(SizingError, match="not TOML"):
+        ota.load_targets(str(garbled))
+    missing = tmp_path / "missing.toml"
+    missing.write_text(text.replace("tau_ns        = 4.5", ""))
+    with pytest.raises(SizingError, match="tau_ns is missing"):
+        ota.load_targets(str(missing))
+    negative = tmp_path / "negative.toml"
+    negative.write_text(text.replace("coupling      = 0.87", "coupling      = 1.2"))
+    with pytest.raises(SizingError, match="coupling"):
+        ota.load_targets(str(negative))
+
+
+# ---------------------------------------------------------------------------
+# headroom
+# ---------------------------------------------------------------------------
+def _devices():
+    return {name: Device("pfet" if name.startswith(("tail", "input", "load", "pcas", "pbias_diode",
+                                                    "ncas_source", "vsum_diode", "cm_diode")) else "nfet",
+                         2.0, 0.5, 1, name) for name in ota.SATURATED}
+
+
+def _point(devices, margins):
+    point = {}
+    for name, device in devices.items():
+        probe = ota._probe(name, device).lower()
+        margin = margins.get(name, 0.3)
+        point[f"{probe}[vds]"] = 0.1 + margin
+        point[f"{probe}[vdsat]"] = -0.1 if device.kind == "pfet" else 0.1
+    return point
+
+
+def test_headroom_just_past_margin_fails():
+    devices = _devices()
+    inside = {"c": {"nominal": {}, "low_plus": _point(devices, {"tail": 0.051})}}
+    least, short = ota.headroom(inside, devices, 0.05)
+    assert least[1] == "tail" and least[0] == pytest.approx(0.051)
+    assert short == []
+    past = {"c": {"nominal": {}, "low_plus": _point(devices, {"tail": 0.049})}}
+    least, short = ota.headroom(past, devices, 0.05)
+    assert [(row[1], row[2], row[3]) for row in short] == [("tail", "c", "low_plus")]
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_headroom_picks_the_worst_corner_in_either_order(order):
+    devices = _devices()
+    margins = {"first": {"fold_a": 0.08}, "second": {"pcas_b": 0.07}}
+    points = {corner: {"nominal": {}, "high_minus": _point(devices, margins[corner])} for corner in order}
+    least, _ = ota.headroom(points, devices, 0.05)
+    assert least[1:3] == ("pcas_b", "second")
+    assert least[0] == pytest.approx(0.07)
+
+
+def test_headroom_without_points_fails():
+    with pytest.raises(SizingError):
+        ota.headroom({}, _devices(), 0.05)
+
+
+def test_headroom_with_a_device_missing_fails():
+    devices = _devices()
+    point = _point(devices, {})
+    del point[f"{ota._probe('tail', devices['tail']).lower()}[vds]"]
+    with pytest.raises(SizingError, match="no vds of tail"):
+        ota.headroom({"c": {"low_zero": point}}, devices, 0.05)
+
+
+# ---------------------------------------------------------------------------
+# slewing model
+# ---------------------------------------------------------------------------
+def test_settle_against_hand_calculation():
+    # beta 1/2, c_out 1 pF, kick 0.1875 V at the summing node and 0.125 V at
+    # the output, linear range 0.2 V, slew (0.125 + 0.25 - 0.2) V at 82 uA/pF,
+    # tau 10 ns, 0.2 V x exp(-(40 - 2.134) / 10) left of 0.25 V
+    p = {"cs": 0.5e-12, "ci": 1e-12, "cp": 0.5e-12, "cl": 0.5e-12, "step": 0.5, "time": 40e-9,
+         "gm_eff": 200e-6, "gm_input": 100e-6, "tail": 20e-6, "cascode": 2e-6,
+         "boost_ratio": 4, "bleed": 0.0, "path": 0.0}
+    result = ota.settle(p)
+    assert result["kick_out"] == pytest.approx(0.125)
+    assert result["t_slew"] == pytest.approx(0.175 / 82e-6 * 1e-12)
+    assert result["tau"] == pytest.approx(10e-9)
+    assert result["error_pct"] == pytest.approx(100 * 0.2 * math.exp(-(40e-9 - 2.1341e-9) / 10e-9) / 0.25,
+                                                rel=1e-3)
+    assert result["error_pct"] == pytest.approx(1.814, rel=1e-3)
+
+
+def test_settle_boost_and_current_shorten_the_slew():
+    p = {"cs": 0.5e-12, "ci": 1e-12, "cp": 0.5e-12, "cl": 0.5e-12, "step": 0.5, "time": 40e-9,
+         "gm_eff": 200e-6, "gm_input": 100e-6, "tail": 20e-6, "cascode": 2e-6,
+         "boost_ratio": 4, "bleed": 0.0, "path": 0.0}
+    weak = ota.settle(dict(p, boost_ratio=1))
+    assert weak["t_slew"] > ota.settle(p)["t_slew"]
+    assert weak["error_pct"] > ota.settle(p)["error_pct"]
+
+
+# ---------------------------------------------------------------------------
+# cmfb capacitors
+# ---------------------------------------------------------------------------
+def test_cmfb_capacitors():
+    result = cmfb.size(40.0)
+    assert result["sense_ff"] >= 1.5 * 40.0 / 2
+    assert 0 < result["decay_per_period"] < 1
+    assert result["decay_per_period"] ** result["periods_to_1mv"] <= 1 / 50
+    with pytest.raises(SizingError):
+        cmfb.size(0.0)
+
+
+# ---------------------------------------------------------------------------
+# the rendered ota
+# ---------------------------------------------------------------------------
+def test_ota_netlist_is_rendered_from_sizes():
+    rendered = ota.netlist(ota.devices_from_sizes())
+    assert rendered == open(ota.NETLIST).read()
+
+
+def test_ota_netlist_devices():
+    text = open(ota.NETLIST).read()
+    assert "m=" not in text
+    models = set(re.findall(r"sky130_fd_pr__\w+", text))
+    assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
+    header = re.search(r"^\.subckt ota (.*)$", text, re.M).group(1).split()
+    assert header == list(ota.PORTS)
+    devices = ota.devices_from_sizes()
+    for name, device in devices.items():
+        if device.kind != "mim":
+            assert len(re.findall(rf"^X{name}_f\d+ ", text, re.M)) == device.fingers
+
+
+def test_garbled_sizes_fail(tmp_path):
+    broken = tmp_path / "sizes.toml"
+    broken.write_text("[device.tail]\nkind = \"pfet\"\nw = 4\n")
+    with pytest.raises(SizingError, match="lacks"):
+        ota.devices_from_sizes(str(broken))
+    with pytest.raises(SizingError, match="no sizes file"):
+        ota.devices_from_sizes(str(tmp_path / "none.toml"))

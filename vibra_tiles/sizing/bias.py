@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# bias.py: reference, cascode gates, vsum and the cmfb level
+# ---------------------------------------------------------------------------
+from vibra_tiles.sizing.devices import Device, SizingError
+
+LOGIC = {"nfet": (0.42, 0.15), "pfet": (1.0, 0.15)}
+CLAMP_W, CLAMP_L = 0.42, 0.15
+
+# The cascode and vsum levels come from narrow long devices, whose sizes were
+# chosen against the 21-corner headroom check. ncas_drop sets the folding
+# nodes near 0.2 V, pcas_drop the load drains about 0.25 V under vdd, and
+# vsum_diode sits 0.2 to 0.3 V above one input finger's VSG.
+NCAS_DROP = (0.42, 4.0)
+PCAS_DROP = (1.0, 2.0)
+VSUM_DIODE = (1.0, 4.0)
+
+
+def size(targets, finger_w):
+    supply, choices = targets["supply"], targets["choices"]
+    unit = supply["unit_ua"]
+    reference = supply["ibias_ua"] / unit
+    if reference < 1 or abs(reference - round(reference)) > 1e-9:
+        raise SizingError(f"ibias {supply['ibias_ua']} uA is not a whole number of {unit} uA fingers")
+    wn, wp = finger_w["nfet"], finger_w["pfet"]
+    ln, lp = choices["l_fold"], choices["l_pmos"]
+    devices = {
+        # reference, cascoded so that its drain sits where the folding drains do
+        "ref":          Device("nfet", wn, ln, int(round(reference)), "reference diode, vbn"),
+        "ref_cascode":  Device("nfet", wn, choices["l_ncas"], 1, "reference cascode"),
+        "pbias_sink":   Device("nfet", wn, ln, 1, "pmos bias sink"),
+        "pbias_diode":  Device("pfet", wp, lp, 1, "pmos bias diode, vbp"),
+        "ncas_source":  Device("pfet", wp, lp, 1, "nmos cascode bias source"),
+        "ncas_diode":   Device("nfet", wn, choices["l_ncas"], 1, "nmos cascode gate diode, vcn"),
+        "ncas_drop":    Device("nfet", *NCAS_DROP, 1, "folding-node replica, triode"),
+        "pcas_sink":    Device("nfet", wn, ln, 1, "pmos cascode bias sink"),
+        "pcas_diode":   Device("pfet", wp, choices["l_pcas"], 1, "pmos cascode gate diode, vcp"),
+        "pcas_drop":    Device("pfet", *PCAS_DROP, 1, "load-drain replica, triode"),
+        "vsum_diode":   Device("pfet", *VSUM_DIODE, 1, "input replica, vsum"),
+        "vsum_sink":    Device("nfet", wn, ln, 1, "vsum sink"),
+        "cm_diode":     Device("pfet", wp, lp, 1, "cmfb level, cmbias"),
+        "cm_sink":      Device("nfet", wn, ln, 1, "cmfb level sink"),
+    }
+    for name, kind in (("bias", "p"), ("bias", "n"), ("amp", "p"), ("amp", "n"), ("ph1", "p"), ("ph1", "n")):
+        model = "pfet" if kind == "p" else "nfet"
+        devices[f"inv_{name}_{kind}"] = Device(model, *LOGIC[model], 1, f"{name} inverter")
+    for name, kind, role in (("clamp_ibias", "nfet", "ibias to vss while en_bias is low"),
+                             ("clamp_vbp", "pfet", "vbp to vdd while en_bias is low"),
+                             ("clamp_vcn", "nfet", "vcn to vss while en_amp is low"),
+                             ("clamp_vcp", "pfet", "vcp to vdd while en_amp is low"),
+                             ("clamp_vbt", "pfet", "tail gate to vdd while en_amp is low"),
+                             ("pass_vbt_n", "nfet", "vbp to the tail gate"),
+                             ("pass_vbt_p", "pfet", "vbp to the tail gate")):
+        devices[name] = Device(kind, CLAMP_W, CLAMP_L, 1, role)
+    # every sink is one finger at the unit current
+    branches = sum(1 for device in devices.values() if device.role.endswith(("sink", "source")))
+    return devices, supply["ibias_ua"] + branches * unit

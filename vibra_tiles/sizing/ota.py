@@ -1,0 +1,551 @@
+# ---------------------------------------------------------------------------
+# ota.py: sizing of the pseudo class-AB folded-cascode ota
+# ---------------------------------------------------------------------------
+import argparse
+import math
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+from vibra_tiles.checks.capratio import mim_ff
+from vibra_tiles.netlist import render
+from vibra_tiles.sizing import bias, cmfb, lut, spice
+from vibra_tiles.sizing.devices import Device, SizingError
+
+DESIGN = os.path.join(spice.ROOT, "design", "integrator1")
+TARGETS = os.path.join(DESIGN, "targets.toml")
+SIZES = os.path.join(DESIGN, "sizes.toml")
+NETLIST = os.path.join(spice.ROOT, "cells", "ota.spice")
+WORK = os.path.join(spice.ROOT, "build", "sizing")
+
+PORTS = ("vdd", "vss", "ibias", "inp", "inn", "outp", "outn", "cmfb", "vsum", "cmbias",
+         "ph1", "en_bias", "en_amp")
+SIDES = ({"name": "a", "input": "inp", "fold": "fold_a", "gate": "gate_a", "output": "outn",
+          "load": "load_a", "boost": "boost_a"},
+         {"name": "b", "input": "inn", "fold": "fold_b", "gate": "gate_b", "output": "outp",
+          "load": "load_b", "boost": "boost_b"})
+SIDED = ("input", "fold", "couple", "refresh_n", "refresh_p", "ncas", "load", "pcas",
+         "sense", "sense_mirror", "boost_diode", "boost", "bleed")
+# devices that must stay saturated at every corner and condition
+SATURATED = ("tail", "input_a", "input_b", "fold_a", "fold_b", "ncas_a", "ncas_b", "load_a",
+             "load_b", "pcas_a", "pcas_b", "ref", "ref_cascode", "pbias_sink", "pbias_diode",
+             "ncas_source", "ncas_diode", "pcas_sink", "pcas_diode", "vsum_sink", "vsum_diode",
+             "cm_sink", "cm_diode")
+# devices whose table point is checked against a direct operating point
+CHECKED = ("input_a", "fold_a", "tail", "load_a", "ncas_a", "pcas_a")
+REFRESH_W, REFRESH_L = 1.0, 0.15
+BLEED_W, BLEED_L = 1.0, 1.0
+
+SECTIONS = {
+    "supply": ("current_ua", "ibias_ua", "unit_ua"),
+    "settling": ("tau_ns", "step_v", "time_ns", "error_pct"),
+    "noise": ("white_nv",),
+    "gain": ("least_db",),
+    "caps": ("cs_pf", "ci_pf", "cp_pf", "load_pf", "path_kohm"),
+    "levels": ("vcm", "dv_v", "out_diff_v", "headroom_v"),
+    "choices": ("input_gmid", "coupling", "cascode_ua", "boost_ratio", "l_input", "l_fold", "l_ncas",
+                "l_pcas", "l_pmos", "l_boost"),
+}
+
+
+# ---------------------------------------------------------------------------
+# targets
+# ---------------------------------------------------------------------------
+def load_targets(path=TARGETS):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError as error:
+        raise SizingError(f"no targets file at {path}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML ({error})") from error
+    for section, keys in SECTIONS.items():
+        if section not in data:
+            raise SizingError(f"{path}: no [{section}] section")
+        for key in keys:
+            value = data[section].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SizingError(f"{path}: [{section}] {key} is missing or not a number")
+            if value <= 0:
+                raise SizingError(f"{path}: [{section}] {key} = {value} must be positive")
+    if not 0 < data["choices"]["coupling"] < 1:
+        raise SizingError(f"{path}: coupling must lie between 0 and 1")
+    return data
+
+
+# ---------------------------------------------------------------------------
+# slewing and settling of one half
+# ---------------------------------------------------------------------------
+def settle(p):
+    """Kick, slew and linear settling of a step in the charge-transfer phase; SI units.
+
+    p holds cs, ci, cp (with the ota's own input), cl, step (differential),
+    time, gm_eff, gm_input, tail, cascode, boost_ratio, bleed and path (ohm).
+    The boost is taken as off once the input pair is back in its linear range.
+    """
+    total = p["cs"] + p["cp"]
+    beta = p["ci"] / (p["ci"] + total)
+    c_out = p["cl"] + p["ci"] * total / (p["ci"] + total)
+    half = p["step"] / 2
+    plate = half * p["ci"] / p["cs"]
+    kick_sum = plate * p["cs"] / (total + p["ci"] * p["cl"] / (p["ci"] + p["cl"]))
+    kick_out = kick_sum * p["ci"] / (p["ci"] + p["cl"])
+    linear = p["tail"] / (2 * p["gm_input"]) / beta
+    rising = p["cascode"] + p["boost_ratio"] * max(p["tail"] - p["bleed"], 0.0)
+    slew_rate = rising / c_out
+    t_slew = max(kick_out + half - linear, 0.0) / slew_rate
+    tau = c_out / (beta * p["gm_eff"]) + p["path"] * p["cs"]
+    remaining = min(linear, kick_out + half) * math.exp(-max(p["time"] - t_slew, 0.0) / tau)
+    return {"beta": beta, "c_out": c_out, "kick_out": kick_out, "linear": linear,
+            "slew_rate": slew_rate, "t_slew": t_slew, "tau": tau,
+            "error_pct": 100 * remaining / half}
+
+
+# ---------------------------------------------------------------------------
+# sizing from the tables
+# ---------------------------------------------------------------------------
+def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
+    supply, choices, caps = targets["supply"], targets["choices"], targets["caps"]
+    unit = supply["unit_ua"] * 1e-6
+    finger_w = {kind: table.w for kind, table in tables.items()}
+    devices, bias_ua = bias.size(targets, finger_w)
+    nfet, pfet = tables["nfet"], tables["pfet"]
+
+    # folding sources carry the budget left by the bias
+    if fold_fingers is None:
+        fold_fingers = int((supply["current_ua"] - bias_ua) / 2 / supply["unit_ua"])
+    cascode = int(round(choices["cascode_ua"] / supply["unit_ua"]))
+    # a tail finger carries more than the unit when its mirror sink sits at a larger VDS
+    tail = round(2 * (fold_fingers - cascode) * supply["unit_ua"] / (tail_finger_ua or supply["unit_ua"]))
+    if tail < 2:
+        raise SizingError(f"{supply['current_ua']} uA leaves no tail current")
+    fold_vds = 0.25
+    vbn = nfet.vgs_for(choices["l_fold"], unit, fold_vds)
+    fold = nfet.lookup(choices["l_fold"], vbn, fold_vds)
+
+    # input fingers at the aimed gm/ID
+    input_current = None
+    for step in range(1, 400):
+        current = 0.05e-6 * step
+        vsg = pfet.vgs_for(choices["l_input"], current, 0.6)
+        point = pfet.lookup(choices["l_input"], vsg, 0.6)
+        if point["gm"] / point["id"] < choices["input_gmid"]:
+            break
+        input_current = current
+    if input_current is None:
+        raise SizingError(f"no input density reaches gm/ID {choices['input_gmid']}")
+    input_fingers = math.ceil(tail * unit / 2 / input_current)
+    per_input = tail * unit / 2 / input_fingers
+    vsg_input = pfet.vgs_for(choices["l_input"], per_input, 0.6)
+    pair = pfet.lookup(choices["l_input"], vsg_input, 0.6)
+
+    # coupling capacitor against the folding gates
+    gate_ff = fold_fingers * fold["cgg"] * 1e15
+    couple_ff = choices["coupling"] / (1 - choices["coupling"]) * gate_ff
+    side = cmfb.mim_side(couple_ff)
+    coupling = mim_ff(side, side) / (mim_ff(side, side) + gate_ff)
+
+    # loads and the cmfb that drives their gates
+    vsg_load = pfet.vgs_for(choices["l_pmos"], unit, 0.3)
+    load = pfet.lookup(choices["l_pmos"], vsg_load, 0.3)
+    cm = cmfb.size(2 * cascode * load["cgg"] * 1e15)
+
+    sided = {
+        "input": Device("pfet", pfet.w, choices["l_input"], input_fingers, "input pair, body at tail"),
+        "fold": Device("nfet", nfet.w, choices["l_fold"], fold_fingers, "folding source, driven"),
+        "couple": Device("mim", side, side, 1, "input to folding gate"),
+        "refresh_n": Device("nfet", REFRESH_W, REFRESH_L, 1, "folding gate to vbn in ph1"),
+        "refresh_p": Device("pfet", REFRESH_W, REFRESH_L, 1, "folding gate to vbn in ph1"),
+        "ncas": Device("nfet", nfet.w, choices["l_ncas"], 1, "nmos cascode"),
+        "load": Device("pfet", pfet.w, choices["l_pmos"], cascode, "pmos load, cmfb gate"),
+        "pcas": Device("pfet", pfet.w, choices["l_pcas"], cascode, "pmos cascode"),
+        "sense": Device("nfet", nfet.w, choices["l_fold"], 1, "slew sense diode"),
+        "sense_mirror": Device("nfet", nfet.w, choices["l_fold"], 1, "slew sense mirror"),
+        "boost_diode": Device("pfet", pfet.w, choices["l_boost"], 1, "boost mirror diode"),
+        "boost": Device("pfet", pfet.w, choices["l_boost"], 1, "boost output"),
+        "bleed": Device("pfet", BLEED_W, BLEED_L, 1, "boost gate bleed"),
+    }
+    devices["tail"] = Device("pfet", pfet.w, choices["l_pmos"], tail, "tail")
+
+    gm_eff = fold_fingers * fold["gm"] * coupling + input_fingers * pair["gm"]
+    cin = input_fingers * pair["cgg"] + mim_ff(side, side) * 1e-15 * gate_ff / (mim_ff(side, side) + gate_ff)
+    bleed_current = unit * (BLEED_W / BLEED_L) / (pfet.w / choices["l_pmos"])
+    ratio = int(choices["boost_ratio"])
+    physics = {"cs": caps["cs_pf"] * 1e-12, "ci": caps["ci_pf"] * 1e-12,
+               "cp": caps["cp_pf"] * 1e-12 + cin,
+               "cl": caps["load_pf"] * 1e-12 + cm["load_ff"] * 1e-15,
+               "step": targets["settling"]["step_v"], "time": targets["settling"]["time_ns"] * 1e-9,
+               "gm_eff": gm_eff, "gm_input": input_fingers * pair["gm"], "tail": tail * unit,
+               "cascode": cascode * unit, "bleed": bleed_current, "boost_ratio": ratio,
+               "path": caps["path_kohm"] * 1e3}
+    prediction = settle(physics)
+    sided["boost"] = Device("pfet", pfet.w, choices["l_boost"], ratio, "boost output")
+
+    for name, device in sided.items():
+        for half in SIDES:
+            devices[f"{name}_{half['name']}"] = device
+
+    # white noise of the two halves, referred to the differential input
+    load_at_cascode = pfet.lookup(choices["l_pmos"], vsg_load, 0.3)
+    current_noise = (input_fingers * pair["thermal"] + fold_fingers * fold["thermal"]
+                     + cascode * load_at_cascode["thermal"])
+    noise_nv = math.sqrt(2 * current_noise) / gm_eff * 1e9
+
+    predicted = {
+        "vbn_v": vbn, "vsg_input_v": vsg_input,
+        "gm_input_us": input_fingers * pair["gm"] * 1e6,
+        "gm_fold_us": fold_fingers * fold["gm"] * 1e6,
+        "gm_eff_us": gm_eff * 1e6,
+        "input_gmid": pair["gm"] / pair["id"],
+        "coupling": coupling,
+        "ota_input_ff": cin * 1e15,
+        "tau_ns": prediction["tau"] * 1e9,
+        "slew_ns": prediction["t_slew"] * 1e9,
+        "kick_v": prediction["kick_out"],
+        "settle_error_pct": prediction["error_pct"],
+        "noise_nv": noise_nv,
+        "current_ua": bias_ua + 2 * fold_fingers * supply["unit_ua"],
+    }
+    return {"devices": devices, "cmfb": cm, "predicted": predicted, "physics": physics,
+            "points": {
+                "input_a": ("pfet", choices["l_input"], vsg_input, 0.6, 0.0),
+                "fold_a": ("nfet", choices["l_fold"], vbn, fold_vds, 0.0),
+                "load_a": ("pfet", choices["l_pmos"], vsg_load, 0.3, 0.0),
+                "tail": ("pfet", choices["l_pmos"], vsg_load, 0.3, 0.0),
+                "ncas_a": ("nfet", choices["l_ncas"], nfet.vgs_for(choices["l_ncas"], cascode * unit, 0.5, 0.2), 0.5, 0.2),
+                "pcas_a": ("pfet", choices["l_pcas"], pfet.vgs_for(choices["l_pcas"], cascode * unit, 0.5, 0.2), 0.5, 0.2)}}
+
+
+def netlist(devices):
+    sides = [dict(side) for side in SIDES]
+    models = dict(render.MODELS)
+    return render.environment().get_template("ota.spice.j2").render(
+        ports=PORTS, devices={name: dict(vars(device), w=render._um(device.w), l=render._um(device.l))
+                              for name, device in devices.items()},
+        sides=sides, models=models)
+
+
+def devices_from_sizes(path=SIZES):
+    """The devices of a written sizes file, to render the netlist from."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError as error:
+        raise SizingError(f"no sizes file at {path}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML ({error})") from error
+    if not data.get("device"):
+        raise SizingError(f"{path}: no [device.*] tables")
+    try:
+        return {name: Device(entry["kind"], entry["w"], entry["l"], entry["fingers"], entry["role"])
+                for name, entry in data["device"].items()}
+    except KeyError as error:
+        raise SizingError(f"{path}: a device lacks {error}") from error
+
+
+# ---------------------------------------------------------------------------
+# operating points at the corners
+# ---------------------------------------------------------------------------
+def _probe(name, device):
+    return f"@m.xota.x{name}_f0.m{spice.MODELS[device.kind]}"
+
+
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vdsat", "vgs", "vbs", "cgg")
+
+
+def _op_deck(netlist_path, corner, targets, devices):
+    levels = targets["levels"]
+    probes = [f"{_probe(name, device)}[{quantity}]"
+              for name, device in sorted(devices.items()) if device.kind != "mim"
+              for quantity in QUANTITIES]
+    points = [("nominal", 0.0, 0.0)] + [
+        (f"{'low' if dv < 0 else 'high'}_{'minus' if out < 0 else 'zero' if out == 0 else 'plus'}", dv, out)
+        for dv in (-levels["dv_v"], levels["dv_v"])
+        for out in (-levels["out_diff_v"], 0.0, levels["out_diff_v"])]
+    lines = [spice.header(f"ota operating points, {corner['name']}", corner["process"], corner["temp"]),
+             f".include {netlist_path}",
+             f"Vdd vdd 0 {corner['vdd']}",
+             f"Iref vdd ibias {targets['supply']['ibias_ua']}u",
+             f"Ven_bias en_bias 0 {corner['vdd']}",
+             f"Ven_amp en_amp 0 {corner['vdd']}",
+             f"Vph1 ph1 0 {corner['vdd']}",
+             "Vdv dv 0 0",
+             "Vod od 0 0",
+             "* differential and common-mode servos of the testbench",
+             "Bvd vd 0 v=v(od)-(v(outp)-v(outn))",
+             "Binp inp 0 v=v(vsum)+v(dv)+v(vd)/2",
+             "Binn inn 0 v=v(vsum)+v(dv)-v(vd)/2",
+             f"Bcm cmfb 0 v=v(cmbias)+2*((v(outp)+v(outn))/2-{levels['vcm']})",
+             "Xota " + " ".join(PORTS).replace("vss", "0") + " ota",
+             ".control"]
+    for name, dv, out in points:
+        lines += [f"alter Vdv dc={dv}", f"alter Vod dc={out}", "op",
+                  f"echo point {name}",
+                  "let idd = -i(Vdd)",
+                  "print idd v(vsum) v(ibias) v(outp) v(outn) v(inp) v(inn) v(cmfb) v(cmbias)"]
+        for start in range(0, len(probes), 12):
+            lines.append("print " + " ".join(probes[start:start + 12]))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), [point[0] for point in points]
+
+
+def _parse_points(output, names):
+    points, current = {}, None
+    for line in output.splitlines():
+        if line.startswith("point "):
+            current = line.split()[1]
+            points[current] = {}
+        elif current is not None:
+            found = spice.values(line)
+            points[current].update(found)
+    missing = [name for name in names if not points.get(name)]
+    if missing:
+        raise SizingError(f"no values for the points {', '.join(missing)}")
+    return points
+
+
+def corner_points(netlist_path, targets, devices, corners, workdir=WORK, jobs=2):
+    def one(corner):
+        deck, names = _op_deck(netlist_path, corner, targets, devices)
+        output = spice.run(deck, workdir, f"op_{corner['name']}")
+        return corner["name"], _parse_points(output, names)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, corners))
+
+
+def device_value(point, name, devices, quantity):
+    key = f"{_probe(name, devices[name])}[{quantity}]".lower()
+    if key not in point:
+        raise SizingError(f"no {quantity} of {name} in the operating point")
+    return point[key]
+
+
+def headroom(points, devices, margin):
+    """Every saturated device at every corner and condition: (margin, device, corner, point)."""
+    rows = []
+    for corner, by_point in points.items():
+        for point_name, point in by_point.items():
+            if point_name == "nominal":
+                continue
+            for name in SATURATED:
+                vds = abs(device_value(point, name, devices, "vds"))
+                vdsat = abs(device_value(point, name, devices, "vdsat"))
+                rows.append((vds - vdsat, name, corner, point_name))
+    if not rows:
+        raise SizingError("no operating point to judge")
+    least = min(rows)
+    return least, [row for row in rows if row[0] < margin]
+
+
+def gain_db(point, devices):
+    """Differential DC gain from one operating point: the input pair's gm into the cascoded output."""
+    def value(name, quantity):
+        return abs(device_value(point, name, devices, quantity)) * devices[name].fingers
+
+    gm = value("input_a", "gm")
+    below = (value("input_a", "gds") + value("fold_a", "gds") + value("sense_a", "gds")) * \
+        value("ncas_a", "gds") / (value("ncas_a", "gm") + value("ncas_a", "gmbs") + value("ncas_a", "gds"))
+    above = value("load_a", "gds") * value("pcas_a", "gds") / \
+        (value("pcas_a", "gm") + value("pcas_a", "gmbs") + value("pcas_a", "gds"))
+    return 20 * math.log10(gm / (below + above + value("boost_a", "gds")))
+
+
+def corner_settle(point, devices, design):
+    def value(name, quantity):
+        return abs(device_value(point, name, devices, quantity)) * devices[name].fingers
+
+    couple = mim_ff(devices["couple_a"].w, devices["couple_a"].l) * 1e-15
+    gate = value("fold_a", "cgg")
+    coupling = couple / (couple + gate)
+    physics = dict(design["physics"])
+    physics.update(gm_eff=value("input_a", "gm") + coupling * value("fold_a", "gm"),
+                   gm_input=value("input_a", "gm"), tail=value("tail", "id"),
+                   cascode=value("load_a", "id"),
+                   cp=physics["cp"] - design["predicted"]["ota_input_ff"] * 1e-15
+                   + value("input_a", "cgg") + couple * gate / (couple + gate),
+                   boost_ratio=devices["boost_a"].fingers)
+    return settle(physics)
+
+
+# ---------------------------------------------------------------------------
+# table against a direct operating point of the drawn device
+# ---------------------------------------------------------------------------
+def table_check(design, tables, devices, workdir=WORK):
+    lines = [spice.header("table points against the drawn devices", "tt", 27)]
+    sign = {"nfet": 1, "pfet": -1}
+    for index, (name, (kind, l, vgs, vds, vsb)) in enumerate(sorted(design["points"].items())):
+        device = devices[name]
+        s = sign[kind]
+        lines += [f"Vg{index} g{index} 0 {s * vgs}", f"Vd{index} d{index} 0 {s * vds}",
+                  f"Vb{index} b{index} 0 {-s * vsb}"]
+        for finger in range(device.fingers):
+            lines.append(f"X{name}_f{finger} d{index} g{index} 0 b{index} {spice.MODELS[kind]} "
+                         f"w={device.w} l={device.l}")
+    lines += [".control", "op"]
+    for index, name in enumerate(sorted(design["points"])):
+        lines.append(f"let id_{index} = abs(i(Vd{index}))")
+        lines.append(f"print id_{index} @m.x{name}_f0.m{spice.MODELS[devices[name].kind]}[gm] "
+                     f"@m.x{name}_f0.m{spice.MODELS[devices[name].kind]}[gds]")
+    lines += [".endc", ".end", ""]
+    found = spice.values(spice.run("\n".join(lines), workdir, "table_check"))
+    rows = {}
+    for index, (name, (kind, l, vgs, vds, vsb)) in enumerate(sorted(design["points"].items())):
+        device = devices[name]
+        model = spice.MODELS[kind]
+        table = tables[kind].lookup(l, vgs, vds, vsb)
+        direct = {"id": found[f"id_{index}"] / device.fingers,
+                  "gm": found[f"@m.x{name}_f0.m{model}[gm]"],
+                  "gds": found[f"@m.x{name}_f0.m{model}[gds]"]}
+        rows[name] = {"vgs_v": vgs, "vds_v": vds, "vsb_v": vsb}
+        for quantity in ("id", "gm", "gds"):
+            rows[name][f"table_{quantity}"] = table[quantity]
+            rows[name][f"direct_{quantity}"] = direct[quantity]
+            rows[name][f"{quantity}_error_pct"] = 100 * (table[quantity] / direct[quantity] - 1)
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# sizes.toml
+# ---------------------------------------------------------------------------
+def _number(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def _table(lines, title, values):
+    lines.append(f"\n[{title}]")
+    width = max(len(key) for key in values)
+    for key, value in values.items():
+        text = f'"{value}"' if isinstance(value, str) else _number(value)
+        lines.append(f"{key:<{width}} = {text}")
+
+
+def write_sizes(path, targets, design, devices, checks, points, least, short, gains, settles):
+    levels = targets["levels"]
+    lines = ["# ---------------------------------------------------------------------------",
+             "# sizes.toml: device sizes of the integrator1 ota",
+             "# ---------------------------------------------------------------------------",
+             "# Generated by python -m vibra_tiles.sizing.ota from targets.toml; do not edit."]
+    caps = targets["caps"]
+    _table(lines, "assumed", {"cs_pf": caps["cs_pf"], "ci_pf": caps["ci_pf"],
+                              "cp_pf": caps["cp_pf"], "load_pf": caps["load_pf"],
+                              "cmfb_load_ff": design["cmfb"]["load_ff"],
+                              "path_kohm": caps["path_kohm"],
+                              "cp_source": "summing plate of caps_ref, about 220 fF, and its switches"})
+    for name in sorted(devices):
+        device = devices[name]
+        _table(lines, f"device.{name}", {"kind": device.kind, "w": device.w, "l": device.l,
+                                         "fingers": device.fingers, "role": device.role})
+    for name, device in sorted(design["cmfb"]["devices"].items()):
+        _table(lines, f"cmfb.{name}", {"kind": device.kind, "w": device.w, "l": device.l,
+                                       "role": device.role})
+    _table(lines, "cmfb", {key: value for key, value in design["cmfb"].items() if key != "devices"})
+    _table(lines, "predicted", design["predicted"])
+    for name, row in sorted(checks.items()):
+        _table(lines, f"table_check.{name}", row)
+    _table(lines, "headroom", {"least_mv": least[0] * 1e3, "device": least[1], "corner": least[2],
+                               "condition": least[3], "margin_mv": levels["headroom_v"] * 1e3,
+                               "devices_short": len(short)})
+    for corner, by_point in points.items():
+        nominal = by_point["nominal"]
+        vsum = [point["v(vsum)"] for point in by_point.values()]
+        vbn = [point["v(ibias)"] for point in by_point.values()]
+        _table(lines, f"corner.{corner}", {
+            "idd_ua": nominal["idd"] * 1e6,
+            "cmbias_error_mv": (nominal["v(cmfb)"] - nominal["v(cmbias)"]) * 1e3,
+            "vsum_v": nominal["v(vsum)"],
+            "gain_db": gains[corner],
+            "tau_ns": settles[corner]["tau"] * 1e9,
+            "slew_ns": settles[corner]["t_slew"] * 1e9,
+            "settle_error_pct": settles[corner]["error_pct"],
+            "summing_switch_min_v": min(vsum) - levels["dv_v"],
+            "summing_switch_max_v": max(vsum) + levels["dv_v"],
+            "refresh_switch_min_v": min(vbn),
+            "refresh_switch_max_v": max(vbn),
+            "output_switch_min_v": levels["vcm"] - levels["out_diff_v"] / 2,
+            "output_switch_max_v": levels["vcm"] + levels["out_diff_v"] / 2})
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# the whole run
+# ---------------------------------------------------------------------------
+def run(targets_path=TARGETS, sizes_path=SIZES, netlist_path=NETLIST, table_dir=lut.LUT_DIR,
+        workdir=WORK, jobs=2, corner_names=None):
+    targets = load_targets(targets_path)
+    tables = {kind: lut.load(kind, folder=table_dir) for kind in ("nfet", "pfet")}
+    every = spice.corners()
+    chosen = [corner for corner in every if corner_names is None or corner["name"] in corner_names]
+    typical = [corner for corner in every if corner["name"] == "tt"]
+
+    # the largest folding current whose measured supply stays within the aim
+    design = size(targets, tables)
+    fingers = design["devices"]["fold_a"].fingers
+    tail_finger_ua = None
+    while True:
+        text = netlist(design["devices"])
+        os.makedirs(os.path.dirname(netlist_path), exist_ok=True)
+        with open(netlist_path, "w") as handle:
+            handle.write(text)
+        nominal = corner_points(netlist_path, targets, design["devices"], typical, workdir, 1)["tt"]["nominal"]
+        measured = abs(device_value(nominal, "tail", design["devices"], "id")) * 1e6
+        if tail_finger_ua is None:
+            tail_finger_ua = measured
+            design = size(targets, tables, fingers, tail_finger_ua)
+            continue
+        if nominal["idd"] * 1e6 <= targets["supply"]["current_ua"] or fingers <= 2:
+            break
+        fingers -= 1
+        design = size(targets, tables, fingers, tail_finger_ua)
+
+    devices = design["devices"]
+    points = corner_points(netlist_path, targets, devices, chosen, workdir, jobs)
+    least, short = headroom(points, devices, targets["levels"]["headroom_v"])
+    gains = {corner: min(gain_db(point, devices) for name, point in by_point.items() if name != "nominal")
+             for corner, by_point in points.items()}
+    settles = {corner: corner_settle(by_point["nominal"], devices, design) for corner, by_point in points.items()}
+    checks = table_check(design, tables, devices, workdir)
+    write_sizes(sizes_path, targets, design, devices, checks, points, least, short, gains, settles)
+    with open(netlist_path, "w") as handle:
+        handle.write(netlist(devices_from_sizes(sizes_path)))
+    return {"least": least, "short": short, "gains": gains, "settles": settles, "design": design,
+            "checks": checks, "points": points}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the ota, check it at the corners, write sizes.toml.")
+    parser.add_argument("--targets", default=TARGETS)
+    parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--tables", default=lut.LUT_DIR)
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        result = run(args.targets, args.sizes, args.netlist, args.tables, jobs=args.jobs)
+    except (SizingError, lut.TableError, spice.SpiceError) as error:
+        print(f"SIZING FAIL: {error}", file=sys.stderr)
+        return 1
+    targets = load_targets(args.targets)
+    least = result["least"]
+    worst_gain = min(result["gains"].items(), key=lambda item: item[1])
+    worst_settle = max(result["settles"].items(), key=lambda item: item[1]["error_pct"])
+    print(f"least headroom {least[0] * 1e3:.1f} mV: {least[1]} at {least[2]}, {least[3]}")
+    print(f"least gain {worst_gain[1]:.1f} dB at {worst_gain[0]}")
+    print(f"predicted settling error {worst_settle[1]['error_pct']:.4f} % at {worst_settle[0]}")
+    status = 0
+    if result["short"]:
+        print(f"SIZING FAIL: {len(result['short'])} device points under the "
+              f"{targets['levels']['headroom_v'] * 1e3:.0f} mV headroom margin")
+        for margin, name, corner, point in sorted(result["short"])[:12]:
+            print(f"  {margin * 1e3:6.1f} mV  {name:<12} {corner:<13} {point}")
+        status = 1
+    print(f"wrote {args.sizes} and {args.netlist}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,7 +11,9 @@ The block that is to prove the library is integrator1, the chopped first
 integrator of a 2nd-order CIFB incremental delta-sigma ADC for a
 piezoresistive pressure-sensor interface: a pseudo class-AB folded-cascode OTA
 with a slew-boost mirror, 550 fF sampling capacitors shared with the 1-bit DAC,
-chopping at fs/2 and power-down through the cascodes. integrator1 is not built
+chopping at fs/2 and power-down through the cascodes. Its ota is sized and
+rendered as a schematic (`cells/ota.spice`, from `design/integrator1/sizes.toml`,
+see the ota sizing study in `doc/study`). integrator1 itself is not built
 yet, and `signoff/pending` lists each of its cells, benches, rows and views.
 
 ## Commands
@@ -19,7 +21,10 @@ yet, and `signoff/pending` lists each of its cells, benches, rows and views.
 | command | what it does |
 |---|---|
 | `make` | builds every layout from source and signs it off |
-| `make test` | runs the tests, builds every layout, signs off, prints `signoff/pending` and then the verdict again |
+| `make test` | runs the tests, sizes the ota, builds every layout, signs off, prints `signoff/pending` and then the verdict again |
+| `make lut` | sweeps the gm/ID tables of one nfet and one pfet finger into `build/lut` |
+| `make sizes` | sizes the ota from `design/integrator1/targets.toml`, checks its headroom at 21 corners, writes `sizes.toml` and `cells/ota.spice` |
+| `make study-ota` | the ota's 0.5 V step in the charge-transfer network at four corners (study deck with ideal switches), outside CI |
 | `make schematics` | writes the schematics in `cells/` from the cells' parameters |
 | `make check-centroid` | the centroid check on every matched cell (pair, mirror, capacitor array) |
 | `make check-ring` | the ring check on every guard-ring cell: closed rings around the guarded box, each tied to its port by metal |
@@ -106,6 +111,8 @@ The repository is laid out by stage.
 | `vibra_tiles/checks/` | the centroid, ring and capacitor-ratio checks |
 | `vibra_tiles/cells.py` | the cells of the tiles library that are signed off |
 | `vibra_tiles/netlist/` | schematic rendering and its Jinja2 templates |
+| `vibra_tiles/sizing/` | gm/ID tables, the ota, bias and CMFB sizing |
+| `design/integrator1/` | the sizing targets and `sizes.toml` (generated and committed) |
 | `vibra_tiles/magic/units.tcl` | draws every unit device in one Magic session; it ships as package data |
 | `examples/` | the placement script of the README |
 | `cells/` | schematics, generated and committed |
