@@ -424,7 +424,8 @@ are `make sizes` and `make study-ota` on the commit that adds the sizing
        input finger. The tail must keep its VDSAT plus margin with the
        summing node at vsum + 70 mV at every corner.
      - vsum spans 0.20 V (sf_cold_low) to 0.81 V over 21 corners, and no
-       saturated device falls under the 50 mV margin.
+       saturated device falls under the 50 mV margin. The diode is not
+       buffered (release1:sizing:vsum_buffer).
      - make sizes (least headroom 64.3 mV, load_a at sf_cold_low, outputs at
        -0.5 V, summing node at vsum - 70 mV);
        test_headroom_just_past_margin_fails.
