@@ -221,3 +221,17 @@ def test_garbled_sizes_fail(tmp_path):
         ota.devices_from_sizes(str(broken))
     with pytest.raises(SizingError, match="no sizes file"):
         ota.devices_from_sizes(str(tmp_path / "none.toml"))
+
+
+def test_gain_formula_against_a_second_simulation(tmp_path):
+    # the differential input that moves the output by 0.2 V, at tt
+    targets = ota.load_targets()
+    devices = ota.devices_from_sizes()
+    corner = [c for c in spice.corners() if c["name"] == "tt"][0]
+    points = [("nominal", 0.0, 0.0), ("minus", 0.0, -0.1), ("plus", 0.0, 0.1)]
+    deck, names = ota._op_deck(ota.NETLIST, corner, targets, devices, points,
+                               ".options reltol=1e-7 vntol=1e-10")
+    found = ota._parse_points(spice.run(deck, str(tmp_path), "gain"), names)
+    swing = {name: found[name]["v(inp)"] - found[name]["v(inn)"] for name in ("minus", "plus")}
+    simulated = 20 * math.log10(0.2 / abs(swing["plus"] - swing["minus"]))
+    assert ota.gain_db(found["nominal"], devices) == pytest.approx(simulated, abs=1.5)

@@ -88,7 +88,12 @@ thermal input noise (tables)    13.4 nV/rtHz           tt, differential
 
 The DC gain is taken from the operating points as the input pair's gm over
 the output conductance of the cascoded branches, with the refresh switches on,
-because a DC bench holds ph1 high. The dcgain bench of the ota replaces it.
+because a DC bench holds ph1 high. At tt with the output at 0 V it gives
+72.92 dB, against 72.88 dB from the input that the same operating-point deck
+needs to move the output from -0.1 V to +0.1 V
+(test_gain_formula_against_a_second_simulation). The dcgain bench of the ota
+replaces it. The noise figure from the tables has not been compared with a
+.noise run yet.
 
 4 Step in the charge-transfer network
 =====================================

@@ -254,16 +254,17 @@ def _probe(name, device):
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vdsat", "vgs", "vbs", "cgg")
 
 
-def _op_deck(netlist_path, corner, targets, devices):
+def _op_deck(netlist_path, corner, targets, devices, points=None, options=""):
     levels = targets["levels"]
     probes = [f"{_probe(name, device)}[{quantity}]"
               for name, device in sorted(devices.items()) if device.kind != "mim"
               for quantity in QUANTITIES]
-    points = [("nominal", 0.0, 0.0)] + [
+    points = points or [("nominal", 0.0, 0.0)] + [
         (f"{'low' if dv < 0 else 'high'}_{'minus' if out < 0 else 'zero' if out == 0 else 'plus'}", dv, out)
         for dv in (-levels["dv_v"], levels["dv_v"])
         for out in (-levels["out_diff_v"], 0.0, levels["out_diff_v"])]
     lines = [spice.header(f"ota operating points, {corner['name']}", corner["process"], corner["temp"]),
+             options,
              f".include {netlist_path}",
              f"Vdd vdd 0 {corner['vdd']}",
              f"Iref vdd ibias {targets['supply']['ibias_ua']}u",
