@@ -376,8 +376,8 @@ and 7) was to be handed to a fresh reviewer before any sizing code. No helper
 could be started on this machine, so no fresh review was run, and
 release1:review:sizing stays in signoff/pending. The cases below were worked
 through the plan instead, each with the run or test that shows it. The runs
-are `make sizes` and `make study-ota` on the commit that adds the sizing
-(ota sizing study, sections 3 and 4).
+are `make sizes` and `make study-ota` on 75d73cb (ota sizing study,
+sections 3 and 4).
 
 .. list-table::
    :header-rows: 1

@@ -98,6 +98,10 @@ def test_garbled_targets_fail(tmp_path):
     negative.write_text(text.replace("coupling      = 0.87", "coupling      = 1.2"))
     with pytest.raises(SizingError, match="coupling"):
         ota.load_targets(str(negative))
+    fraction = tmp_path / "fraction.toml"
+    fraction.write_text(text.replace("boost_ratio   = 6", "boost_ratio   = 5.5"))
+    with pytest.raises(SizingError, match="boost_ratio"):
+        ota.load_targets(str(fraction))
 
 
 # ---------------------------------------------------------------------------

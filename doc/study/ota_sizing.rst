@@ -16,8 +16,8 @@ the tail its saturation voltage plus margin. The cascodes are the power-down
 switches. en_bias clamps ibias to vss and vbp to vdd, and en_amp clamps the
 cascode gates and the tail gate to their rails.
 
-All figures below come from `make sizes` and `make study-ota`, run on the
-commit that adds this note.
+All figures below come from `make sizes` and `make study-ota`, run on
+75d73cb, and `make sizes` gave the same sizes.toml on 264ead0.
 
 1 Devices
 =========

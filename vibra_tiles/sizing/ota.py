@@ -71,6 +71,8 @@ def load_targets(path=TARGETS):
                 raise SizingError(f"{path}: [{section}] {key} = {value} must be positive")
     if not 0 < data["choices"]["coupling"] < 1:
         raise SizingError(f"{path}: coupling must lie between 0 and 1")
+    if data["choices"]["boost_ratio"] != int(data["choices"]["boost_ratio"]):
+        raise SizingError(f"{path}: boost_ratio must be a whole number of fingers")
     return data
 
 
@@ -163,7 +165,7 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
         "sense": Device("nfet", nfet.w, choices["l_fold"], 1, "slew sense diode"),
         "sense_mirror": Device("nfet", nfet.w, choices["l_fold"], 1, "slew sense mirror"),
         "boost_diode": Device("pfet", pfet.w, choices["l_boost"], 1, "boost mirror diode"),
-        "boost": Device("pfet", pfet.w, choices["l_boost"], 1, "boost output"),
+        "boost": Device("pfet", pfet.w, choices["l_boost"], int(choices["boost_ratio"]), "boost output"),
         "bleed": Device("pfet", BLEED_W, BLEED_L, 1, "boost gate bleed"),
     }
     devices["tail"] = Device("pfet", pfet.w, choices["l_pmos"], tail, "tail")
@@ -171,25 +173,23 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
     gm_eff = fold_fingers * fold["gm"] * coupling + input_fingers * pair["gm"]
     cin = input_fingers * pair["cgg"] + mim_ff(side, side) * 1e-15 * gate_ff / (mim_ff(side, side) + gate_ff)
     bleed_current = unit * (BLEED_W / BLEED_L) / (pfet.w / choices["l_pmos"])
-    ratio = int(choices["boost_ratio"])
     physics = {"cs": caps["cs_pf"] * 1e-12, "ci": caps["ci_pf"] * 1e-12,
                "cp": caps["cp_pf"] * 1e-12 + cin,
                "cl": caps["load_pf"] * 1e-12 + cm["load_ff"] * 1e-15,
                "step": targets["settling"]["step_v"], "time": targets["settling"]["time_ns"] * 1e-9,
                "gm_eff": gm_eff, "gm_input": input_fingers * pair["gm"], "tail": tail * unit,
-               "cascode": cascode * unit, "bleed": bleed_current, "boost_ratio": ratio,
+               "cascode": cascode * unit, "bleed": bleed_current,
+               "boost_ratio": sided["boost"].fingers,
                "path": caps["path_kohm"] * 1e3}
     prediction = settle(physics)
-    sided["boost"] = Device("pfet", pfet.w, choices["l_boost"], ratio, "boost output")
 
     for name, device in sided.items():
         for half in SIDES:
             devices[f"{name}_{half['name']}"] = device
 
     # white noise of the two halves, referred to the differential input
-    load_at_cascode = pfet.lookup(choices["l_pmos"], vsg_load, 0.3)
     current_noise = (input_fingers * pair["thermal"] + fold_fingers * fold["thermal"]
-                     + cascode * load_at_cascode["thermal"])
+                     + cascode * load["thermal"])
     noise_nv = math.sqrt(2 * current_noise) / gm_eff * 1e9
 
     predicted = {
@@ -218,12 +218,10 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
 
 
 def netlist(devices):
-    sides = [dict(side) for side in SIDES]
-    models = dict(render.MODELS)
     return render.environment().get_template("ota.spice.j2").render(
         ports=PORTS, devices={name: dict(vars(device), w=render._um(device.w), l=render._um(device.l))
                               for name, device in devices.items()},
-        sides=sides, models=models)
+        sides=SIDES, models=render.MODELS)
 
 
 def devices_from_sizes(path=SIZES):
@@ -396,9 +394,12 @@ def table_check(design, tables, devices, workdir=WORK):
         device = devices[name]
         model = spice.MODELS[kind]
         table = tables[kind].lookup(l, vgs, vds, vsb)
-        direct = {"id": found[f"id_{index}"] / device.fingers,
-                  "gm": found[f"@m.x{name}_f0.m{model}[gm]"],
-                  "gds": found[f"@m.x{name}_f0.m{model}[gds]"]}
+        try:
+            direct = {"id": found[f"id_{index}"] / device.fingers,
+                      "gm": found[f"@m.x{name}_f0.m{model}[gm]"],
+                      "gds": found[f"@m.x{name}_f0.m{model}[gds]"]}
+        except KeyError as error:
+            raise SizingError(f"table check: ngspice printed no {error}") from error
         rows[name] = {"vgs_v": vgs, "vds_v": vds, "vsb_v": vsb}
         for quantity in ("id", "gm", "gds"):
             rows[name][f"table_{quantity}"] = table[quantity]
@@ -514,7 +515,7 @@ def run(targets_path=TARGETS, sizes_path=SIZES, netlist_path=NETLIST, table_dir=
     with open(netlist_path, "w") as handle:
         handle.write(netlist(devices_from_sizes(sizes_path)))
     return {"least": least, "short": short, "gains": gains, "settles": settles, "design": design,
-            "checks": checks, "points": points}
+            "checks": checks, "points": points, "targets": targets}
 
 
 def main(argv=None):
@@ -530,7 +531,7 @@ def main(argv=None):
     except (SizingError, lut.TableError, spice.SpiceError) as error:
         print(f"SIZING FAIL: {error}", file=sys.stderr)
         return 1
-    targets = load_targets(args.targets)
+    targets = result["targets"]
     least = result["least"]
     worst_gain = min(result["gains"].items(), key=lambda item: item[1])
     worst_settle = max(result["settles"].items(), key=lambda item: item[1]["error_pct"])
