@@ -451,3 +451,23 @@ sections 3 and 4).
        points used by the sizing agree with direct operating points of the
        drawn devices within 2.2 %.
      - test_table_against_direct_op_off_grid; table_check in sizes.toml.
+   * - SZ-9
+     - A DC or noise bench of the ota needs an operating point. With ph1 low
+       the folding gates float and settle where junction leakage puts them
+       (0.90 V at tt against 0.63 V of vbn), and with ph1 high the
+       transmission gates hold them at vbn, so the driven path is off.
+     - With the refresh on, the thermal input noise is 29.1 nV/rtHz by the
+       tables, over the 25 nV/rtHz noise row, against 12.0 nV/rtHz with the
+       folding sources driven as in ph2. How the noise bench treats ph1 is
+       open (release1:sizing:noise_state).
+     - test_noise_figure_against_a_noise_run: a .noise run with ph1 high
+       gives 86.97 nV/rtHz at 100 kHz, flicker included, against
+       70.03 nV/rtHz from the tables.
+   * - SZ-10
+     - The noise column of the tables was taken at one VDS (0.9 V) and read
+       at equal VGS, so DIBL gave a device at a lower VDS the noise of a
+       larger current.
+     - The noise is read at equal drain current. The predicted input noise
+       went from 13.4 to 12.0 nV/rtHz.
+     - test_table_against_direct_op_off_grid compares the thermal density
+       with a .noise run of the drawn finger (within 1.5 % at both points).

@@ -21,12 +21,15 @@ PFET_SLICE = os.path.join(CASES, "lut_pfet_l0p5_slice.txt")
 def _direct(kind, vgs, vds, vsb, workdir):
     sign = 1 if kind == "nfet" else -1
     deck = (spice.header("one finger", "tt", 27)
-            + f"Vg g 0 {sign * vgs}\nVd d 0 {sign * vds}\nVb b 0 {-sign * vsb}\n"
-            + f"Xm d g 0 b {spice.MODELS[kind]} w={lut.FINGER_W[kind]} l=0.5\n"
+            + f"Vg g 0 dc {sign * vgs} ac 1\nVd d 0 {sign * vds}\nVb b 0 {-sign * vsb}\n"
+            + f"Xm dm g 0 b {spice.MODELS[kind]} w={lut.FINGER_W[kind]} l=0.5\n"
+            + "Vm d dm 0\nH1 sense 0 Vm 1\n"
             + ".control\nop\nlet idd = abs(i(Vd))\n"
-            + f"print idd @m.xm.m{spice.MODELS[kind]}[gm]\n.endc\n.end\n")
+            + f"print idd @m.xm.m{spice.MODELS[kind]}[gm]\n"
+            + "noise v(sense) Vg lin 2 1e8 1e9\nsetplot noise1\nlet thermal = onoise_spectrum[1]^2\n"
+            + "print thermal\n.endc\n.end\n")
     found = spice.values(spice.run(deck, str(workdir), "direct"))
-    return found["idd"], found[f"@m.xm.m{spice.MODELS[kind]}[gm]"]
+    return found["idd"], found[f"@m.xm.m{spice.MODELS[kind]}[gm]"], found["thermal"]
 
 
 @pytest.mark.parametrize("kind,path,vgs,vds,vsb", [
@@ -35,9 +38,10 @@ def _direct(kind, vgs, vds, vsb, workdir):
 ])
 def test_table_against_direct_op_off_grid(tmp_path, kind, path, vgs, vds, vsb):
     point = lut.Table(path).lookup(0.5, vgs, vds, vsb)
-    current, gm = _direct(kind, vgs, vds, vsb, tmp_path)
+    current, gm, thermal = _direct(kind, vgs, vds, vsb, tmp_path)
     assert point["id"] == pytest.approx(current, rel=0.05)
     assert point["gm"] == pytest.approx(gm, rel=0.05)
+    assert point["thermal"] == pytest.approx(thermal, rel=0.05)
 
 
 def test_table_vgs_for_inverts_lookup():
@@ -239,3 +243,24 @@ def test_gain_formula_against_a_second_simulation(tmp_path):
     swing = {name: found[name]["v(inp)"] - found[name]["v(inn)"] for name in ("minus", "plus")}
     simulated = 20 * math.log10(0.2 / abs(swing["plus"] - swing["minus"]))
     assert ota.gain_db(found["nominal"], devices) == pytest.approx(simulated, abs=1.5)
+
+
+def test_noise_figure_against_a_noise_run(tmp_path):
+    # ph1 high holds the folding gates at vbn, the only state with a defined
+    # operating point, so the refresh-on figure with flicker is compared
+    import tomllib
+
+    with open(ota.SIZES, "rb") as handle:
+        predicted = tomllib.load(handle)["predicted"]["noise_refresh_on_total_nv"]
+    deck = (spice.header("ota input noise, refresh on", "tt", 27)
+            + f".include {ota.NETLIST}\n"
+            + "Vdd vdd 0 1.8\nIref vdd ibias 2u\nVen_bias en_bias 0 1.8\nVen_amp en_amp 0 1.8\n"
+            + "Vph1 ph1 0 1.8\n"
+            + "Bvd vdx 0 v=-(v(outp)-v(outn))\nRvd vdx vd 1e9\nCvd vd 0 1\n"
+            + "Vac inp inx dc 0 ac 1\nBinp inx 0 v=v(vsum)+v(vd)/2\nBinn inn 0 v=v(vsum)-v(vd)/2\n"
+            + "Bcm cmfb 0 v=v(cmbias)+2*((v(outp)+v(outn))/2-0.9)\n"
+            + "Xota vdd 0 ibias inp inn outp outn cmfb vsum cmbias ph1 en_bias en_amp ota\n"
+            + ".control\nnoise v(outp,outn) Vac lin 1 1e5 1e5\nsetplot noise1\n"
+            + "let vin_nv = inoise_spectrum * 1e9\nprint vin_nv\n.endc\n.end\n")
+    simulated = spice.values(spice.run(deck, str(tmp_path), "noise"))["vin_nv"]
+    assert predicted == pytest.approx(simulated, rel=0.35)

@@ -17,7 +17,8 @@ switches. en_bias clamps ibias to vss and vbp to vdd, and en_amp clamps the
 cascode gates and the tail gate to their rails.
 
 All figures below come from `make sizes` and `make study-ota`, run on
-75d73cb, and `make sizes` gave the same sizes.toml on 264ead0.
+75d73cb. The noise figures come from `make sizes` on the commit that reads
+the noise column at equal drain current, which changed no size.
 
 1 Devices
 =========
@@ -83,7 +84,8 @@ vsum                            0.20 to 0.81 V         sf_cold_low, lowest
 summing-node switch range       0.13 to 0.88 V         vsum -/+ 70 mV
 refresh switch level            0.53 to 0.71 V
 cmbias against the load gate    -4.1 to +26.4 mV       ff_hot_high highest
-thermal input noise (tables)    13.4 nV/rtHz           tt, differential
+thermal input noise (tables)    12.0 nV/rtHz           tt, folding driven
+same, refresh on                29.1 nV/rtHz           tt, input pair only
 ==============================  =====================  ======================
 
 The DC gain is taken from the operating points as the input pair's gm over
@@ -92,8 +94,14 @@ because a DC bench holds ph1 high. At tt with the output at 0 V it gives
 72.92 dB, against 72.88 dB from the input that the same operating-point deck
 needs to move the output from -0.1 V to +0.1 V
 (test_gain_formula_against_a_second_simulation). The dcgain bench of the ota
-replaces it. The noise figure from the tables has not been compared with a
-.noise run yet.
+replaces it.
+
+The noise figure assumes the folding sources driven, as in ph2. A DC or noise
+bench can hold the operating point only with ph1 high, where the refresh
+switches tie the folding gates to vbn and the input pair alone transduces, so
+the same devices give 29.1 nV/rtHz, over the noise row. With flicker at
+100 kHz the tables give 70.03 nV/rtHz in that state, and a .noise run of the
+ota gives 86.97 nV/rtHz (test_noise_figure_against_a_noise_run).
 
 4 Step in the charge-transfer network
 =====================================

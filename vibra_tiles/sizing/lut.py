@@ -238,10 +238,24 @@ class Table:
         result = {}
         for column, quantity in enumerate(self.quantities):
             result[quantity] = self._interpolate(cube[..., column], quantity, [vsb, vds, vgs])
-        row = self._length(l)
-        result["thermal"] = float(np.interp(vgs, self.vgs, self.thermal[row]))
-        result["flicker"] = float(np.interp(vgs, self.vgs, self.flicker[row]))
+        result.update(self._noise(self._length(l), result["id"]))
         return result
+
+    def _noise(self, row, current):
+        # the noise column was taken at one VDS, so it is read at equal drain
+        # current, not at equal VGS, which DIBL would shift
+        column = np.flatnonzero(np.isclose(self.vds, self.noise_vds))
+        if column.size != 1:
+            raise TableError(f"{self.path}: no VDS column at the noise point {self.noise_vds} V")
+        currents = self.grid[row, 0, column[0], :, self.quantities.index("id")]
+        found = {}
+        for name, density in (("thermal", self.thermal[row]), ("flicker", self.flicker[row])):
+            usable = (currents > FLOOR) & (density > 0)
+            if usable.sum() < 2:
+                raise TableError(f"{self.path}: no {name} noise column")
+            found[name] = float(np.exp(np.interp(np.log(current), np.log(currents[usable]),
+                                                 np.log(density[usable]))))
+        return found
 
     def vgs_for(self, l, current, vds, vsb=0.0):
         """The VGS at which one finger carries current (A), by bisection on the grid curve."""

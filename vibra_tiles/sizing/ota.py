@@ -36,6 +36,7 @@ SATURATED = ("tail", "input_a", "input_b", "fold_a", "fold_b", "ncas_a", "ncas_b
 CHECKED = ("input_a", "fold_a", "tail", "load_a", "ncas_a", "pcas_a")
 REFRESH_W, REFRESH_L = 1.0, 0.15
 BLEED_W, BLEED_L = 1.0, 1.0
+NOISE_HZ = 1e5
 
 SECTIONS = {
     "supply": ("current_ua", "ibias_ua", "unit_ua"),
@@ -190,7 +191,13 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
     # white noise of the two halves, referred to the differential input
     current_noise = (input_fingers * pair["thermal"] + fold_fingers * fold["thermal"]
                      + cascode * load["thermal"])
+    flicker_noise = (input_fingers * pair["flicker"] + fold_fingers * fold["flicker"]
+                     + cascode * load["flicker"]) / NOISE_HZ
     noise_nv = math.sqrt(2 * current_noise) / gm_eff * 1e9
+    # while ph1 holds the folding gates at vbn only the input pair transduces
+    gm_input = input_fingers * pair["gm"]
+    refresh_on_nv = math.sqrt(2 * current_noise) / gm_input * 1e9
+    refresh_on_total_nv = math.sqrt(2 * (current_noise + flicker_noise)) / gm_input * 1e9
 
     predicted = {
         "vbn_v": vbn, "vsg_input_v": vsg_input,
@@ -205,6 +212,8 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
         "kick_v": prediction["kick_out"],
         "settle_error_pct": prediction["error_pct"],
         "noise_nv": noise_nv,
+        "noise_refresh_on_nv": refresh_on_nv,
+        "noise_refresh_on_total_nv": refresh_on_total_nv,
         "current_ua": bias_ua + 2 * fold_fingers * supply["unit_ua"],
     }
     return {"devices": devices, "cmfb": cm, "predicted": predicted, "physics": physics,
