@@ -416,7 +416,9 @@ sections 3 and 4).
        cascode branches 1.3 uA instead of 2 uA, and cmbias sat 30 mV from the
        gate level the loads needed.
      - The tail's finger count is set from its measured finger current at
-       tt. cmbias still sits up to 26.4 mV off at ff_hot_high.
+       tt. cmbias still sits up to 26.4 mV off at ff_hot_high, because the
+       tail's excess differs by corner. A cascoded load replica in place of
+       the cmbias diode gave 29.4 mV and was not kept.
      - make sizes (cmbias_error_mv per corner in sizes.toml);
        release1:sizing:cmbias_offset.
    * - SZ-5

@@ -17,8 +17,8 @@ switches. en_bias clamps ibias to vss and vbp to vdd, and en_amp clamps the
 cascode gates and the tail gate to their rails.
 
 All figures below come from `make sizes` and `make study-ota`, run on
-75d73cb. The noise figures come from `make sizes` on the commit that reads
-the noise column at equal drain current, which changed no size.
+75d73cb. The noise figures come from `make sizes` on f2b5c48, which reads
+the noise column at equal drain current and changed no size.
 
 1 Devices
 =========
