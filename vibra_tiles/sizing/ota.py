@@ -486,11 +486,10 @@ def write_sizes(path, targets, design, devices, checks, points, least, short, ga
 # the whole run
 # ---------------------------------------------------------------------------
 def run(targets_path=TARGETS, sizes_path=SIZES, netlist_path=NETLIST, table_dir=lut.LUT_DIR,
-        workdir=WORK, jobs=2, corner_names=None):
+        workdir=WORK, jobs=2):
     targets = load_targets(targets_path)
     tables = {kind: lut.load(kind, folder=table_dir) for kind in ("nfet", "pfet")}
     every = spice.corners()
-    chosen = [corner for corner in every if corner_names is None or corner["name"] in corner_names]
     typical = [corner for corner in every if corner["name"] == "tt"]
 
     # the largest folding current whose measured supply stays within the aim
@@ -514,7 +513,7 @@ def run(targets_path=TARGETS, sizes_path=SIZES, netlist_path=NETLIST, table_dir=
         design = size(targets, tables, fingers, tail_finger_ua)
 
     devices = design["devices"]
-    points = corner_points(netlist_path, targets, devices, chosen, workdir, jobs)
+    points = corner_points(netlist_path, targets, devices, every, workdir, jobs)
     least, short = headroom(points, devices, targets["levels"]["headroom_v"])
     gains = {corner: min(gain_db(point, devices) for name, point in by_point.items() if name != "nominal")
              for corner, by_point in points.items()}
