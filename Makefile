@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 # the tree at hand, never an installed copy, so that a patched copy runs its own code
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lut sizes study-ota layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
+.PHONY: all lut sizes netlist study-ota layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
 
 all: signoff
 
@@ -32,6 +32,10 @@ lut: $(STAMP)
 
 sizes: lut
 	@$(STAGE) sizes $(PY) -m vibra_tiles.sizing.ota --jobs $(JOBS)
+
+# the ota netlist again from sizes.toml as it stands, without sizing
+netlist: $(STAMP)
+	@$(STAGE) netlist $(PY) -m vibra_tiles.sizing.ota --render
 
 # the ota step in the charge-transfer network at four corners, outside CI
 study-ota:
@@ -60,10 +64,11 @@ check-capratio: layouts
 	    $(PY) -m vibra_tiles.checks.capratio build/extracted/caps_ref.spice \
 	    --ratio IP:SP --ratio IN:SN --expect 10/3'
 
-# the verdict is kept, so that make test can print it again after the pending list
-signoff: layouts
+# the verdicts are kept, so that make test can print them again after the pending list
+signoff: layouts netlist
 	@mkdir -p build
 	@$(STAGE) signoff-tiles bash -o pipefail -c '$(SIGNOFF) run signoff/tiles.toml | tee build/signoff-tiles.txt'
+	@$(STAGE) signoff-integrator1 bash -o pipefail -c '$(SIGNOFF) run signoff/integrator1.toml | tee build/signoff-integrator1.txt'
 
 # 500 mismatch samples of each matching bench, outside CI
 mc500: layouts
@@ -82,8 +87,9 @@ pending:
 
 test: pytest sizes check-centroid check-ring check-capratio signoff
 	@$(MAKE) --no-print-directory pending
-	@echo "== verdict of signoff run signoff/tiles.toml"
+	@echo "== verdicts of signoff run"
 	@tail -n 1 build/signoff-tiles.txt
+	@tail -n 1 build/signoff-integrator1.txt
 
 clean:
 	rm -rf build

@@ -533,7 +533,19 @@ def main(argv=None):
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--tables", default=lut.LUT_DIR)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--render", action="store_true",
+                        help="only render the netlist from the sizes file")
     args = parser.parse_args(argv)
+    if args.render:
+        try:
+            text = netlist(devices_from_sizes(args.sizes))
+        except SizingError as error:
+            print(f"SIZING FAIL: {error}", file=sys.stderr)
+            return 1
+        with open(args.netlist, "w") as handle:
+            handle.write(text)
+        print(f"wrote {args.netlist} from {args.sizes}")
+        return 0
     try:
         result = run(args.targets, args.sizes, args.netlist, args.tables, jobs=args.jobs)
     except (SizingError, lut.TableError, spice.SpiceError) as error:

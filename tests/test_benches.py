@@ -1,0 +1,262 @@
+# ---------------------------------------------------------------------------
+# test_benches.py: ota benches, the noise reduction and the hand values
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import shutil
+
+import pytest
+
+from vibra_tiles.benches import hand, noise
+from vibra_tiles.sizing import ota, spice
+
+ROOT = spice.ROOT
+BENCHES = os.path.join(ROOT, "benches")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def run_bench(name, workdir, netlist=None, vdd=1.8, process="tt", temp=27):
+    """A bench deck as signoff would feed it, on the ota netlist or a stand-in."""
+    with open(os.path.join(BENCHES, f"{name}.sp")) as handle:
+        lines = handle.read().splitlines(keepends=True)
+    if netlist is None:
+        head = spice.header(lines[0].strip(), process, temp) + f".include {ota.NETLIST}\n"
+    else:
+        # a stand-in holds no kit device, so the models stay out
+        head = f"{lines[0].strip()}\n.temp {temp}\n" + netlist
+    deck = head + f".param vdd={vdd}\n" + "".join(lines[1:])
+    return spice.values(spice.run(deck, str(workdir), name))
+
+
+# ---------------------------------------------------------------------------
+# a linear stand-in for the ota: gm into each output, Ro to 0.9 V
+# ---------------------------------------------------------------------------
+# gain depends on the input common mode (slope per volt from vsum) and on the
+# output level (an output current offset against a tanh input stage)
+def stand_in(gm=300e-6, ro=10e6, offset_mv=0.0, cm_slope=0.0, swing_a=None, skew_a=0.0):
+    if swing_a is None:
+        drive = f"{gm}*(v(inp)-v(inn)+{offset_mv * 1e-3})*(1+{cm_slope}*((v(inp)+v(inn))/2-v(vsum)))/2"
+    else:
+        drive = f"({swing_a}*tanh({gm}*(v(inp)-v(inn))/{swing_a})+{skew_a})/2"
+    return (".subckt ota vdd vss ibias inp inn outp outn cmfb vsum cmbias ph1 en_bias en_amp\n"
+            "Vsum vsum 0 0.5\nVcmbias cmbias 0 0.75\nVmid mid 0 0.9\n"
+            "Rbias ibias 0 300k\nRgate_a gate_a 0 1meg\nRgate_b gate_b 0 1meg\n"
+            f"Bp mid outp i = {drive} - 1e-4*(v(cmfb)-v(cmbias))\n"
+            f"Bn mid outn i = -({drive}) - 1e-4*(v(cmfb)-v(cmbias))\n"
+            f"Rp outp mid {ro}\nRn outn mid {ro}\n"
+            ".ends ota\n")
+
+
+def test_dcgain_of_a_linear_stand_in(tmp_path):
+    found = run_bench("dcgain", tmp_path, stand_in(gm=100e-6, ro=10e6))
+    assert found["gain_min_db"] == pytest.approx(60.0, abs=0.01)
+    assert found["servo_mv"] < 1.0
+
+
+@pytest.mark.parametrize("slope", [2.0, -2.0])
+def test_dcgain_takes_the_worse_common_mode(tmp_path, slope):
+    # gm scales by 1 + slope * (level), so the worse level is -70 mV for a
+    # positive slope and +70 mV for a negative one
+    found = run_bench("dcgain", tmp_path, stand_in(gm=100e-6, ro=10e6, cm_slope=slope))
+    assert found["gain_min_db"] == pytest.approx(60.0 + 20 * math.log10(1 - 0.07 * abs(slope)), abs=0.02)
+
+
+@pytest.mark.parametrize("skew", [20e-9, -20e-9])
+def test_dcgain_takes_the_least_output_point(tmp_path, skew):
+    # a tanh stage of full swing 100 nA into 10 MOhm plus a skew current:
+    # the end of the range nearer the skew's saturation has the least gain
+    swing, gm, ro = 100e-9, 100e-6, 10e6
+    found = run_bench("dcgain", tmp_path, stand_in(gm=gm, ro=ro, swing_a=swing, skew_a=skew))
+    least = min(gm * ro * (1 - ((vod / ro - skew) / swing) ** 2) for vod in (-0.5, 0.5))
+    assert found["gain_min_db"] == pytest.approx(20 * math.log10(least), abs=0.05)
+
+
+def test_loopgain_of_a_linear_stand_in(tmp_path):
+    gm, ro = 300e-6, 10e6
+    found = run_bench("loopgain", tmp_path, stand_in(gm=gm, ro=ro))
+    ci, around = 1.83e-12, 0.85e-12
+    beta = ci / (ci + around)
+    load = 0.15e-12 + 98.29e-15 + ci * around / (ci + around)
+    assert found["loop_db"] == pytest.approx(20 * math.log10(beta * gm * ro), abs=0.05)
+    assert found["ugf_mhz"] == pytest.approx(beta * gm / (2 * math.pi * load) / 1e6, rel=0.01)
+    assert found["pm_deg"] == pytest.approx(90.0, abs=0.5)
+
+
+@pytest.mark.parametrize("slope", [2.0, -2.0])
+def test_loopgain_takes_the_worse_common_mode(tmp_path, slope):
+    gm, ro = 300e-6, 10e6
+    found = run_bench("loopgain", tmp_path, stand_in(gm=gm, ro=ro, cm_slope=slope))
+    worse = gm * (1 - 0.07 * abs(slope))
+    ci, around = 1.83e-12, 0.85e-12
+    beta = ci / (ci + around)
+    load = 0.15e-12 + 98.29e-15 + ci * around / (ci + around)
+    assert found["ugf_mhz"] == pytest.approx(beta * worse / (2 * math.pi * load) / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("offset_mv", [3.0, -3.0])
+def test_offset_sign(tmp_path, offset_mv):
+    found = run_bench("offset", tmp_path, stand_in(offset_mv=offset_mv))
+    assert found["offset_mv"] == pytest.approx(offset_mv, abs=0.01)
+
+
+def test_loopgain_network_is_the_assumed_one():
+    with open(ota.SIZES, "rb") as handle:
+        import tomllib
+        assumed = tomllib.load(handle)["assumed"]
+    with open(os.path.join(BENCHES, "loopgain.sp")) as handle:
+        text = handle.read()
+
+    def farads(name):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)$", text, re.M)
+        assert match, name
+        value = match.group(1)
+        scale = {"p": 1e-12, "f": 1e-15}[value[-1]]
+        return float(value[:-1]) * scale
+
+    assert farads("Csp") == pytest.approx(assumed["cs_pf"] * 1e-12)
+    assert farads("Cpp") == pytest.approx(assumed["cp_pf"] * 1e-12)
+    assert farads("Cip") == pytest.approx(assumed["ci_pf"] * 1e-12)
+    assert farads("Clp") == pytest.approx(assumed["load_pf"] * 1e-12)
+    assert farads("Cfp") == pytest.approx(assumed["cmfb_load_ff"] * 1e-15)
+
+
+# ---------------------------------------------------------------------------
+# the noise reduction
+# ---------------------------------------------------------------------------
+def _raw(path, vectors):
+    names = list(vectors)
+    lines = ["Title: case", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{vectors[names[0]]:.15e}"]
+    lines += [f"\t{vectors[name]:.15e}" for name in names[1:]]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def _case(thermal, flicker, gain=100.0):
+    """Output contributions of one device: its channel noise and its flicker, in V/rtHz."""
+    output = math.sqrt(thermal ** 2 + flicker ** 2)
+    return {"frequency": 1e5, "inoise_spectrum": output / gain, "onoise_spectrum": output,
+            "onoise.m.x1.m1": output, "onoise.m.x1.m1.id": thermal, "onoise.m.x1.m1.1overf": flicker}
+
+
+def _folder(tmp_path, low, high, ph1_low=None, ph1_high=None):
+    for name, vectors in (("noise_low.raw", low), ("noise_high.raw", high),
+                          ("noise_ph1_low.raw", ph1_low or low), ("noise_ph1_high.raw", ph1_high or high)):
+        _raw(os.path.join(tmp_path, name), vectors)
+    return str(tmp_path)
+
+
+def test_noise_drops_flicker(tmp_path):
+    # 3 and 4 uV/rtHz at the output over a gain of 100: 30 nV thermal, 50 nV in all
+    found = noise.figures(_folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6)))
+    assert found["vin_nv"] == pytest.approx(30.0, rel=1e-6)
+    assert found["vin_total_nv"] == pytest.approx(50.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_noise_takes_the_worse_level(tmp_path, order):
+    cases = [_case(3e-6, 1e-6), _case(2e-6, 5e-6)]
+    if order:
+        cases.reverse()
+    found = noise.figures(_folder(tmp_path, *cases))
+    assert found["vin_nv"] == pytest.approx(30.0, rel=1e-6)
+    assert found["vin_total_nv"] == pytest.approx(math.sqrt(29) * 10, rel=1e-6)
+
+
+def test_noise_contributions_must_add_up(tmp_path):
+    broken = _case(3e-6, 4e-6)
+    broken["onoise.m.x1.m1.id"] = 3.1e-6
+    with pytest.raises(noise.NoiseError, match="add to"):
+        noise.figures(_folder(tmp_path, broken, _case(3e-6, 4e-6)))
+
+
+def test_noise_missing_file(tmp_path):
+    _folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6))
+    os.remove(os.path.join(tmp_path, "noise_ph1_high.raw"))
+    with pytest.raises(noise.NoiseError, match="noise_ph1_high.raw"):
+        noise.figures(str(tmp_path))
+    assert noise.main([str(tmp_path)]) == 1
+
+
+def test_noise_garbled_file(tmp_path):
+    folder = _folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6))
+    path = os.path.join(folder, "noise_low.raw")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("\t4.0", "\tfour"))
+    with pytest.raises(noise.NoiseError, match="unreadable"):
+        noise.figures(folder)
+
+
+def test_noise_missing_spectrum(tmp_path):
+    case = _case(3e-6, 4e-6)
+    del case["inoise_spectrum"]
+    with pytest.raises(noise.NoiseError, match="no inoise_spectrum"):
+        noise.figures(_folder(tmp_path, case, _case(3e-6, 4e-6)))
+
+
+def test_noise_main_prints_figures(tmp_path, capsys):
+    assert noise.main([_folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6))]) == 0
+    printed = spice.values(capsys.readouterr().out)
+    assert printed == pytest.approx({"vin_nv": 30.0, "vin_total_nv": 50.0, "vin_ph1_nv": 30.0})
+
+
+# ---------------------------------------------------------------------------
+# the ota benches at tt against hand values from sizes.toml
+# ---------------------------------------------------------------------------
+# a factor of 2 either way falls outside the band, which is a factor of
+# sqrt(2) about the hand value
+BAND = math.sqrt(2)
+
+
+def _within(measured, expected):
+    return 1 / BAND < measured / expected < BAND
+
+
+@pytest.fixture(scope="module")
+def hand_values():
+    return hand.values()
+
+
+def test_gain_against_hand(tmp_path, hand_values):
+    found = run_bench("dcgain", tmp_path)
+    assert _within(10 ** (found["gain_min_db"] / 20), 10 ** (hand_values["dcgain.gain_db"][0] / 20))
+
+
+def test_noise_against_hand(tmp_path, hand_values):
+    run_bench("noise", tmp_path)
+    found = noise.figures(str(tmp_path))
+    assert _within(found["vin_nv"], hand_values["noise.vin_nv"][0])
+
+
+def test_ugf_against_hand(tmp_path, hand_values):
+    found = run_bench("loopgain", tmp_path)
+    assert _within(found["ugf_mhz"], hand_values["loopgain.ugf_mhz"][0])
+
+
+def test_supply_against_hand(tmp_path, hand_values):
+    found = run_bench("supply", tmp_path)
+    assert found["idd_ua"] == pytest.approx(hand_values["supply.idd_ua"][0], rel=0.05)
+
+
+@pytest.mark.parametrize("measured,expected,inside", [
+    (1.40, 1.0, True), (1.42, 1.0, False), (0.71, 1.0, True), (0.70, 1.0, False),
+    (1.0, 1.40, True), (1.0, 1.42, False),
+])
+def test_band_edges(measured, expected, inside):
+    assert _within(measured, expected) is inside
+
+
+def test_hand_values_need_their_sizes(tmp_path):
+    broken = tmp_path / "sizes.toml"
+    shutil.copy(ota.SIZES, broken)
+    text = broken.read_text()
+    broken.write_text(text.replace("[table_check.ncas_a]", "[table_check.other]"))
+    with pytest.raises(hand.HandError, match="table_check.ncas_a"):
+        hand.values(str(broken))
+    with pytest.raises(hand.HandError):
+        hand.values(str(tmp_path / "none.toml"))

@@ -13,17 +13,21 @@ piezoresistive pressure-sensor interface: a pseudo class-AB folded-cascode OTA
 with a slew-boost mirror, 550 fF sampling capacitors shared with the 1-bit DAC,
 chopping at fs/2 and power-down through the cascodes. Its ota is sized and
 rendered as a schematic (`cells/ota.spice`, from `design/integrator1/sizes.toml`,
-see the ota sizing study in `doc/study`). integrator1 itself is not built
-yet, and `signoff/pending` lists each of its cells, benches, rows and views.
+see the ota sizing study in `doc/study`), and its benches (dcgain, loopgain,
+noise, supply and offset) judge it at the 21 locked corners through
+`signoff/integrator1.toml` (results in `doc/ota_benches.rst`). integrator1
+itself is not built yet, and `signoff/pending` lists each of its cells,
+benches, rows and views.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout from source and signs it off |
-| `make test` | runs the tests, sizes the ota, builds every layout, signs off, prints `signoff/pending` and then the verdict again |
+| `make` | builds every layout and the ota netlist from source and signs off both configurations |
+| `make test` | runs the tests, sizes the ota, builds every layout, signs off both configurations, prints `signoff/pending` and then both verdicts again |
 | `make lut` | sweeps the gm/ID tables of one nfet and one pfet finger into `build/lut` |
 | `make sizes` | sizes the ota from `design/integrator1/targets.toml`, checks its headroom at 21 corners, writes `sizes.toml` and `cells/ota.spice` |
+| `make netlist` | renders `cells/ota.spice` from `sizes.toml` as it stands, without sizing |
 | `make study-ota` | the ota's 0.5 V step in the charge-transfer network at four corners (study deck with ideal switches), outside CI |
 | `make schematics` | writes the schematics in `cells/` from the cells' parameters |
 | `make check-centroid` | the centroid check on every matched cell (pair, mirror, capacitor array) |
@@ -89,7 +93,8 @@ The project needs the following on the machine.
 | sky130A under `$PDK_ROOT` | layers, rules, device generators and models |
 | Python 3.11 | the library, with the pinned packages of `pyproject.toml` |
 
-`signoff run signoff/tiles.toml` signs off the tiles. Its last line is the
+`signoff run signoff/tiles.toml` signs off the tiles, and `signoff run
+signoff/integrator1.toml` the ota and integrator1. The last line of each is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, the one list of what is unmet.
 Its rows of the project's own keys (`release1:KIND:NAME`, such as
@@ -112,6 +117,7 @@ The repository is laid out by stage.
 | `vibra_tiles/cells.py` | the cells of the tiles library that are signed off |
 | `vibra_tiles/netlist/` | schematic rendering and its Jinja2 templates |
 | `vibra_tiles/sizing/` | gm/ID tables, the ota, bias and CMFB sizing |
+| `vibra_tiles/benches/` | the noise bench's reduction of ngspice's noise contributions, and hand values of the ota figures |
 | `design/integrator1/` | the sizing targets and `sizes.toml` (generated and committed) |
 | `vibra_tiles/magic/units.tcl` | draws every unit device in one Magic session; it ships as package data |
 | `examples/` | the placement script of the README |
