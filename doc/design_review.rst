@@ -46,8 +46,10 @@ The findings of the first review are listed below.
      - The CMFB lives in integrator1 and drives the cmfb port. The ota
        benches close the common mode with a testbench servo, and the CMFB is
        judged in transient.
-     - dcgain and noise converge at all 21 corners (build step 4), cm_error
-       row (build step 5).
+     - dcgain, loopgain, noise and supply converge at all 21 corners with
+       the testbench servo on cmfb (signoff run signoff/integrator1.toml on
+       645ecf5, ota benches, section 3). The cm_error row waits for the
+       settle bench (build step 5).
    * - DR-4
      - high
      - Power-up of the open-loop ota settles in about 25 periods, the CMFB
@@ -74,9 +76,12 @@ The findings of the first review are listed below.
        input common mode must be near 0.3 V.
      - The summing-node common mode comes from a replica of the pair, and the
        sizing checks every device's headroom at 21 corners.
-     - Sizing headroom test at 21 corners (build step 4), dc_gain and
-       settling at ss_cold_low (build step 5). The \|VGS\| figures were measured
-       again, 1.061 V and 1.179 V (integrator1 review cases, section 1).
+     - Sizing headroom test at 21 corners (build step 4). dc_gain at
+       ss_cold_low is 71.86 dB on the schematic with the summing node at
+       vsum - 70 mV and + 70 mV (signoff run on 645ecf5, ota benches,
+       section 3). Settling at ss_cold_low waits for the settle bench (build
+       step 5). The \|VGS\| figures were measured again, 1.061 V and 1.179 V
+       (integrator1 review cases, section 1).
    * - DR-7
      - high
      - With a1 = 0.5 the first integrator steps 0.62 V and peaks at 0.66 V at
@@ -136,7 +141,12 @@ The findings of the first review are listed below.
        specification names thermal noise.
      - vin_nv sums thermal contributions only; vin_total_nv is the stretch
        row noise_total.
-     - Noise hand check against 4kT gamma/gm at one point (build step 4).
+     - vin_nv drops ngspice's flicker contributions and keeps every other
+       one, and vin_total_nv is the stretch row noise_total. At tt the hand
+       value 4kT (2/3) over gm, with the folding sources' share, is
+       8.88 nV/rtHz against 11.90 nV/rtHz from the bench, inside the factor
+       of sqrt(2) that the test holds (signoff run on 645ecf5, ota benches,
+       section 4).
 
 2 Cases of the second review
 ============================
@@ -460,11 +470,15 @@ sections 3 and 4).
        transmission gates hold them at vbn, so the driven path is off.
      - With the refresh on, the thermal input noise is 29.1 nV/rtHz by the
        tables, over the 25 nV/rtHz noise row, against 12.0 nV/rtHz with the
-       folding sources driven as in ph2. How the noise bench treats ph1 is
-       open (release1:sizing:noise_state).
+       folding sources driven as in ph2. The noise and loopgain benches now
+       run in ph2, with inductors of 1e12 H holding the folding gates at vbn
+       at DC only, and print the ph1 figure for the record (ota benches,
+       section 2).
      - test_noise_figure_against_a_noise_run: a .noise run with ph1 high
        gives 86.97 nV/rtHz at 100 kHz, flicker included, against
-       70.03 nV/rtHz from the tables.
+       70.03 nV/rtHz from the tables. The noise bench at tt gives
+       11.90 nV/rtHz in ph2 and 29.40 nV/rtHz with ph1 high (signoff run on
+       645ecf5).
    * - SZ-10
      - The noise column of the tables was taken at one VDS (0.9 V) and read
        at equal VGS, so DIBL gave a device at a lower VDS the noise of a

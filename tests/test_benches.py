@@ -173,6 +173,20 @@ def test_noise_contributions_must_add_up(tmp_path):
         noise.figures(_folder(tmp_path, broken, _case(3e-6, 4e-6)))
 
 
+@pytest.mark.parametrize("excess,fails", [(0.9e-3, False), (1.1e-3, True)])
+def test_noise_sum_tolerance(tmp_path, excess, fails):
+    # the thermal term grows until the contributions' power exceeds the
+    # output's by the given share
+    case = _case(3e-6, 4e-6)
+    case["onoise.m.x1.m1.id"] = math.sqrt(9e-12 + excess * 25e-12)
+    folder = _folder(tmp_path, case, _case(3e-6, 4e-6))
+    if fails:
+        with pytest.raises(noise.NoiseError, match="add to"):
+            noise.figures(folder)
+    else:
+        noise.figures(folder)
+
+
 def test_noise_missing_file(tmp_path):
     _folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6))
     os.remove(os.path.join(tmp_path, "noise_ph1_high.raw"))
@@ -260,3 +274,16 @@ def test_hand_values_need_their_sizes(tmp_path):
         hand.values(str(broken))
     with pytest.raises(hand.HandError):
         hand.values(str(tmp_path / "none.toml"))
+
+
+# ---------------------------------------------------------------------------
+# the netlist rendered from sizes.toml alone
+# ---------------------------------------------------------------------------
+def test_render_only(tmp_path):
+    written = tmp_path / "ota.spice"
+    assert ota.main(["--render", "--netlist", str(written)]) == 0
+    with open(ota.NETLIST) as handle:
+        assert written.read_text() == handle.read()
+    assert ota.main(["--render", "--sizes", str(tmp_path / "none.toml"),
+                     "--netlist", str(tmp_path / "other.spice")]) == 1
+    assert not (tmp_path / "other.spice").exists()
