@@ -110,15 +110,15 @@ fs_hot_high    71.56        70.73    26.06    82.26   15.40    41.63         36.
 
 The rows are summarised below.
 
-=============  ==================  ==================  ============  =====================
-row            figure              limit               worst         status
-=============  ==================  ==================  ============  =====================
-dc_gain        dcgain.gain_min_db  at least 60 dB      69.63 dB      met on the schematic
-noise          noise.vin_nv        at most 25 nV/rtHz  15.71 nV/rtHz met on the schematic
-current        supply.idd_ua       at most 50 uA       30.41 uA      met on the schematic
-noise_total    noise.vin_total_nv  at most 25 nV/rtHz  42.39 nV/rtHz missed (stretch)
-phase_margin   loopgain.pm_deg     at least 60 deg     81.54 deg     met (stretch)
-=============  ==================  ==================  ============  =====================
+=============  ==================  ==================  =============  =====================
+row            figure              limit               worst          status
+=============  ==================  ==================  =============  =====================
+dc_gain        dcgain.gain_min_db  at least 60 dB      69.63 dB       met on the schematic
+noise          noise.vin_nv        at most 25 nV/rtHz  15.71 nV/rtHz  met on the schematic
+current        supply.idd_ua       at most 50 uA       30.41 uA       met on the schematic
+noise_total    noise.vin_total_nv  at most 25 nV/rtHz  42.39 nV/rtHz  missed (stretch)
+phase_margin   loopgain.pm_deg     at least 60 deg     81.54 deg      met (stretch)
+=============  ==================  ==================  =============  =====================
 
 The worst corners are ff_hot_low for dc_gain, noise and noise_total,
 ff_hot_high for current and fs_cold_high for phase_margin. The current row
@@ -143,21 +143,21 @@ The tests hold every bench figure within a factor of sqrt(2) of its hand
 value (the supply within 5 %), so an error of a factor of 2 either way fails.
 The comparison is listed below.
 
-=================  =========================================  ===========  ===========  =====
-figure             hand calculation                           hand         bench (tt)   ratio
-=================  =========================================  ===========  ===========  =====
-dc gain            gm of the input (136.6 uS) times the       70.35 dB     72.12 dB     1.23
-                   cascoded output resistance: nmos side
-                   25.2 MOhm, pmos side 556 MOhm, 24.1 MOhm
-noise              sqrt(2 x 4kT (2/3) (gm_in + gm_fold +      8.88 nV/rtHz 11.90 nV/rtHz 1.34
-                   gm_load)) / gm_eff, with gm_eff 330.6 uS
-unity gain         beta gm_eff / (2 pi C), beta 0.657,        39.47 MHz    31.50 MHz    0.80
-                   C 0.876 pF (load, cmfb and Ci in series
-                   with the summing node)
-supply             2 uA reference, four sinks and the nmos    29.0 uA      29.58 uA     1.02
-                   cascode source at 1 uA, 2 x 11 folding
-                   fingers at 1 uA
-=================  =========================================  ===========  ===========  =====
+=============  =========================================  =============  =============  =====
+figure         hand calculation                           hand           bench (tt)     ratio
+=============  =========================================  =============  =============  =====
+dc gain        gm of the input (136.6 uS) times the       70.35 dB       72.12 dB       1.23
+               cascoded output resistance: nmos side
+               25.2 MOhm, pmos side 556 MOhm, 24.1 MOhm
+noise          sqrt(2 x 4kT (2/3) (gm_in + gm_fold +      8.88 nV/rtHz   11.90 nV/rtHz  1.34
+               gm_load)) / gm_eff, with gm_eff 330.6 uS
+unity gain     beta gm_eff / (2 pi C), beta 0.657,        39.47 MHz      31.50 MHz      0.80
+               C 0.876 pF (load, cmfb and Ci in series
+               with the summing node)
+supply         2 uA reference, four sinks and the nmos    29.0 uA        29.58 uA       1.02
+               cascode source at 1 uA, 2 x 11 folding
+               fingers at 1 uA
+=============  =========================================  =============  =============  =====
 
 The gain's hand value leaves out the cascodes' body effect, which raises
 their gain. The noise and the unity-gain frequency use the sizing's coupling
