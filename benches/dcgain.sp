@@ -2,7 +2,6 @@ Open-loop DC gain of the ota over its differential output range
 * ---------------------------------------------------------------------------
 * dcgain.sp: least DC gain from -0.5 V to +0.5 V differential output
 * ---------------------------------------------------------------------------
-
 .options num_threads=1
 
 * supply, reference current and enables

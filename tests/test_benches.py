@@ -5,6 +5,7 @@ import math
 import os
 import re
 import shutil
+import tomllib
 
 import pytest
 
@@ -72,14 +73,18 @@ def test_dcgain_takes_the_least_output_point(tmp_path, skew):
     assert found["gain_min_db"] == pytest.approx(20 * math.log10(least), abs=0.05)
 
 
+# the deck's network around a stand-in with no input capacitance
+CI = 1.83e-12
+AROUND = 0.55e-12 + 0.30e-12
+BETA = CI / (CI + AROUND)
+LOAD = 0.15e-12 + 98.29e-15 + CI * AROUND / (CI + AROUND)
+
+
 def test_loopgain_of_a_linear_stand_in(tmp_path):
     gm, ro = 300e-6, 10e6
     found = run_bench("loopgain", tmp_path, stand_in(gm=gm, ro=ro))
-    ci, around = 1.83e-12, 0.85e-12
-    beta = ci / (ci + around)
-    load = 0.15e-12 + 98.29e-15 + ci * around / (ci + around)
-    assert found["loop_db"] == pytest.approx(20 * math.log10(beta * gm * ro), abs=0.05)
-    assert found["ugf_mhz"] == pytest.approx(beta * gm / (2 * math.pi * load) / 1e6, rel=0.01)
+    assert found["loop_db"] == pytest.approx(20 * math.log10(BETA * gm * ro), abs=0.05)
+    assert found["ugf_mhz"] == pytest.approx(BETA * gm / (2 * math.pi * LOAD) / 1e6, rel=0.01)
     assert found["pm_deg"] == pytest.approx(90.0, abs=0.5)
 
 
@@ -88,10 +93,7 @@ def test_loopgain_takes_the_worse_common_mode(tmp_path, slope):
     gm, ro = 300e-6, 10e6
     found = run_bench("loopgain", tmp_path, stand_in(gm=gm, ro=ro, cm_slope=slope))
     worse = gm * (1 - 0.07 * abs(slope))
-    ci, around = 1.83e-12, 0.85e-12
-    beta = ci / (ci + around)
-    load = 0.15e-12 + 98.29e-15 + ci * around / (ci + around)
-    assert found["ugf_mhz"] == pytest.approx(beta * worse / (2 * math.pi * load) / 1e6, rel=0.01)
+    assert found["ugf_mhz"] == pytest.approx(BETA * worse / (2 * math.pi * LOAD) / 1e6, rel=0.01)
 
 
 @pytest.mark.parametrize("offset_mv", [3.0, -3.0])
@@ -102,7 +104,6 @@ def test_offset_sign(tmp_path, offset_mv):
 
 def test_loopgain_network_is_the_assumed_one():
     with open(ota.SIZES, "rb") as handle:
-        import tomllib
         assumed = tomllib.load(handle)["assumed"]
     with open(os.path.join(BENCHES, "loopgain.sp")) as handle:
         text = handle.read()

@@ -35,7 +35,7 @@ def _get(table, *keys):
     value = table
     for key in keys:
         if not isinstance(value, dict) or key not in value:
-            raise HandError(f"sizes: no {'.'.join(keys)}")
+            raise HandError(f"no {'.'.join(keys)}")
         value = value[key]
     return value
 
@@ -85,11 +85,13 @@ def noise_nv(sizes):
 
 def ugf_mhz(sizes):
     """beta gm_eff over the output load of the charge-transfer network."""
-    assumed = _get(sizes, "assumed")
-    ci = assumed["ci_pf"] * 1e-12
-    around = (assumed["cs_pf"] + assumed["cp_pf"]) * 1e-12 + _get(sizes, "predicted", "ota_input_ff") * 1e-15
+    def assumed(name):
+        return _get(sizes, "assumed", name)
+
+    ci = assumed("ci_pf") * 1e-12
+    around = (assumed("cs_pf") + assumed("cp_pf")) * 1e-12 + _get(sizes, "predicted", "ota_input_ff") * 1e-15
     beta = ci / (ci + around)
-    load = assumed["load_pf"] * 1e-12 + assumed["cmfb_load_ff"] * 1e-15 + ci * around / (ci + around)
+    load = assumed("load_pf") * 1e-12 + assumed("cmfb_load_ff") * 1e-15 + ci * around / (ci + around)
     gm_eff = _get(sizes, "predicted", "gm_eff_us") * 1e-6
     return beta * gm_eff / (2 * math.pi * load) / 1e6, {"beta": beta, "load_pf": load * 1e12}
 

@@ -9,7 +9,7 @@ FLICKER = "1overf"
 SPECTRA = ("frequency", "inoise_spectrum", "onoise_spectrum")
 TOLERANCE = 1e-3
 
-# figure: (state, files, whether flicker counts)
+# figure, the raw files of its two levels, whether flicker counts
 FIGURES = (
     ("vin_nv", ("noise_low.raw", "noise_high.raw"), False),
     ("vin_total_nv", ("noise_low.raw", "noise_high.raw"), True),
@@ -44,7 +44,7 @@ def read_raw(path):
             raise NoiseError(f"{path}: unreadable variable line {line!r}")
         names.append(words[1])
     numbers = []
-    for number, line in enumerate(lines[values_at + 1:]):
+    for line in lines[values_at + 1:]:
         words = line.split()
         if not words:
             continue
@@ -52,8 +52,6 @@ def read_raw(path):
             numbers.append(float(words[-1]))
         except ValueError as error:
             raise NoiseError(f"{path}: unreadable value line {line!r}") from error
-        if number == 0 and len(words) != 2:
-            raise NoiseError(f"{path}: unreadable first value line {line!r}")
     if len(names) != count or len(numbers) != count:
         raise NoiseError(f"{path}: {len(names)} names and {len(numbers)} values, expected {count}")
     vectors = dict(zip(names, numbers))

@@ -223,7 +223,7 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
                 "load_a": ("pfet", choices["l_pmos"], vsg_load, 0.3, 0.0),
                 "tail": ("pfet", choices["l_pmos"], vsg_load, 0.3, 0.0),
                 "ncas_a": ("nfet", choices["l_ncas"], nfet.vgs_for(choices["l_ncas"], cascode * unit, 0.5, 0.2), 0.5, 0.2),
-                "pcas_a": ("pfet", choices["l_pcas"], pfet.vgs_for(choices["l_pcas"], cascode * unit, 0.5, 0.2), 0.5, 0.2)}}
+                "pcas_a": ("pfet", choices["l_pcas"], pfet.vgs_for(choices["l_pcas"], unit, 0.5, 0.2), 0.5, 0.2)}}
 
 
 def netlist(devices):
@@ -231,6 +231,12 @@ def netlist(devices):
         ports=PORTS, devices={name: dict(vars(device), w=render._um(device.w), l=render._um(device.l))
                               for name, device in devices.items()},
         sides=SIDES, models=render.MODELS)
+
+
+def write_netlist(devices, path):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(netlist(devices))
 
 
 def devices_from_sizes(path=SIZES):
@@ -497,10 +503,7 @@ def run(targets_path=TARGETS, sizes_path=SIZES, netlist_path=NETLIST, table_dir=
     fingers = design["devices"]["fold_a"].fingers
     tail_finger_ua = None
     while True:
-        text = netlist(design["devices"])
-        os.makedirs(os.path.dirname(netlist_path), exist_ok=True)
-        with open(netlist_path, "w") as handle:
-            handle.write(text)
+        write_netlist(design["devices"], netlist_path)
         nominal = corner_points(netlist_path, targets, design["devices"], typical, workdir, 1)["tt"]["nominal"]
         measured = abs(device_value(nominal, "tail", design["devices"], "id")) * 1e6
         if tail_finger_ua is None:
@@ -538,12 +541,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.render:
         try:
-            text = netlist(devices_from_sizes(args.sizes))
+            write_netlist(devices_from_sizes(args.sizes), args.netlist)
         except SizingError as error:
             print(f"SIZING FAIL: {error}", file=sys.stderr)
             return 1
-        with open(args.netlist, "w") as handle:
-            handle.write(text)
         print(f"wrote {args.netlist} from {args.sizes}")
         return 0
     try:
