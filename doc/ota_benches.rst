@@ -138,7 +138,8 @@ ota's flicker noise out of the signal band.
 =============
 
 Each kind of figure was compared at tt with a value worked by hand from
-sizes.toml (vibra_tiles.benches.hand, `python -m vibra_tiles.benches.hand`).
+sizes.toml (`python -m vibra_tiles.benches.hand` on da8c242, whose sizes.toml
+takes the pmos cascode's table point at its own finger current).
 The tests hold every bench figure within a factor of sqrt(2) of its hand
 value (the supply within 5 %), so an error of a factor of 2 either way fails.
 The comparison is listed below.
@@ -146,9 +147,9 @@ The comparison is listed below.
 =============  =========================================  =============  =============  =====
 figure         hand calculation                           hand           bench (tt)     ratio
 =============  =========================================  =============  =============  =====
-dc gain        gm of the input (136.6 uS) times the       70.35 dB       72.12 dB       1.23
+dc gain        gm of the input (136.6 uS) times the       70.37 dB       72.12 dB       1.22
                cascoded output resistance: nmos side
-               25.2 MOhm, pmos side 556 MOhm, 24.1 MOhm
+               25.2 MOhm, pmos side 589 MOhm, 24.2 MOhm
 noise          sqrt(2 x 4kT (2/3) (gm_in + gm_fold +      8.88 nV/rtHz   11.90 nV/rtHz  1.34
                gm_load)) / gm_eff, with gm_eff 330.6 uS
 unity gain     beta gm_eff / (2 pi C), beta 0.657,        39.47 MHz      31.50 MHz      0.80
