@@ -37,11 +37,9 @@ sizes: lut
 netlist: $(STAMP)
 	@$(STAGE) netlist $(PY) -m vibra_tiles.sizing.ota --render
 
-# the ota step in the charge-transfer network at four corners, and its gain
-# in ph2 against ph1 at tt, outside CI
+# the ota's gain in ph2 against ph1 at tt, outside CI; the step at 21 corners
+# is the sizing's own check
 study-ota:
-	@cd benches/study && for deck in ota_step_tt ota_step_ss_cold_low ota_step_ss_hot_low ota_step_ff_cold_high; do \
-	    echo "== $$deck"; ngspice -b $$deck.sp 2>&1 | grep -E '^(error_pct|idd_ua) |step$$' || exit 1; done
 	@cd benches/study && echo "== ota_ph2_gain_tt" && ngspice -b ota_ph2_gain_tt.sp 2>&1 | grep -E '^[0-9]|^ph[12]:'
 
 # ---------------------------------------------------------------------------

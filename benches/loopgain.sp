@@ -37,8 +37,8 @@ Xdut vdd 0 ibias sump sumn outp outn cmfb vsum cmbias ph1 en_bias en_amp ota
 * of the next stage and the cmfb capacitors (sizes.toml, assumed)
 Csp      sump    0      0.55p
 Csn      sumn    0      0.55p
-Cpp      sump    0      0.30p
-Cpn      sumn    0      0.30p
+Cpp      sump    0      0.45p
+Cpn      sumn    0      0.45p
 Cip      sumn    netp   1.83p
 Cin      sump    netn   1.83p
 Clp      netp    0      0.15p

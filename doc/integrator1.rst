@@ -34,7 +34,9 @@ en_amp
 
 The folding sources are driven from the summing nodes through coupling
 capacitors, and their gates are returned to the bias level by switches while
-ph1 is high, so the ota takes ph1. The switched-capacitor CMFB in integrator1
+ph1 is high, so the ota takes ph1. The refresh switches are NMOS alone,
+because the refresh level (0.53 to 0.71 V over 21 corners) lies below
+\|Vtp\|. The switched-capacitor CMFB in integrator1
 needs the loads' nominal gate level as its reference, which the ota gives on
 cmbias.
 
@@ -130,6 +132,14 @@ dcgain curve, so that a leakage that depends on the level shows as distortion.
 
 6 Power-up and power-down
 =========================
+
+The reference branch and every bias level of the ota conduct on en_bias
+alone, and en_amp switches only the ota's own branches, through the tail gate
+and the gates of both cascodes. The bias-first state (en_bias high, en_amp
+low) draws 7.28 to 7.89 uA over 21 corners, and with every enable low the
+ota draws under 1 nA (supply bench, idd_bias_ua and idd_off_na). The sizing
+checks in all three states that no net leaves the rails and that no device
+sees more than 1.98 V (ota sizing study, section 2).
 
 In the powerup bench, rst is asserted during ph1 of every period, and the
 outputs and the cmfb node are strobed at the end of ph2, so that the OTA and

@@ -75,7 +75,7 @@ def test_dcgain_takes_the_least_output_point(tmp_path, skew):
 
 # the deck's network around a stand-in with no input capacitance
 CI = 1.83e-12
-AROUND = 0.55e-12 + 0.30e-12
+AROUND = 0.55e-12 + 0.45e-12
 BETA = CI / (CI + AROUND)
 LOAD = 0.15e-12 + 98.29e-15 + CI * AROUND / (CI + AROUND)
 
@@ -255,7 +255,27 @@ def test_ugf_against_hand(tmp_path, hand_values):
 
 def test_supply_against_hand(tmp_path, hand_values):
     found = run_bench("supply", tmp_path)
-    assert found["idd_ua"] == pytest.approx(hand_values["supply.idd_ua"][0], rel=0.05)
+    assert found["idd_enabled_ua"] == pytest.approx(hand_values["supply.idd_enabled_ua"][0], rel=0.05)
+    # the sinks sit at a larger VDS than the cascoded reference and carry up to
+    # 8 % more each, which the folding sources hide in the enabled figure
+    assert found["idd_bias_ua"] == pytest.approx(hand_values["supply.idd_bias_ua"][0], rel=0.10)
+    assert found["idd_ua"] == max(found["idd_enabled_ua"], found["idd_bias_ua"])
+    # every enable low with the reference off leaves leakage alone
+    assert 0 <= found["idd_off_na"] < 50
+
+
+@pytest.mark.parametrize("enabled,bias", [(30.0, 7.0), (7.0, 30.0)])
+def test_supply_takes_the_worse_state(tmp_path, enabled, bias):
+    # a stand-in that draws one current with en_amp high and another with it low
+    stand_in = (".subckt ota vdd vss ibias inp inn outp outn cmfb vsum cmbias ph1 en_bias en_amp\n"
+                "Vsum vsum 0 0.5\nVcmbias cmbias 0 0.75\nRbias ibias 0 300k\n"
+                "Rp outp 0 1meg\nRn outn 0 1meg\n"
+                f"Bdraw vdd 0 i = (v(en_amp) > 0.9 ? {enabled - 2}u : {bias - 2}u) * (v(en_bias) > 0.9 ? 1 : 0)\n"
+                ".ends ota\n")
+    found = run_bench("supply", tmp_path, stand_in)
+    assert found["idd_enabled_ua"] == pytest.approx(enabled, rel=1e-3)
+    assert found["idd_bias_ua"] == pytest.approx(bias, rel=1e-3)
+    assert found["idd_ua"] == pytest.approx(max(enabled, bias), rel=1e-3)
 
 
 @pytest.mark.parametrize("measured,expected,inside", [

@@ -7,6 +7,7 @@ import re
 
 import pytest
 
+from vibra_tiles.checks.capratio import mim_ff
 from vibra_tiles.sizing import cmfb, lut, ota, spice
 from vibra_tiles.sizing.devices import Device, SizingError
 
@@ -99,7 +100,7 @@ def test_garbled_targets_fail(tmp_path):
     with pytest.raises(SizingError, match="tau_ns is missing"):
         ota.load_targets(str(missing))
     negative = tmp_path / "negative.toml"
-    negative.write_text(text.replace("coupling      = 0.87", "coupling      = 1.2"))
+    negative.write_text(text.replace("coupling      = 0.94", "coupling      = 1.2"))
     with pytest.raises(SizingError, match="coupling"):
         ota.load_targets(str(negative))
     fraction = tmp_path / "fraction.toml"
@@ -159,6 +160,194 @@ def test_headroom_with_a_device_missing_fails():
     del point[f"{ota._probe('tail', devices['tail']).lower()}[vds]"]
     with pytest.raises(SizingError, match="no vds of tail"):
         ota.headroom({"c": {"low_zero": point}}, devices, 0.05)
+
+
+# ---------------------------------------------------------------------------
+# enable states
+# ---------------------------------------------------------------------------
+NETS = {"m1": ("out", "in", "vss", "vss"), "m2": ("out", "gate", "vdd", "vdd")}
+
+
+def _states(level, corner="c", state="bias_only"):
+    levels = {"out": 0.9, "in": 0.5, "gate": 1.0, "vdd": 1.8, "vss": 0.0}
+    levels.update(level)
+    return {corner: {state: {"idd": 1e-6, "levels": levels}}}
+
+
+@pytest.mark.parametrize("level,fails", [(1.8 + 0.0099, False), (1.8 + 0.0101, True),
+                                         (-0.0099, False), (-0.0101, True)])
+def test_rails_just_past_the_margin(level, fails):
+    outside, _, failures = ota.rails(_states({"in": level}), NETS, {"c": 1.8}, 0.01, 1.98)
+    assert outside[1:] == ("in", "c", "bias_only")
+    assert bool(failures) is fails
+
+
+@pytest.mark.parametrize("stress,fails", [(1.8051, False), (1.8049, True)])
+def test_rails_stress_just_past_the_limit(stress, fails):
+    # m2 spans its gate at 1.8 V and its drain at -5 mV
+    _, across, failures = ota.rails(_states({"gate": 1.8, "out": -0.005}), NETS, {"c": 1.8}, 0.01, stress)
+    assert across[1] == "m2" and across[0] == pytest.approx(1.805)
+    assert [row[1] for row in failures] == (["m2"] if fails else [])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rails_picks_the_worst_in_either_order(order):
+    states = {**_states({"in": 1.805}, corner="first"), **_states({"in": -0.008}, corner="second")}
+    if order:
+        states = dict(reversed(list(states.items())))
+    outside, _, _ = ota.rails(states, NETS, {"first": 1.8, "second": 1.8}, 0.01, 1.98)
+    assert outside[2] == "second" and outside[0] == pytest.approx(0.008)
+
+
+def test_rails_missing_level_fails():
+    states = _states({})
+    del states["c"]["bias_only"]["levels"]["gate"]
+    with pytest.raises(SizingError, match="gate"):
+        ota.rails(states, NETS, {"c": 1.8}, 0.01, 1.98)
+    with pytest.raises(SizingError):
+        ota.rails({}, NETS, {}, 0.01, 1.98)
+
+
+def test_states_missing_or_garbled_output_fails():
+    nets = ["in", "out", "vss"]
+    good = "".join(f"state {state}\nidd = 1e-6\nv(xota.in) = 0.5\nv(xota.out) = 0.9\n" for state in ota.STATES)
+    assert set(ota._parse_states(good, nets)) == set(ota.STATES)
+    with pytest.raises(SizingError, match="all_off"):
+        ota._parse_states(good.split("state all_off")[0], nets)
+    with pytest.raises(SizingError, match="no level of out"):
+        ota._parse_states(good.replace("v(xota.out) = 0.9", "v(xota.out) = garbled"), nets)
+
+
+def test_netlist_nets_of_the_ota(tmp_path):
+    terminals = ota.netlist_nets(ota.NETLIST)
+    assert terminals["tail_f0"] == ("tail", "vbt", "vdd", "vdd")
+    assert terminals["couple_a"] == ("inp", "gate_a")
+    broken = tmp_path / "ota.spice"
+    broken.write_text(".subckt ota vdd vss\nXm1 a b\n.ends ota\n")
+    with pytest.raises(SizingError, match="unread device line"):
+        ota.netlist_nets(str(broken))
+    with pytest.raises(SizingError, match="no netlist"):
+        ota.netlist_nets(str(tmp_path / "none.spice"))
+
+
+# ---------------------------------------------------------------------------
+# the refresh of the folding gates
+# ---------------------------------------------------------------------------
+def _refresh_point(gds, cgg=2e-15):
+    devices = {"refresh_a": Device("nfet", 1.0, 0.15, 2, "refresh"),
+               "fold_a": Device("nfet", 2.0, 0.5, 10, "fold"),
+               "couple_a": Device("mim", 10.0, 10.0, 1, "couple")}
+    point = {f"{ota._probe('refresh_a', devices['refresh_a']).lower()}[gds]": gds,
+             f"{ota._probe('fold_a', devices['fold_a']).lower()}[cgg]": cgg}
+    return point, devices
+
+
+def test_refresh_against_hand_calculation():
+    # two fingers of 10 uS: 50 kOhm into ten gates of 2 fF and the 10 x 10 um unit
+    point, devices = _refresh_point(10e-6)
+    resistance, tau = ota.refresh_tau(point, devices)
+    assert resistance == pytest.approx(50e3)
+    gate = 20e-15 + mim_ff(10.0, 10.0) * 1e-15
+    assert tau == pytest.approx(50e3 * gate)
+    assert 180e-15 < gate < 260e-15
+
+
+@pytest.mark.parametrize("tau,slow", [(67.9e-9, []), (68.1e-9, ["c"])])
+def test_refresh_just_past_the_aim(tau, slow):
+    (corner, (_, worst)), past = ota.worst_refresh({"c": (10e3, tau)}, 68e-9)
+    assert corner == "c" and worst == tau
+    assert past == slow
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_refresh_picks_the_slowest_corner_in_either_order(order):
+    found = [("first", (30e3, 40e-9)), ("second", (20e3, 50e-9))]
+    if order:
+        found.reverse()
+    (corner, (_, worst)), _ = ota.worst_refresh(dict(found), 68e-9)
+    assert corner == "second" and worst == 50e-9
+
+
+def test_refresh_missing_or_off_fails():
+    point, devices = _refresh_point(0.0)
+    with pytest.raises(SizingError, match="does not conduct"):
+        ota.refresh_tau(point, devices)
+    point, devices = _refresh_point(10e-6)
+    del point[f"{ota._probe('fold_a', devices['fold_a']).lower()}[cgg]"]
+    with pytest.raises(SizingError, match="no cgg of fold_a"):
+        ota.refresh_tau(point, devices)
+    with pytest.raises(SizingError):
+        ota.worst_refresh({}, 68e-9)
+
+
+# ---------------------------------------------------------------------------
+# the step check
+# ---------------------------------------------------------------------------
+def _step_output(rising, falling, step=0.5):
+    return (f"rising_error_pct = {rising}\nrising_step_v = {step}\n"
+            f"falling_error_pct = {falling}\nfalling_step_v = {-step}\n")
+
+
+@pytest.mark.parametrize("error,missed", [(0.0999, []), (0.1001, ["c"])])
+def test_step_just_past_the_limit(error, missed):
+    steps = {"c": ota.parse_step(_step_output(error, 0.05), 0.5)}
+    (corner, worst), past = ota.worst_step(steps, 0.1)
+    assert corner == "c" and worst["error_pct"] == pytest.approx(error)
+    assert past == missed
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_step_picks_the_worst_corner_in_either_order(order):
+    runs = [("first", ota.parse_step(_step_output(0.03, 0.07), 0.5)),
+            ("second", ota.parse_step(_step_output(0.08, 0.02), 0.5))]
+    if order:
+        runs.reverse()
+    (corner, worst), past = ota.worst_step(dict(runs), 0.1)
+    assert corner == "second" and worst["error_pct"] == pytest.approx(0.08)
+    assert past == []
+
+
+def test_step_missing_or_garbled_run_fails():
+    with pytest.raises(SizingError, match="falling"):
+        ota.parse_step("rising_error_pct = 0.05\nrising_step_v = 0.5\n", 0.5)
+    with pytest.raises(SizingError, match="rising"):
+        ota.parse_step(_step_output("garbled", 0.05), 0.5)
+    with pytest.raises(SizingError, match="not"):
+        ota.parse_step(_step_output(0.05, 0.05, step=0.25), 0.5)
+    with pytest.raises(SizingError):
+        ota.worst_step({}, 0.1)
+
+
+def test_step_of_a_single_pole_stand_in(tmp_path):
+    # an ideal transconductor of 200 uS with switches of 1 Ohm: the output
+    # jumps by the charge shared at the ph2 edge, then settles with
+    # tau = c_out / (beta gm); the largest error after 40 ns is at 40 ns
+    targets = ota.load_targets()
+    targets["caps"] = dict(targets["caps"], path_kohm=0.002)
+    gm = 200e-6
+    stand_in = tmp_path / "ota.spice"
+    stand_in.write_text(
+        ".subckt ota vdd vss ibias inp inn outp outn cmfb vsum cmbias ph1 en_bias en_amp\n"
+        "Vsum vsum 0 0.5\nVcmbias cmbias 0 0.75\nVmid mid 0 0.9\nRbias ibias 0 300k\n"
+        f"Bp mid outp i = {gm}*(v(inp)-v(inn))/2 - 1e-4*(v(cmfb)-v(cmbias))\n"
+        f"Bn mid outn i = -{gm}*(v(inp)-v(inn))/2 - 1e-4*(v(cmfb)-v(cmbias))\n"
+        "Rp outp mid 1e12\nRn outn mid 1e12\n.ends ota\n")
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
+    deck = ota._step_deck(str(stand_in), corner, targets, 98.29).replace(
+        spice.header("ota step, tt", "tt", 27), "ota step of a stand-in\n.options num_threads=1\n")
+    found = ota.parse_step(spice.run(deck, str(tmp_path), "step"), 0.5)
+
+    caps = targets["caps"]
+    cs, ci, cp = caps["cs_pf"] * 1e-12, caps["ci_pf"] * 1e-12, caps["cp_pf"] * 1e-12
+    cl = caps["load_pf"] * 1e-12 + 98.29e-15
+    beta = ci / (ci + cs + cp)
+    tau = (cl + ci * (cs + cp) / (ci + cs + cp)) / (beta * gm)
+    # charge at the summing node with the output held only by ci and cl
+    jump = cs / (cs + cp + ci * cl / (ci + cl)) * ci / (ci + cl)
+    kick = (jump + cs / ci) / (cs / ci)
+    expected = 100 * kick * math.exp(-40e-9 / tau)
+    assert found["rising"] == pytest.approx(expected, rel=0.05)
+    assert found["falling"] == pytest.approx(expected, rel=0.05)
 
 
 # ---------------------------------------------------------------------------

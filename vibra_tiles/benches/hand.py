@@ -44,17 +44,24 @@ def _aspect(sizes, name):
     return _get(sizes, "device", name, "w") / _get(sizes, "device", name, "l") * _get(sizes, "device", name, "fingers")
 
 
-def supply_ua(sizes, targets):
-    """Reference, its mirrored branches and twice the folding sources."""
+def bias_ua(sizes, targets):
+    """Reference and its mirrored branches, the current with en_bias alone."""
     reference = _get(targets, "supply", "ibias_ua")
     per_aspect = reference / _aspect(sizes, "ref")
     sinks = {name: per_aspect * _aspect(sizes, name) for name in SINKS}
     # the nmos cascode source mirrors the pmos bias diode's current
     sinks["ncas_source"] = (sinks["pbias_sink"] * _aspect(sizes, "ncas_source")
                             / _aspect(sizes, "pbias_diode"))
-    folding = per_aspect * (_aspect(sizes, "fold_a") + _aspect(sizes, "fold_b"))
-    terms = {"reference": reference, **sinks, "folding": folding}
+    terms = {"reference": reference, **sinks}
     return sum(terms.values()), terms
+
+
+def supply_ua(sizes, targets):
+    """The bias branches and twice the folding sources."""
+    bias, terms = bias_ua(sizes, targets)
+    per_aspect = _get(targets, "supply", "ibias_ua") / _aspect(sizes, "ref")
+    folding = per_aspect * (_aspect(sizes, "fold_a") + _aspect(sizes, "fold_b"))
+    return bias + folding, {**terms, "folding": folding}
 
 
 def gain_db(sizes):
@@ -99,7 +106,8 @@ def ugf_mhz(sizes):
 def values(sizes_path=ota.SIZES, targets_path=ota.TARGETS):
     sizes, targets = load(sizes_path, targets_path)
     return {"dcgain.gain_db": gain_db(sizes), "noise.vin_nv": noise_nv(sizes),
-            "loopgain.ugf_mhz": ugf_mhz(sizes), "supply.idd_ua": supply_ua(sizes, targets)}
+            "loopgain.ugf_mhz": ugf_mhz(sizes), "supply.idd_enabled_ua": supply_ua(sizes, targets),
+            "supply.idd_bias_ua": bias_ua(sizes, targets)}
 
 
 def main(argv=None):
@@ -112,9 +120,10 @@ def main(argv=None):
     except HandError as error:
         print(f"HAND FAIL: {error}", file=sys.stderr)
         return 1
+    width = max(len(name) for name in found)
     for name, (value, terms) in found.items():
         detail = ", ".join(f"{key} {term:.4g}" for key, term in terms.items())
-        print(f"{name:<18} {value:9.4g}   {detail}")
+        print(f"{name:<{width}} {value:9.4g}   {detail}")
     return 0
 
 

@@ -40,16 +40,22 @@ def size(targets, finger_w):
         "cm_diode":     Device("pfet", wp, lp, 1, "cmfb level, cmbias"),
         "cm_sink":      Device("nfet", wn, ln, 1, "cmfb level sink"),
     }
-    for name, kind in (("bias", "p"), ("bias", "n"), ("amp", "p"), ("amp", "n"), ("ph1", "p"), ("ph1", "n")):
+    for name, kind in (("bias", "p"), ("bias", "n"), ("amp", "p"), ("amp", "n")):
         model = "pfet" if kind == "p" else "nfet"
         devices[f"inv_{name}_{kind}"] = Device(model, *LOGIC[model], 1, f"{name} inverter")
     for name, kind, role in (("clamp_ibias", "nfet", "ibias to vss while en_bias is low"),
                              ("clamp_vbp", "pfet", "vbp to vdd while en_bias is low"),
-                             ("clamp_vcn", "nfet", "vcn to vss while en_amp is low"),
-                             ("clamp_vcp", "pfet", "vcp to vdd while en_amp is low"),
+                             ("clamp_vcn", "nfet", "vcn to vss while en_bias is low"),
+                             ("clamp_vcp", "pfet", "vcp to vdd while en_bias is low"),
                              ("clamp_vbt", "pfet", "tail gate to vdd while en_amp is low"),
                              ("pass_vbt_n", "nfet", "vbp to the tail gate"),
-                             ("pass_vbt_p", "pfet", "vbp to the tail gate")):
+                             ("pass_vbt_p", "pfet", "vbp to the tail gate"),
+                             ("clamp_ncas", "nfet", "nmos cascode gates to vss while en_amp is low"),
+                             ("pass_ncas_n", "nfet", "vcn to the nmos cascode gates"),
+                             ("pass_ncas_p", "pfet", "vcn to the nmos cascode gates"),
+                             ("clamp_pcas", "pfet", "pmos cascode gates to vdd while en_amp is low"),
+                             ("pass_pcas_n", "nfet", "vcp to the pmos cascode gates"),
+                             ("pass_pcas_p", "pfet", "vcp to the pmos cascode gates")):
         devices[name] = Device(kind, CLAMP_W, CLAMP_L, 1, role)
     # every sink is one finger at the unit current
     branches = sum(1 for device in devices.values() if device.role.endswith(("sink", "source")))

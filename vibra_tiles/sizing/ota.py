@@ -25,7 +25,7 @@ SIDES = ({"name": "a", "input": "inp", "fold": "fold_a", "gate": "gate_a", "outp
           "load": "load_a", "boost": "boost_a"},
          {"name": "b", "input": "inn", "fold": "fold_b", "gate": "gate_b", "output": "outp",
           "load": "load_b", "boost": "boost_b"})
-SIDED = ("input", "fold", "couple", "refresh_n", "refresh_p", "ncas", "load", "pcas",
+SIDED = ("input", "fold", "couple", "refresh", "ncas", "load", "pcas",
          "sense", "sense_mirror", "boost_diode", "boost", "bleed")
 # devices that must stay saturated at every corner and condition
 SATURATED = ("tail", "input_a", "input_b", "fold_a", "fold_b", "ncas_a", "ncas_b", "load_a",
@@ -34,17 +34,21 @@ SATURATED = ("tail", "input_a", "input_b", "fold_a", "fold_b", "ncas_a", "ncas_b
              "cm_sink", "cm_diode")
 # devices whose table point is checked against a direct operating point
 CHECKED = ("input_a", "fold_a", "tail", "load_a", "ncas_a", "pcas_a")
-REFRESH_W, REFRESH_L = 1.0, 0.15
+# nmos alone, because the refresh level lies below |Vtp|. Each finger injects
+# charge onto the folding gate when ph1 falls, which lowers the folding current
+# through ph2 (four fingers left 0.072 % at ff_hot_low where one left 0.050 %),
+# so the count is the least that keeps the refresh time constant in its aim.
+REFRESH_W, REFRESH_L, REFRESH_FINGERS = 1.0, 0.15, 2
 BLEED_W, BLEED_L = 1.0, 1.0
 NOISE_HZ = 1e5
 
 SECTIONS = {
     "supply": ("current_ua", "ibias_ua", "unit_ua"),
-    "settling": ("tau_ns", "step_v", "time_ns", "error_pct"),
+    "settling": ("tau_ns", "step_v", "time_ns", "error_pct", "refresh_ns"),
     "noise": ("white_nv",),
     "gain": ("least_db",),
     "caps": ("cs_pf", "ci_pf", "cp_pf", "load_pf", "path_kohm"),
-    "levels": ("vcm", "dv_v", "out_diff_v", "headroom_v"),
+    "levels": ("vcm", "dv_v", "out_diff_v", "headroom_v", "rail_margin_v", "stress_v"),
     "choices": ("input_gmid", "coupling", "cascode_ua", "boost_ratio", "l_input", "l_fold", "l_ncas",
                 "l_pcas", "l_pmos", "l_boost"),
 }
@@ -158,8 +162,7 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
         "input": Device("pfet", pfet.w, choices["l_input"], input_fingers, "input pair, body at tail"),
         "fold": Device("nfet", nfet.w, choices["l_fold"], fold_fingers, "folding source, driven"),
         "couple": Device("mim", side, side, 1, "input to folding gate"),
-        "refresh_n": Device("nfet", REFRESH_W, REFRESH_L, 1, "folding gate to vbn in ph1"),
-        "refresh_p": Device("pfet", REFRESH_W, REFRESH_L, 1, "folding gate to vbn in ph1"),
+        "refresh": Device("nfet", REFRESH_W, REFRESH_L, REFRESH_FINGERS, "folding gate to vbn in ph1"),
         "ncas": Device("nfet", nfet.w, choices["l_ncas"], 1, "nmos cascode"),
         "load": Device("pfet", pfet.w, choices["l_pmos"], cascode, "pmos load, cmfb gate"),
         "pcas": Device("pfet", pfet.w, choices["l_pcas"], cascode, "pmos cascode"),
@@ -267,7 +270,27 @@ def _probe(name, device):
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vds", "vdsat", "vgs", "vbs", "cgg")
 
 
-def _op_deck(netlist_path, corner, targets, devices, points=None, options=""):
+def _testbench(netlist_path, corner, targets):
+    """Supply, reference, enables, ph1 and the servos around the ota, in a deck's lines."""
+    levels, vdd = targets["levels"], corner["vdd"]
+    return [f".include {netlist_path}",
+            f"Vdd vdd 0 {vdd}",
+            f"Iref vdd ibias {targets['supply']['ibias_ua']}u",
+            f"Ven_bias en_bias 0 {vdd}",
+            f"Ven_amp en_amp 0 {vdd}",
+            f"Vph1 ph1 0 {vdd}",
+            "Vdv dv 0 0",
+            "Vod od 0 0",
+            "* differential and common-mode servos of the testbench; with en_amp low",
+            "* the cmfb capacitors hold cmfb at cmbias",
+            "Bvd vd 0 v=v(od)-(v(outp)-v(outn))",
+            "Binp inp 0 v=v(vsum)+v(dv)+v(vd)/2",
+            "Binn inn 0 v=v(vsum)+v(dv)-v(vd)/2",
+            f"Bcm cmfb 0 v=v(cmbias)+2*v(en_amp)/{vdd}*((v(outp)+v(outn))/2-{levels['vcm']})",
+            "Xota " + " ".join(PORTS).replace("vss", "0") + " ota"]
+
+
+def _op_deck(netlist_path, corner, targets, devices, points=None, options="", nets=None):
     levels = targets["levels"]
     probes = [f"{_probe(name, device)}[{quantity}]"
               for name, device in sorted(devices.items()) if device.kind != "mim"
@@ -277,22 +300,7 @@ def _op_deck(netlist_path, corner, targets, devices, points=None, options=""):
         for dv in (-levels["dv_v"], levels["dv_v"])
         for out in (-levels["out_diff_v"], 0.0, levels["out_diff_v"])]
     lines = [spice.header(f"ota operating points, {corner['name']}", corner["process"], corner["temp"]),
-             options,
-             f".include {netlist_path}",
-             f"Vdd vdd 0 {corner['vdd']}",
-             f"Iref vdd ibias {targets['supply']['ibias_ua']}u",
-             f"Ven_bias en_bias 0 {corner['vdd']}",
-             f"Ven_amp en_amp 0 {corner['vdd']}",
-             f"Vph1 ph1 0 {corner['vdd']}",
-             "Vdv dv 0 0",
-             "Vod od 0 0",
-             "* differential and common-mode servos of the testbench",
-             "Bvd vd 0 v=v(od)-(v(outp)-v(outn))",
-             "Binp inp 0 v=v(vsum)+v(dv)+v(vd)/2",
-             "Binn inn 0 v=v(vsum)+v(dv)-v(vd)/2",
-             f"Bcm cmfb 0 v=v(cmbias)+2*((v(outp)+v(outn))/2-{levels['vcm']})",
-             "Xota " + " ".join(PORTS).replace("vss", "0") + " ota",
-             ".control"]
+             options] + _testbench(netlist_path, corner, targets) + [".control"]
     for name, dv, out in points:
         lines += [f"alter Vdv dc={dv}", f"alter Vod dc={out}", "op",
                   f"echo point {name}",
@@ -300,6 +308,8 @@ def _op_deck(netlist_path, corner, targets, devices, points=None, options=""):
                   "print idd v(vsum) v(ibias) v(outp) v(outn) v(inp) v(inn) v(cmfb) v(cmbias)"]
         for start in range(0, len(probes), 12):
             lines.append("print " + " ".join(probes[start:start + 12]))
+    if nets:
+        lines += _state_lines(corner, targets, nets)
     lines += [".endc", ".end", ""]
     return "\n".join(lines), [point[0] for point in points]
 
@@ -310,6 +320,8 @@ def _parse_points(output, names):
         if line.startswith("point "):
             current = line.split()[1]
             points[current] = {}
+        elif line.startswith("state "):
+            current = None
         elif current is not None:
             found = spice.values(line)
             points[current].update(found)
@@ -327,6 +339,30 @@ def corner_points(netlist_path, targets, devices, corners, workdir=WORK, jobs=2)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, corners))
+
+
+def corner_runs(netlist_path, targets, devices, corners, workdir=WORK, jobs=2):
+    """Operating points and enable states of every corner, one deck a corner.
+
+    Returns the points, the states (supply current and the level of every ota
+    net in each state) and each device's terminal nets.
+    """
+    terminals = netlist_nets(netlist_path)
+    nets = sorted({net for found in terminals.values() for net in found})
+
+    def one(corner):
+        deck, names = _op_deck(netlist_path, corner, targets, devices, nets=nets)
+        output = spice.run(deck, workdir, f"op_{corner['name']}")
+        found = _parse_states(output, nets)
+        states = {state: {"idd": values["idd"],
+                          "levels": {net: 0.0 if net == "vss" else values[f"v({_node(net)})"] for net in nets}}
+                  for state, values in found.items()}
+        return corner["name"], (_parse_points(output, names), states)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = dict(pool.map(one, corners))
+    return ({corner: points for corner, (points, _) in found.items()},
+            {corner: states for corner, (_, states) in found.items()}, terminals)
 
 
 def device_value(point, name, devices, quantity):
@@ -381,6 +417,225 @@ def corner_settle(point, devices, design):
                    + value("input_a", "cgg") + couple * gate / (couple + gate),
                    boost_ratio=devices["boost_a"].fingers)
     return settle(physics)
+
+
+def refresh_tau(point, devices):
+    """Resistance of one refresh switch in ph1 and the time constant of its folding gate."""
+    def value(name, quantity):
+        return abs(device_value(point, name, devices, quantity)) * devices[name].fingers
+
+    conductance = value("refresh_a", "gds")
+    if conductance <= 0:
+        raise SizingError("the refresh switch does not conduct")
+    gate = value("fold_a", "cgg") + mim_ff(devices["couple_a"].w, devices["couple_a"].l) * 1e-15
+    return 1 / conductance, gate / conductance
+
+
+def worst_refresh(refreshes, limit):
+    """The corner of the longest refresh time constant, and every corner past the limit."""
+    if not refreshes:
+        raise SizingError("no refresh to judge")
+    worst = max(refreshes.items(), key=lambda item: item[1][1])
+    return worst, sorted(corner for corner, (_, tau) in refreshes.items() if tau > limit)
+
+
+# ---------------------------------------------------------------------------
+# enable states: every node within the rails, every device within its stress
+# ---------------------------------------------------------------------------
+# en_bias, en_amp and the reference current of each state
+STATES = {"enabled": (1, 1, 1), "bias_only": (1, 0, 1), "all_off": (0, 0, 0)}
+
+
+def netlist_nets(netlist_path):
+    """The ota's nets and each device's terminal nets, read from the rendered netlist."""
+    try:
+        with open(netlist_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SizingError(f"no netlist at {netlist_path}") from error
+    terminals, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "ota"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("X"):
+            model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+            if model is None or model < 3:
+                raise SizingError(f"{netlist_path}: unread device line: {line}")
+            terminals[words[0][1:]] = tuple(words[1:model])
+    if not terminals:
+        raise SizingError(f"{netlist_path}: no devices in subckt ota")
+    return terminals
+
+
+def _node(net):
+    """The name of an ota net as the testbench sees it."""
+    if net == "vss":
+        return "0"
+    return net if net in PORTS else f"xota.{net}"
+
+
+def _state_lines(corner, targets, nets):
+    """Control lines that take the ota through its enable states, printing every net."""
+    nodes = [_node(net) for net in nets if net != "vss"]
+    reference = targets["supply"]["ibias_ua"]
+    lines = ["alter Vdv dc=0", "alter Vod dc=0"]
+    for state, (bias_on, amp_on, reference_on) in STATES.items():
+        lines += [f"alter Ven_bias dc={corner['vdd'] * bias_on}",
+                  f"alter Ven_amp dc={corner['vdd'] * amp_on}",
+                  f"alter Iref dc={reference * reference_on}u",
+                  "op", f"echo state {state}", "let idd = -i(Vdd)", "print idd"]
+        for start in range(0, len(nodes), 12):
+            lines.append("print " + " ".join(f"v({node})" for node in nodes[start:start + 12]))
+    return lines
+
+
+def _parse_states(output, nets):
+    states, current = {}, None
+    for line in output.splitlines():
+        if line.startswith("state "):
+            current = line.split()[1]
+            states[current] = {}
+        elif line.startswith("point "):
+            current = None
+        elif current is not None:
+            states[current].update(spice.values(line))
+    for state in STATES:
+        if state not in states or "idd" not in states[state]:
+            raise SizingError(f"no operating point in the state {state}")
+        for net in nets:
+            if net != "vss" and f"v({_node(net)})" not in states[state]:
+                raise SizingError(f"no level of {net} in the state {state}")
+    return states
+
+
+def rails(states, terminals, supplies, margin, stress):
+    """The node furthest outside the rails and the device with the largest terminal voltage.
+
+    Returns the worst rows (excess in V, net, corner, state) and (voltage, device,
+    corner, state), and the rows past the margin or the stress limit.
+    """
+    outside, across = [], []
+    for corner, by_state in states.items():
+        vdd = supplies[corner]
+        for state, found in by_state.items():
+            levels = found["levels"]
+            for net, level in levels.items():
+                outside.append((max(level - vdd, -level), net, corner, state))
+            for device, nets in terminals.items():
+                try:
+                    seen = [levels[net] for net in nets]
+                except KeyError as error:
+                    raise SizingError(f"no level of {error} for {device}") from error
+                across.append((max(seen) - min(seen), device, corner, state))
+    if not outside or not across:
+        raise SizingError("no enable state to judge")
+    worst_outside, worst_across = max(outside), max(across)
+    failures = ([row for row in outside if row[0] > margin]
+                + [row for row in across if row[0] > stress])
+    return worst_outside, worst_across, failures
+
+
+# ---------------------------------------------------------------------------
+# the step in the charge-transfer network at every corner
+# ---------------------------------------------------------------------------
+PH2_START_NS = 100.0
+PH2_END_NS = 1100.0
+
+
+def _step_deck(netlist_path, corner, targets, cmfb_load_ff, options="reltol=1e-5 vntol=1e-7 abstol=1e-13"):
+    """Reset in ph1, then a step of the given size in a 1 us ph2, in both signs.
+
+    The switches are ideal, half the path limit each, and the common mode is
+    held by an ideal servo on cmfb: a study network, never a signed-off block.
+    """
+    caps, settling, vdd = targets["caps"], targets["settling"], corner["vdd"]
+    half = settling["step_v"] / 2 * caps["ci_pf"] / caps["cs_pf"]
+    vcm = targets["levels"]["vcm"]
+    start, end = PH2_START_NS, PH2_END_NS
+    lines = [spice.header(f"ota step, {corner['name']}", corner["process"], corner["temp"]),
+             f".options {options}",
+             f".include {netlist_path}",
+             f"Vdd vdd 0 {vdd}",
+             f"Iref vdd ibias {targets['supply']['ibias_ua']}u",
+             f"Ven_bias en_bias 0 {vdd}",
+             f"Ven_amp en_amp 0 {vdd}",
+             f"Vcm vcm 0 {vcm}",
+             f"Vph1 ph1 0 pwl(0 {vdd} {start - 10}n {vdd} {start - 9.5}n 0)",
+             f"Vph2 ph2 0 pwl(0 0 {start}n 0 {start + 0.5}n {vdd})",
+             f"Vrst rst 0 pwl(0 {vdd} {start - 10}n {vdd} {start - 9.5}n 0)",
+             f"Vinp vinp 0 {vcm - half / 2:.6f}",
+             f"Vrfp vrfp 0 {vcm + half / 2:.6f}",
+             f"Vinn vinn 0 {vcm + half / 2:.6f}",
+             f"Vrfn vrfn 0 {vcm - half / 2:.6f}",
+             "Xota " + " ".join(PORTS).replace("vss", "0") + " ota",
+             f"Bcm cmfb 0 v=v(cmbias)+2*((v(outp)+v(outn))/2-{vcm})",
+             f".model switch sw vt={vdd / 2} vh=0.05 ron={caps['path_kohm'] / 2}k roff=1e13"]
+    for side, summing, output, sample, reference in (("a", "inp", "outn", "vinp", "vrfp"),
+                                                     ("b", "inn", "outp", "vinn", "vrfn")):
+        lines += [f"Cs_{side} top_{side} bottom_{side} {caps['cs_pf']}p",
+                  f"S1{side} bottom_{side} {sample} ph1 0 switch",
+                  f"S2{side} top_{side} vsum ph1 0 switch",
+                  f"S3{side} bottom_{side} {reference} ph2 0 switch",
+                  f"S4{side} top_{side} {summing} ph2 0 switch",
+                  f"Ci_{side} {output} {summing} {caps['ci_pf']}p",
+                  f"Cp_{side} {summing} 0 {caps['cp_pf']}p",
+                  f"Cl_{side} {output} 0 {caps['load_pf'] * 1e3 + cmfb_load_ff:.3f}f",
+                  f"Sr{side} {summing} vsum rst 0 switch",
+                  f"So{side} {output} vcm rst 0 switch"]
+    lines.append(".control")
+    for sign in ("rising", "falling"):
+        lines += [f"tran 0.1n {end}n",
+                  "let vd = v(outp) - v(outn)",
+                  f"meas tran before find vd at={start - 1}n",
+                  f"meas tran after find vd at={end - 1}n",
+                  "let deviation = 100 * abs(vd - after) / abs(after - before)",
+                  f"meas tran worst max deviation from={start + settling['time_ns']}n to={end - 1}n",
+                  f"let {sign}_error_pct = worst",
+                  f"let {sign}_step_v = after - before",
+                  f"print {sign}_error_pct {sign}_step_v"]
+        if sign == "rising":
+            lines += [f"alter Vinp dc={vcm + half / 2:.6f}", f"alter Vrfp dc={vcm - half / 2:.6f}",
+                      f"alter Vinn dc={vcm - half / 2:.6f}", f"alter Vrfn dc={vcm + half / 2:.6f}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_step(output, step_v):
+    """Error and step of both signs from one step run; SizingError if either is missing or odd."""
+    found = spice.values(output)
+    result = {}
+    for sign, direction in (("rising", 1), ("falling", -1)):
+        error, step = found.get(f"{sign}_error_pct"), found.get(f"{sign}_step_v")
+        if error is None or step is None:
+            raise SizingError(f"the step run printed no {sign} error or step")
+        if not 0.9 < direction * step / step_v < 1.1:
+            raise SizingError(f"the {sign} step is {step:.4f} V, not {direction * step_v} V")
+        result[sign] = error
+    result["error_pct"] = max(result["rising"], result["falling"])
+    return result
+
+
+def step_check(netlist_path, targets, cmfb_load_ff, corners, workdir=WORK, jobs=2):
+    step_v = targets["settling"]["step_v"]
+
+    def one(corner):
+        output = spice.run(_step_deck(netlist_path, corner, targets, cmfb_load_ff), workdir,
+                           f"step_{corner['name']}")
+        return corner["name"], parse_step(output, step_v)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, corners))
+
+
+def worst_step(steps, limit):
+    """The corner of the largest step error, and every corner past the limit."""
+    if not steps:
+        raise SizingError("no step run to judge")
+    worst = max(steps.items(), key=lambda item: item[1]["error_pct"])
+    return worst, sorted(corner for corner, found in steps.items() if found["error_pct"] > limit)
 
 
 # ---------------------------------------------------------------------------
@@ -440,7 +695,8 @@ def _table(lines, title, values):
         lines.append(f"{key:<{width}} = {text}")
 
 
-def write_sizes(path, targets, design, devices, checks, points, least, short, gains, settles):
+def write_sizes(path, targets, design, devices, checks, points, least, short, gains, settles, states,
+                enables, steps, refreshes):
     levels = targets["levels"]
     lines = ["# ---------------------------------------------------------------------------",
              "# sizes.toml: device sizes of the integrator1 ota",
@@ -451,7 +707,7 @@ def write_sizes(path, targets, design, devices, checks, points, least, short, ga
                               "cp_pf": caps["cp_pf"], "load_pf": caps["load_pf"],
                               "cmfb_load_ff": design["cmfb"]["load_ff"],
                               "path_kohm": caps["path_kohm"],
-                              "cp_source": "summing plate of caps_ref, about 220 fF, and its switches"})
+                              "cp_source": "at least 0.45 pF until the redrawn array is extracted, caps_ref alone gives about 220 fF"})
     for name in sorted(devices):
         device = devices[name]
         _table(lines, f"device.{name}", {"kind": device.kind, "w": device.w, "l": device.l,
@@ -466,6 +722,22 @@ def write_sizes(path, targets, design, devices, checks, points, least, short, ga
     _table(lines, "headroom", {"least_mv": least[0] * 1e3, "device": least[1], "corner": least[2],
                                "condition": least[3], "margin_mv": levels["headroom_v"] * 1e3,
                                "devices_short": len(short)})
+    outside, across = enables
+    _table(lines, "enable_states", {"furthest_outside_mv": outside[0] * 1e3, "net": outside[1],
+                                    "net_corner": outside[2], "net_state": outside[3],
+                                    "rail_margin_mv": levels["rail_margin_v"] * 1e3,
+                                    "largest_terminal_v": across[0], "device": across[1],
+                                    "device_corner": across[2], "device_state": across[3],
+                                    "stress_v": levels["stress_v"]})
+    (worst_corner, worst), _ = worst_step(steps, targets["settling"]["error_pct"])
+    caps = targets["caps"]
+    _table(lines, "step", {"worst_error_pct": worst["error_pct"], "corner": worst_corner,
+                           "limit_pct": targets["settling"]["error_pct"],
+                           "step_v": targets["settling"]["step_v"],
+                           "from_ns": targets["settling"]["time_ns"],
+                           "to_ns": PH2_END_NS - PH2_START_NS,
+                           "cp_pf": caps["cp_pf"], "path_kohm": caps["path_kohm"],
+                           "load_ff": caps["load_pf"] * 1e3 + design["cmfb"]["load_ff"]})
     for corner, by_point in points.items():
         nominal = by_point["nominal"]
         vsum = [point["v(vsum)"] for point in by_point.values()]
@@ -478,10 +750,17 @@ def write_sizes(path, targets, design, devices, checks, points, least, short, ga
             "tau_ns": settles[corner]["tau"] * 1e9,
             "slew_ns": settles[corner]["t_slew"] * 1e9,
             "settle_error_pct": settles[corner]["error_pct"],
+            "step_error_pct": steps[corner]["error_pct"],
+            "step_rising_pct": steps[corner]["rising"],
+            "step_falling_pct": steps[corner]["falling"],
+            "idd_bias_ua": states[corner]["bias_only"]["idd"] * 1e6,
+            "idd_off_na": states[corner]["all_off"]["idd"] * 1e9,
             "summing_switch_min_v": min(vsum) - levels["dv_v"],
             "summing_switch_max_v": max(vsum) + levels["dv_v"],
             "refresh_switch_min_v": min(vbn),
             "refresh_switch_max_v": max(vbn),
+            "refresh_kohm": refreshes[corner][0] / 1e3,
+            "refresh_tau_ns": refreshes[corner][1] * 1e9,
             "output_switch_min_v": levels["vcm"] - levels["out_diff_v"] / 2,
             "output_switch_max_v": levels["vcm"] + levels["out_diff_v"] / 2})
     with open(path, "w") as handle:
@@ -516,17 +795,25 @@ def run(targets_path=TARGETS, sizes_path=SIZES, netlist_path=NETLIST, table_dir=
         design = size(targets, tables, fingers, tail_finger_ua)
 
     devices = design["devices"]
-    points = corner_points(netlist_path, targets, devices, every, workdir, jobs)
+    points, states, terminals = corner_runs(netlist_path, targets, devices, every, workdir, jobs)
     least, short = headroom(points, devices, targets["levels"]["headroom_v"])
     gains = {corner: min(gain_db(point, devices) for name, point in by_point.items() if name != "nominal")
              for corner, by_point in points.items()}
     settles = {corner: corner_settle(by_point["nominal"], devices, design) for corner, by_point in points.items()}
+    refreshes = {corner: refresh_tau(by_point["nominal"], devices) for corner, by_point in points.items()}
+    levels = targets["levels"]
+    outside, across, rail_failures = rails(states, terminals, {corner["name"]: corner["vdd"] for corner in every},
+                                           levels["rail_margin_v"], levels["stress_v"])
+    steps = step_check(netlist_path, targets, design["cmfb"]["load_ff"], every, workdir, jobs)
     checks = table_check(design, tables, devices, workdir)
-    write_sizes(sizes_path, targets, design, devices, checks, points, least, short, gains, settles)
+    write_sizes(sizes_path, targets, design, devices, checks, points, least, short, gains, settles, states,
+                (outside, across), steps, refreshes)
     with open(netlist_path, "w") as handle:
         handle.write(netlist(devices_from_sizes(sizes_path)))
     return {"least": least, "short": short, "gains": gains, "settles": settles, "design": design,
-            "checks": checks, "points": points, "targets": targets}
+            "checks": checks, "points": points, "targets": targets, "states": states,
+            "outside": outside, "across": across, "rail_failures": rail_failures, "steps": steps,
+            "refreshes": refreshes}
 
 
 def main(argv=None):
@@ -559,12 +846,37 @@ def main(argv=None):
     print(f"least headroom {least[0] * 1e3:.1f} mV: {least[1]} at {least[2]}, {least[3]}")
     print(f"least gain {worst_gain[1]:.1f} dB at {worst_gain[0]}")
     print(f"predicted settling error {worst_settle[1]['error_pct']:.4f} % at {worst_settle[0]}")
+    limit = targets["settling"]["error_pct"]
+    (step_corner, step), missed = worst_step(result["steps"], limit)
+    print(f"step error {step['error_pct']:.4f} % at {step_corner} (rising {step['rising']:.4f} %, "
+          f"falling {step['falling']:.4f} %)")
+    refresh_limit = targets["settling"]["refresh_ns"] * 1e-9
+    (refresh_corner, (_, refresh)), slow = worst_refresh(result["refreshes"], refresh_limit)
+    print(f"longest refresh time constant {refresh * 1e9:.2f} ns at {refresh_corner}")
+    outside, across = result["outside"], result["across"]
+    print(f"furthest outside the rails {outside[0] * 1e3:.1f} mV: {outside[1]} at {outside[2]}, {outside[3]}")
+    print(f"largest terminal voltage {across[0]:.3f} V: {across[1]} at {across[2]}, {across[3]}")
     status = 0
     if result["short"]:
         print(f"SIZING FAIL: {len(result['short'])} device points under the "
               f"{targets['levels']['headroom_v'] * 1e3:.0f} mV headroom margin")
         for margin, name, corner, point in sorted(result["short"])[:12]:
             print(f"  {margin * 1e3:6.1f} mV  {name:<12} {corner:<13} {point}")
+        status = 1
+    if missed:
+        print(f"SIZING FAIL: the step misses {limit} % at {len(missed)} corners")
+        for corner in missed:
+            print(f"  {result['steps'][corner]['error_pct']:.4f} %  {corner}")
+        status = 1
+    if slow:
+        print(f"SIZING FAIL: the refresh is slower than {refresh_limit * 1e9:.1f} ns at {', '.join(slow)}")
+        status = 1
+    if result["rail_failures"]:
+        print(f"SIZING FAIL: {len(result['rail_failures'])} nets outside the rails by more than "
+              f"{targets['levels']['rail_margin_v'] * 1e3:.0f} mV or devices over "
+              f"{targets['levels']['stress_v']} V")
+        for value, name, corner, state in sorted(result["rail_failures"], reverse=True)[:12]:
+            print(f"  {value:7.3f} V  {name:<16} {corner:<13} {state}")
         status = 1
     print(f"wrote {args.sizes} and {args.netlist}")
     return status
