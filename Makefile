@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 # the tree at hand, never an installed copy, so that a patched copy runs its own code
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lut sizes netlist study-ota layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
+.PHONY: all lut sizes netlist study-ota study-edges layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
 
 all: signoff
 
@@ -37,10 +37,16 @@ sizes: lut
 netlist: $(STAMP)
 	@$(STAGE) netlist $(PY) -m vibra_tiles.sizing.ota --render
 
-# the ota's gain in ph2 against ph1 at tt, outside CI; the step at 21 corners
-# is the sizing's own check
+# the ota's gain in ph2 against ph1 and its folding gates charged from 0 V,
+# at tt, outside CI; the step at 21 corners is the sizing's own check
 study-ota:
 	@cd benches/study && echo "== ota_ph2_gain_tt" && ngspice -b ota_ph2_gain_tt.sp 2>&1 | grep -E '^[0-9]|^ph[12]:'
+	@cd benches/study && echo "== refresh_powerup_tt" && ngspice -b refresh_powerup_tt.sp 2>&1 | grep -E '^[0-9]|^period'
+
+# terminal voltages and rail excursions through the enable edges at 21
+# corners, outside CI
+study-edges: $(STAMP)
+	@$(STAGE) edges $(PY) -m vibra_tiles.benches.edges --jobs $(JOBS)
 
 # ---------------------------------------------------------------------------
 # build

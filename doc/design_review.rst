@@ -383,8 +383,8 @@ that shows it.
 
 The sizing fixes the ota's topology, so the plan (architecture, sections 6
 and 7) was to be handed to a fresh reviewer before any sizing code. No helper
-could be started on this machine, so no fresh review was run, and
-release1:review:sizing stays in signoff/pending. The cases below were worked
+could be started at the time, so no fresh review was run then. The fresh
+review came with the repair of the ota (section 7). The cases below were worked
 through the plan instead, each with the run or test that shows it. The runs
 are `make sizes` and `make study-ota` on 75d73cb (ota sizing study,
 sections 3 and 4).
@@ -487,3 +487,180 @@ sections 3 and 4).
        went from 13.4 to 12.0 nV/rtHz.
      - test_table_against_direct_op_off_grid compares the thermal density
        with a .noise run of the drawn finger (within 1.5 % at both points).
+
+6 Repair of the ota
+===================
+
+The ota of d9da641 was found to fail in the bias-first state and to miss the
+settling row at corners that its study never ran. The plan's review of that
+ota names these faults OT-1 to OT-6. The repair's own findings are listed
+below, each with the run that covers it. The runs are `make sizes` and
+`signoff run signoff/integrator1.toml` on @RUN@ (ota sizing study and ota
+benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - RP-1
+     - critical
+     - With en_bias high and en_amp low, the reference cascode's gate vcn was
+       clamped by en_amp and the nmos cascode source hung on the tail gate,
+       so the 2 uA had no path. ibias rose to 2.43 V and the sinks on ibias
+       drew 234.5 uA at tt (OT-1).
+     - vcn and vcp are made and clamped on en_bias. The ota's cascode gates
+       take vcn and vcp through transmission gates on en_amp and are clamped
+       to their rails while en_amp is low, as the tail gate is. The nmos
+       cascode source mirrors vbp, not the tail gate.
+     - Supply bench: idd_bias_ua 7.28 to 7.87 uA over 21 corners, 7.51 uA
+       at tt against 7.0 uA by hand, idd_off_na 0.11 nA at tt and at most
+       34.4 nA at 125 C. The sizing's enable-state check: no net more than
+       1.0 mV outside the rails and no device over 1.98 V in the enabled,
+       bias-only and all-off states at 21 corners.
+   * - RP-2
+     - critical
+     - With Cp 0.45 pF and 2.4 kOhm in each charge-transfer path, the 0.5 V
+       step left 0.363 % at ff_hot_low and missed 0.1 % at 11 of 21
+       corners, the hot ones and the cold corners at 1.62 V (OT-2). A step
+       of 10 mV left 0.235 % at ff_hot_low, so the miss was the small-signal
+       time constant at 125 C, not slewing.
+     - Supply aim raised from 30 to 38 uA and coupling from 0.87 to 0.94
+       (15 folding and 10 input fingers, 23.5 um coupling capacitors). The
+       sizing steps the ota at all 21 corners with Cp 0.45 pF and fails on a
+       miss.
+     - The sizing's step check: 0.0277 to 0.0511 % over 21 corners, both
+       signs, worst at ss_hot_high (0.0541 % at ff_hot_low on d4dcf55,
+       before the power-down additions of RV-2). The variants tried are in
+       the ota sizing study, section 5. The settle bench on integrator1
+       follows in build step 5.
+   * - RP-3
+     - high
+     - The step was read at 40 ns alone, which can fall on a crossing of the
+       final value (OT-3).
+     - The step check takes the largest error from 40 ns to the end of a
+       1 us ph2. At ff_hot_low the error changes sign between 40 and 50 ns
+       (boost overshoot against the linear tail).
+     - test_step_of_a_single_pole_stand_in against the exponential by hand
+       (within 5 %); the check's figure against a second deck at ff_hot_low
+       on d4dcf55 (0.0541 % against 0.0570 %).
+   * - RP-4
+     - low
+     - The pmos half of each refresh switch never conducts, because the
+       refresh level (0.53 to 0.71 V) lies below \|Vtp\|. Its junction
+       clamped ibias in RP-1 (OT-6). SZ-2 had chosen the transmission gate.
+     - NMOS refresh switches alone, two fingers of W 1 um and L 0.15 um. Each
+       finger injects charge onto the folding gate when ph1 falls, so one
+       finger gave 0.050 % at ff_hot_low and four gave 0.072 %.
+     - The sizing's refresh check: switch resistance 0.41 to 22.6 kOhm and
+       the gates' common-mode time constant 50.9 to 77.7 ns over 21 corners
+       against the 90 ns aim (one ph1), worst at fs_cold_low.
+   * - RP-5
+     - high
+     - The coupling capacitors grew from 0.35 pF to 1.12 pF a side, and both
+       folding gates take their charge from ibias, which carries the 2 uA of
+       the reference. From uncharged gates, with the summing nodes held at
+       0.48 V, the gates slew by about 80 mV a period and reach their level
+       within 1.3 mV only at period 8 at tt, against the power_up row's 10
+       periods for the whole block.
+     - Not mended here. The powerup bench of integrator1 (build step 5)
+       judges it together with vsum, and the choices are a refresh held on
+       while en_amp is low, a refresh level with a current of its own, or
+       smaller coupling capacitors with more current.
+     - benches/study/refresh_powerup_tt.sp (`make study-ota`);
+       release1:sizing:refresh_charge.
+
+7 Fresh review of the resized ota
+=================================
+
+One fresh reviewer was given the architecture, the limits file and the
+resized ota of d4dcf55 (cells/ota.spice and sizes.toml), and nothing else of
+the project. It worked the bias-first state and the enable transitions, the
+0.5 V step at 21 corners, smaller steps and the refresh through its own
+ngspice decks, with ideal switches and servos, and reported the faults below.
+Its clean results were the DC enable states at 21 corners (7.28 to 7.89 uA
+with en_bias alone, at most 0.8 nA with every enable low), the step at 21
+corners (0.0535 % at worst, ff_hot_low, against the sizing's 0.0541 %, and
+the same within 0.0003 points with a common-mode servo of gain 0.64 or 4),
+and a drift of the floating folding gates under 0.024 mV/us at 125 C. It did
+not run dc_gain, noise, loop gain, mismatch, the extracted netlist or the
+crossings, and ran power-up at two corners and the refresh at ten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - RV-1
+     - critical
+     - vsum is the replica diode alone, with 1 uA to pull down about 5.6 pF
+       of summing plates and Cs top plates in reset. From uncharged nodes,
+       with rst in every ph1 and en_amp 1 period after en_bias, the summing
+       node at tt is 188.9 mV off the reference run at period 10 and still
+       22.4 mV off at period 50 (fs_cold_low 348.5 mV and 57.3 mV), against
+       the power_up row's 10 periods.
+     - Not mended here. The buffer of the plan (architecture section 7)
+       comes with the integrator1 schematic and its powerup bench.
+     - release1:sizing:vsum_buffer (build step 5).
+   * - RV-2
+     - high
+     - When en_bias rose at the 1.98 V corners, the reference cascode was
+       off until vcn came up, ibias overshot to 0.8 to 1.0 V, vcn rose at
+       more than 1 V/ns and the channel charge pumped ncas_drop to 2.84 V
+       at tt_hot_high (2.27 to 2.69 V at the other 1.98 V corners). A fold
+       node pushed below vss by its gate's refresh after en_bias fell put
+       2.27 V across sense_mirror_a at fs_cold_high.
+     - MiM capacitors on ncas_drop and pcas_drop (5 um) and on vcn and vcp
+       (8 um), and folding nodes clamped to vss while en_amp is low. The
+       study of the edges then found vsum floating to vdd - \|VGS\| while
+       disabled, which dragged the coupled folding gates 0.4 V below vss
+       when the bias came back (2.42 V across the refresh switches), so vsum
+       is clamped to vss and its diode switched off while en_bias is low. A
+       clamp of the tail node to vdd was tried and dropped, because with the
+       folding nodes clamped it drew 24 to 54 uA through the input pair in
+       the bias-only state.
+     - `make study-edges` (vibra_tiles.benches.edges, 21 corners, ota
+       benches, section 7): ncas_drop is no longer pumped, and the worst
+       device sees 2.030 to 2.062 V at the 1.98 V corners, which stays open
+       as release1:sizing:enable_edges.
+   * - RV-3
+     - high
+     - The refresh switches pass 0.53 to 0.71 V, inside the band where the
+       plan's rule asks for bootstrapped switches. At fs_cold_low they are
+       in weak inversion (VGS 0.908 V against Vth 0.985 V), and a gate
+       disturbance of 268 mV leaves 15.7 mV after a 90 ns ph1.
+     - Not mended here. The refresh switches become bootstrapped NMOS
+       switches with the switch primitive of build step 5.
+     - release1:sizing:refresh_switch.
+   * - RV-4
+     - medium
+     - The refresh draws from ibias, the reference diode, so each refresh
+       moves ibias and every bias level derived from it (38.3 mV at tt at
+       the end of ph1 after a -0.1 V common-mode offset), and the sizing's
+       refresh time constant left out the diode's 1/gm.
+     - The sizing's refresh check now takes the switch plus twice the
+       diode's 1/gm (50.9 to 77.7 ns against one ph1). A refresh level with
+       a low impedance of its own is open with RP-5.
+     - make sizes; release1:sizing:refresh_charge.
+   * - RV-5
+     - medium
+     - The boost also turns on for small steps, and its gate recovers over
+       about 80 ns, so a 0.05 V step leaves 1.363 % (0.68 mV) at
+       sf_hot_high and every hot corner leaves more than 0.5 mV, against
+       0.27 mV for the 0.5 V step. The settling row, defined for 0.5 V,
+       passes, but the loop model would take the error as a coefficient
+       error and understate it for small steps.
+     - Not mended here. A faster boost turn-off cost the 0.5 V step (ota
+       sizing study, section 5). The settle bench takes a small step and the
+       model an error that does not scale with the step.
+     - A copy of the former study step deck with a 0.05 V step on
+       d4dcf55's netlist: 1.21 % at sf_hot_high and 0.389 % at tt;
+       release1:sizing:small_step.

@@ -135,9 +135,12 @@ dcgain curve, so that a leakage that depends on the level shows as distortion.
 
 The reference branch and every bias level of the ota conduct on en_bias
 alone, and en_amp switches only the ota's own branches, through the tail gate
-and the gates of both cascodes. The bias-first state (en_bias high, en_amp
-low) draws 7.28 to 7.89 uA over 21 corners, and with every enable low the
-ota draws under 1 nA (supply bench, idd_bias_ua and idd_off_na). The sizing
+and the gates of both cascodes. While en_bias is low, vsum is clamped to vss
+and its diode's supply is switched off, so the summing nodes rest at vss and
+come up with vsum. The bias-first state (en_bias high, en_amp
+low) draws 7.28 to 7.87 uA over 21 corners, and with every enable low the
+ota draws 0.11 nA at tt and up to 34.4 nA at 125 C (supply bench,
+idd_bias_ua and idd_off_na). The sizing
 checks in all three states that no net leaves the rails and that no device
 sees more than 1.98 V (ota sizing study, section 2).
 

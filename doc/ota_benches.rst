@@ -7,7 +7,7 @@ under benches/, run by `signoff run signoff/integrator1.toml` at the 21
 locked corners. The ota cell has no layout until build step 6, so signoff
 holds each row on the schematic through its item ROW/schematic, and the row
 itself stands in signoff/pending. Every figure below comes from that command
-on the commit that brought this revision of the note (RUN below), on the
+on the commit that brought this revision of the note (@RUN@), on the
 schematic cells/ota.spice rendered from design/integrator1/sizes.toml.
 
 1 Benches
@@ -84,34 +84,34 @@ stage, whose input noise is shaped by the loop.
 3 Results at 21 corners
 =======================
 
-The figures of each corner are listed below (RUN, schematic). idd_ua is the
+The figures of each corner are listed below (signoff run on @RUN@, schematic). idd_ua is the
 enabled current, which is the worse state at every corner, bias_ua the
 bias-only current and off_na the current with every enable low.
 
 =============  ===========  =======  =======  ======  ======  ============  ==========  ======  =======  ========
 corner         gain_min_db  loop_db  ugf_mhz  pm_deg  vin_nv  vin_total_nv  vin_ph1_nv  idd_ua  bias_ua  off_na
 =============  ===========  =======  =======  ======  ======  ============  ==========  ======  =======  ========
-tt             72.22        72.31    38.07    80.19   9.49    30.35         23.66       37.55   7.51     0.063
-tt_cold_low    71.17        71.22    44.27    80.70   7.55    28.67         21.80       37.27   7.34     0.048
-tt_cold_high   73.61        72.98    43.53    79.33   7.39    28.21         17.29       37.82   7.70     0.069
-tt_hot_low     70.31        71.07    31.40    80.68   12.44   33.53         31.61       37.42   7.40     0.289
-tt_hot_high    71.90        72.09    30.91    79.64   12.25   33.13         29.45       37.82   7.66     0.322
-ss_cold_low    71.70        72.07    45.37    80.42   7.57    28.75         28.27       37.19   7.28     0.047
-ss_cold_high   74.15        73.80    44.67    79.08   7.42    28.29         17.73       37.72   7.64     0.074
-ss_hot_low     70.65        71.75    32.00    80.35   12.47   33.55         32.82       37.33   7.34     0.195
-ss_hot_high    72.20        72.74    31.54    79.34   12.28   33.15         30.03       37.68   7.58     0.225
-ff_cold_low    70.54        70.25    43.09    81.02   7.54    28.64         19.34       37.36   7.40     0.049
-ff_cold_high   73.03        72.09    42.11    79.67   7.38    28.17         16.92       37.94   7.77     0.067
-ff_hot_low     69.69        70.14    30.81    81.17   12.45   33.62         30.85       37.63   7.52     0.503
-ff_hot_high    71.37        71.25    30.32    80.19   12.25   33.20         29.05       38.21   7.87     0.569
-sf_cold_low    70.43        70.61    43.91    81.12   7.57    28.67         19.33       37.21   7.30     0.049
-sf_cold_high   73.14        72.60    43.44    79.86   7.41    28.20         17.24       37.78   7.68     0.071
-sf_hot_low     70.02        70.83    31.28    80.96   12.46   33.53         31.12       37.37   7.36     0.664
-sf_hot_high    71.65        71.91    30.85    79.99   12.27   33.12         29.39       37.76   7.61     0.751
-fs_cold_low    71.82        71.76    44.55    80.29   7.53    28.67         34.15       37.33   7.38     0.046
-fs_cold_high   74.04        73.33    43.55    78.81   7.38    28.21         17.44       37.86   7.73     0.067
-fs_hot_low     70.04        70.91    31.66    80.85   12.50   33.72         33.26       37.48   7.45     0.162
-fs_hot_high    71.73        72.00    31.32    79.84   12.30   33.29         29.94       37.93   7.74     0.185
+tt             72.23        72.32    38.06    80.14   9.49    30.35         23.65       37.55   7.51     0.109
+tt_cold_low    71.19        71.24    44.26    80.65   7.55    28.66         21.78       37.27   7.34     0.052
+tt_cold_high   73.63        72.99    43.51    79.27   7.39    28.20         17.29       37.82   7.70     0.074
+tt_hot_low     70.32        71.07    31.39    80.63   12.43   33.53         31.60       37.42   7.40     6.490
+tt_hot_high    71.90        72.10    30.90    79.59   12.25   33.12         29.44       37.82   7.66     9.988
+ss_cold_low    71.73        72.09    45.35    80.36   7.57    28.74         28.25       37.19   7.28     0.052
+ss_cold_high   74.16        73.82    44.65    79.01   7.42    28.28         17.72       37.72   7.64     0.080
+ss_hot_low     70.66        71.75    31.99    80.30   12.47   33.55         32.80       37.33   7.34     2.024
+ss_hot_high    72.21        72.74    31.53    79.28   12.28   33.15         30.02       37.68   7.58     2.971
+ff_cold_low    70.56        70.27    43.08    80.98   7.54    28.63         19.33       37.36   7.40     0.053
+ff_cold_high   73.05        72.10    42.09    79.62   7.38    28.17         16.92       37.94   7.77     0.073
+ff_hot_low     69.69        70.14    30.81    81.13   12.45   33.61         30.84       37.63   7.52     20.862
+ff_hot_high    71.37        71.26    30.31    80.14   12.25   33.20         29.04       38.21   7.87     34.374
+sf_cold_low    70.46        70.63    43.90    81.08   7.57    28.66         19.31       37.21   7.30     0.051
+sf_cold_high   73.16        72.61    43.43    79.81   7.41    28.20         17.23       37.78   7.68     0.072
+sf_hot_low     70.03        70.83    31.27    80.92   12.45   33.52         31.11       37.37   7.36     2.088
+sf_hot_high    71.66        71.91    30.83    79.94   12.27   33.12         29.39       37.76   7.61     3.197
+fs_cold_low    71.84        71.77    44.54    80.24   7.53    28.66         34.13       37.33   7.38     0.054
+fs_cold_high   74.06        73.34    43.53    78.74   7.38    28.21         17.43       37.86   7.73     0.077
+fs_hot_low     70.05        70.92    31.65    80.80   12.50   33.72         33.25       37.48   7.45     21.178
+fs_hot_high    71.74        72.00    31.32    79.78   12.30   33.28         29.93       37.93   7.74     31.361
 =============  ===========  =======  =======  ======  ======  ============  ==========  ======  =======  ========
 
 The rows are summarised below.
@@ -123,15 +123,16 @@ dc_gain        dcgain.gain_min_db  at least 60 dB      69.69 dB       met on the
 noise          noise.vin_nv        at most 25 nV/rtHz  12.50 nV/rtHz  met on the schematic
 current        supply.idd_ua       at most 50 uA       38.21 uA       met on the schematic
 noise_total    noise.vin_total_nv  at most 25 nV/rtHz  33.72 nV/rtHz  missed (stretch)
-phase_margin   loopgain.pm_deg     at least 60 deg     78.81 deg      met (stretch)
+phase_margin   loopgain.pm_deg     at least 60 deg     78.74 deg      met (stretch)
 =============  ==================  ==================  =============  =====================
 
 The worst corners are ff_hot_low for dc_gain, fs_hot_low for noise and
 noise_total, ff_hot_high for current and fs_cold_high for phase_margin. The
 current row counts the ota and its bias, as integrator1's switched-capacitor
 CMFB draws no static current. With en_bias alone the ota draws 7.28 to
-7.89 uA, the reference and its five branches, and with every enable low at
-most 0.751 nA (sf_hot_high).
+7.87 uA, the reference and its five branches, and with every enable low
+0.11 nA at tt and at most 34.4 nA at 125 C (ff_hot_high), where the
+minimum-length vsum switch leaks.
 
 The unity-gain frequency falls to 30.3 MHz at 125 C, a closed-loop time
 constant of 5.3 ns against the 4.5 ns aim, and the step in the
@@ -147,7 +148,7 @@ ota's flicker noise out of the signal band.
 =============
 
 Each kind of figure was compared at tt with a value worked by hand from
-sizes.toml (`python -m vibra_tiles.benches.hand` on the same tree as RUN).
+sizes.toml (`python -m vibra_tiles.benches.hand` on @RUN@).
 The tests hold every bench figure within a factor of sqrt(2) of its hand
 value, the enabled supply within 5 % and the bias-only supply within 10 %,
 so an error of a factor of 2 either way fails. The comparison is listed
@@ -156,7 +157,7 @@ below.
 =============  =========================================  =============  =============  =====
 figure         hand calculation                           hand           bench (tt)     ratio
 =============  =========================================  =============  =============  =====
-dc gain        gm of the input (193.1 uS) times the       70.70 dB       72.22 dB       1.19
+dc gain        gm of the input (193.1 uS) times the       70.70 dB       72.23 dB       1.19
                cascoded output resistance: nmos side
                18.3 MOhm, pmos side 589 MOhm, 17.7 MOhm
 noise          sqrt(2 x 4kT (2/3) (gm_in + gm_fold +      7.13 nV/rtHz   9.49 nV/rtHz   1.33
@@ -190,8 +191,8 @@ and the enabled one hides.
 ==========
 
 The offset bench gives the ota's input offset over signoff's 40 fixed-seed
-mismatch samples at tt: 3 sigma about the mean spans -8.56 mV to +7.42 mV
-(RUN). The row ota_offset has no limit. It records what
+mismatch samples at tt: 3 sigma about the mean spans -7.35 mV to +6.52 mV
+(signoff run on @RUN@). The row ota_offset has no limit. It records what
 the chopper at fs/2 must remove, which the chopped_offset row judges in
 integrator1 (build step 5).
 
@@ -201,7 +202,7 @@ integrator1 (build step 5).
 The costs below are wall times of `signoff sim signoff/integrator1.toml
 BENCH --schematic` at 21 corners, and of the whole configuration, on 2 cores
 (taskset) on 645ecf5's tree. The supply bench, with its bias-only and all-off
-points, was timed again on the tree of RUN.
+points, was timed again on @RUN@.
 
 =====================================================  ========
 run                                                    wall (s)
@@ -217,3 +218,51 @@ signoff run signoff/integrator1.toml, with the fault   120.5
 In CI on a clean clone of 645ecf5 (`taskset -c 0,1 bash .ci/run`, empty HOME),
 the stage signoff-integrator1 took 140.4 s, of which the spec check took 91 s
 and the fault 49 s, and the whole run took 426 s against the 40-minute aim.
+
+7 Enable edges
+==============
+
+The DC states are checked by the sizing. The edges between them are run by
+`make study-edges` (vibra_tiles.benches.edges) at 21 corners, outside CI. The
+ota sits in the charge-transfer network with ideal switches, reset in every
+ph1, with ph1 and ph2 running. en_bias rises at 200 ns, en_amp rises at
+1000 ns and falls at 2000 ns, and en_bias falls at 2600 ns, each in 0.5 ns.
+vsum reaches the plates through an ideal buffer in the testbench, because
+the ota has no buffer yet (release1:sizing:vsum_buffer). The study prints the
+largest voltage between two terminals of any device and the furthest
+excursion of any net past a rail, after the first 5 ns. Its figures on @RUN@'s
+netlist are listed below.
+
+=============  ==========================================  ==================================
+corner         largest terminal voltage                    furthest past a rail
+=============  ==========================================  ==================================
+tt             1.850 V  sense_mirror_b_f0 at 2600.6 ns     271.0 mV  ref_drain at 2613.3 ns
+tt_cold_low    1.656 V  inv_bias_n_f0 at 200.2 ns          294.1 mV  ref_drain at 2622.9 ns
+tt_cold_high   2.031 V  sense_mirror_b_f0 at 2600.6 ns     333.2 mV  ref_drain at 2608.8 ns
+tt_hot_low     1.670 V  sense_mirror_b_f0 at 2600.7 ns     178.7 mV  ref_drain at 2613.5 ns
+tt_hot_high    2.054 V  refresh_b_f1 at 2609.4 ns          238.2 mV  ref_drain at 2607.1 ns
+ss_cold_low    1.665 V  inv_bias_n_f0 at 200.2 ns          282.3 mV  ref_drain at 2631.6 ns
+ss_cold_high   2.033 V  sense_mirror_b_f0 at 2600.6 ns     324.9 mV  ref_drain at 2610.6 ns
+ss_hot_low     1.672 V  sense_mirror_b_f0 at 2600.7 ns     167.2 mV  ref_drain at 2619.5 ns
+ss_hot_high    2.056 V  sense_mirror_b_f0 at 2600.6 ns     225.0 mV  ref_drain at 2608.9 ns
+ff_cold_low    1.653 V  sense_mirror_b_f0 at 2600.6 ns     299.1 mV  ref_drain at 2617.9 ns
+ff_cold_high   2.030 V  sense_mirror_b_f0 at 2600.5 ns     337.8 mV  ref_drain at 2607.5 ns
+ff_hot_low     1.669 V  sense_mirror_b_f0 at 2600.6 ns     184.6 mV  ref_drain at 2610.3 ns
+ff_hot_high    2.062 V  refresh_b_f1 at 2608.4 ns          245.5 mV  ref_drain at 2605.7 ns
+sf_cold_low    1.667 V  pass_vbt_p_f0 at 1000.4 ns         288.9 mV  ref_drain at 2620.9 ns
+sf_cold_high   2.035 V  pass_vbt_p_f0 at 1000.4 ns         329.0 mV  ref_drain at 2608.4 ns
+sf_hot_low     1.664 V  sense_mirror_b_f0 at 2600.6 ns     166.8 mV  ref_drain at 2611.5 ns
+sf_hot_high    2.048 V  refresh_b_f1 at 2609.1 ns          230.5 mV  ref_drain at 2606.1 ns
+fs_cold_low    1.659 V  pass_vbt_p_f0 at 1000.5 ns         287.1 mV  ref_drain at 2627.5 ns
+fs_cold_high   2.036 V  sense_mirror_b_f0 at 2600.6 ns     322.7 mV  ref_drain at 2609.8 ns
+fs_hot_low     1.676 V  sense_mirror_b_f0 at 2600.7 ns     183.5 mV  ref_drain at 2616.3 ns
+fs_hot_high    2.061 V  refresh_b_f1 at 2609.8 ns          239.0 mV  ref_drain at 2608.3 ns
+=============  ==========================================  ==================================
+
+At the 1.62 V and 1.8 V corners no device sees more than 1.85 V. At the
+1.98 V corners the worst devices see 2.030 to 2.062 V at the enable edges,
+against the 1.98 V of the plan: sense_mirror_b just after en_bias falls,
+the refresh switches about 9 ns later and pass_vbt_p when en_amp rises.
+ref_drain is kicked 167 to 338 mV below vss when en_bias falls, as far as
+its junction lets it. These stay in signoff/pending as
+release1:sizing:enable_edges for the stress bench of integrator1.

@@ -9,7 +9,9 @@ import tomllib
 
 import pytest
 
-from vibra_tiles.benches import hand, noise
+import numpy as np
+
+from vibra_tiles.benches import edges, hand, noise
 from vibra_tiles.sizing import ota, spice
 
 ROOT = spice.ROOT
@@ -308,3 +310,61 @@ def test_render_only(tmp_path):
     assert ota.main(["--render", "--sizes", str(tmp_path / "none.toml"),
                      "--netlist", str(tmp_path / "other.spice")]) == 1
     assert not (tmp_path / "other.spice").exists()
+
+
+# ---------------------------------------------------------------------------
+# the enable-edge study
+# ---------------------------------------------------------------------------
+EDGE_NETS = {"m1": ("out", "in", "vss", "vss"), "m2": ("out", "gate", "vdd", "vdd")}
+
+
+def _edge_levels(peak=0.1, when=50e-9):
+    time = np.linspace(0, 100e-9, 1001)
+    bump = peak * np.exp(-((time - when) / 2e-9) ** 2)
+    return time, {"out": 0.9 + 0.0 * time, "in": 0.5 - bump, "gate": 1.8 + bump, "vdd": 1.8 + 0.0 * time}
+
+
+def test_edges_against_hand_calculation():
+    # gate rises 0.1 V above vdd at 50 ns; m2 then spans gate to out,
+    # 1.9 - 0.9 = 1.0 V, while m1 spans out to vss, 0.9 V
+    time, levels = _edge_levels()
+    (span, device, at), (excess, net, when) = edges.worst(time, levels, EDGE_NETS, 1.8)
+    assert device == "m2" and span == pytest.approx(1.0, abs=1e-9)
+    assert net == "gate" and excess == pytest.approx(0.1, abs=1e-9)
+    assert at == pytest.approx(50e-9) and when == pytest.approx(50e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_edges_pick_the_worst_in_either_order(order):
+    time, levels = _edge_levels(peak=0.1)
+    # a dip of in to -0.95 V at 20 ns makes m1 the worst device, 0.9 V to
+    # -0.95 V, and in the furthest net past a rail
+    levels["in"] = levels["in"] - 1.45 * np.exp(-((time - 20e-9) / 2e-9) ** 2)
+    terminals = dict(EDGE_NETS) if order else dict(reversed(list(EDGE_NETS.items())))
+    (span, device, at), (excess, net, _) = edges.worst(time, levels, terminals, 1.8)
+    assert device == "m1" and span == pytest.approx(1.85, abs=1e-3)
+    assert net == "in" and excess == pytest.approx(0.95, abs=1e-3)
+    assert at == pytest.approx(20e-9)
+
+
+def test_edges_leave_out_the_start():
+    time, levels = _edge_levels(when=2e-9, peak=0.5)
+    (span, _, _), _ = edges.worst(time, levels, EDGE_NETS, 1.8, after=10e-9)
+    assert span == pytest.approx(0.9 + 0.5 * math.exp(-16), abs=1e-3)
+
+
+def test_edges_missing_or_garbled_data_fail(tmp_path):
+    with pytest.raises(edges.EdgeError):
+        edges.read(str(tmp_path / "none.txt"), ["a"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-9 zero\n")
+    with pytest.raises(edges.EdgeError):
+        edges.read(str(garbled), ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.1 0 0.2\n1e-9 0.1 1e-9 0.2\n")
+    with pytest.raises(edges.EdgeError, match="columns"):
+        edges.read(str(short), ["a", "b", "c"])
+    time, levels = _edge_levels()
+    del levels["gate"]
+    with pytest.raises(edges.EdgeError, match="gate"):
+        edges.worst(time, levels, EDGE_NETS, 1.8)

@@ -233,28 +233,32 @@ def test_netlist_nets_of_the_ota(tmp_path):
 # ---------------------------------------------------------------------------
 # the refresh of the folding gates
 # ---------------------------------------------------------------------------
-def _refresh_point(gds, cgg=2e-15):
+def _refresh_point(gds, cgg=2e-15, gm=40e-6):
     devices = {"refresh_a": Device("nfet", 1.0, 0.15, 2, "refresh"),
+               "ref": Device("nfet", 2.0, 0.5, 2, "reference"),
                "fold_a": Device("nfet", 2.0, 0.5, 10, "fold"),
                "couple_a": Device("mim", 10.0, 10.0, 1, "couple")}
     point = {f"{ota._probe('refresh_a', devices['refresh_a']).lower()}[gds]": gds,
+             f"{ota._probe('ref', devices['ref']).lower()}[gm]": gm,
              f"{ota._probe('fold_a', devices['fold_a']).lower()}[cgg]": cgg}
     return point, devices
 
 
 def test_refresh_against_hand_calculation():
-    # two fingers of 10 uS: 50 kOhm into ten gates of 2 fF and the 10 x 10 um unit
+    # two switch fingers of 10 uS make 50 kOhm, two reference fingers of
+    # 40 uS make 12.5 kOhm, shared by both gates; each gate is ten fingers of
+    # 2 fF and the 10 x 10 um unit
     point, devices = _refresh_point(10e-6)
     resistance, tau = ota.refresh_tau(point, devices)
     assert resistance == pytest.approx(50e3)
     gate = 20e-15 + mim_ff(10.0, 10.0) * 1e-15
-    assert tau == pytest.approx(50e3 * gate)
+    assert tau == pytest.approx((50e3 + 2 * 12.5e3) * gate)
     assert 180e-15 < gate < 260e-15
 
 
-@pytest.mark.parametrize("tau,slow", [(67.9e-9, []), (68.1e-9, ["c"])])
+@pytest.mark.parametrize("tau,slow", [(89.9e-9, []), (90.1e-9, ["c"])])
 def test_refresh_just_past_the_aim(tau, slow):
-    (corner, (_, worst)), past = ota.worst_refresh({"c": (10e3, tau)}, 68e-9)
+    (corner, (_, worst)), past = ota.worst_refresh({"c": (10e3, tau)}, 90e-9)
     assert corner == "c" and worst == tau
     assert past == slow
 
@@ -264,7 +268,7 @@ def test_refresh_picks_the_slowest_corner_in_either_order(order):
     found = [("first", (30e3, 40e-9)), ("second", (20e3, 50e-9))]
     if order:
         found.reverse()
-    (corner, (_, worst)), _ = ota.worst_refresh(dict(found), 68e-9)
+    (corner, (_, worst)), _ = ota.worst_refresh(dict(found), 90e-9)
     assert corner == "second" and worst == 50e-9
 
 
@@ -272,12 +276,15 @@ def test_refresh_missing_or_off_fails():
     point, devices = _refresh_point(0.0)
     with pytest.raises(SizingError, match="does not conduct"):
         ota.refresh_tau(point, devices)
+    point, devices = _refresh_point(10e-6, gm=0.0)
+    with pytest.raises(SizingError, match="does not conduct"):
+        ota.refresh_tau(point, devices)
     point, devices = _refresh_point(10e-6)
     del point[f"{ota._probe('fold_a', devices['fold_a']).lower()}[cgg]"]
     with pytest.raises(SizingError, match="no cgg of fold_a"):
         ota.refresh_tau(point, devices)
     with pytest.raises(SizingError):
-        ota.worst_refresh({}, 68e-9)
+        ota.worst_refresh({}, 90e-9)
 
 
 # ---------------------------------------------------------------------------

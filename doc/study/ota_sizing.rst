@@ -15,15 +15,17 @@ density than an input finger, so vsum follows vdd - \|VGS\| and leaves the tail
 its saturation voltage plus margin.
 
 The reference branch and every bias level (vbp, vcn, vcp, vsum and cmbias)
-conduct on en_bias alone, and en_bias low clamps ibias and those levels to
-their rails. en_amp switches only the ota's own branches. It passes vbp to the
-tail gate and vcn and vcp to the cascode gates through transmission gates, and
-clamps the tail gate and both cascode gates to their rails while low, so the
-cascodes are the power-down switches.
+conduct on en_bias alone. en_bias low clamps ibias, vbp, vcn, vcp and vsum to
+their rails and switches off the supply of the vsum diode. en_amp switches
+only the ota's own branches. It passes vbp to the tail gate and vcn and vcp to
+the cascode gates through transmission gates, and clamps the tail gate, both
+cascode gates and both folding nodes to their rails while low, so the cascodes
+are the power-down switches. MiM capacitors hold vcn, vcp and the two replica
+drops, whose small nodes were pumped past the rails when en_bias rose.
 
-The figures below come from `make sizes` on the commit that brought this
-revision of the note (design/integrator1/sizes.toml holds every one of them),
-unless a section names another run.
+The figures below come from `make sizes` on @RUN@
+(design/integrator1/sizes.toml holds every one of them), unless a section
+names another run.
 
 1 Devices
 =========
@@ -78,14 +80,18 @@ headroom         every saturated device, summing node at vsum -/+ 70 mV, output 
 enable states    enabled, bias only (en_amp low) and all off (the reference        within 10 mV of
                  current off too): every net of the ota within the rails, and      the rails; at
                  every device's largest voltage between two terminals              most 1.98 V
-refresh          resistance of the refresh switch in ph1 times the folding gate    at most 68 ns
-                 and coupling capacitance
+refresh          common-mode time constant of the folding gates in ph1: the        at most 90 ns
+                 switch plus twice the reference diode's 1/gm, times the
+                 folding gate and coupling capacitance
 step             0.5 V differential step in the charge-transfer network, both      at most 0.1 %
                  signs, largest error from 40 ns to the end of a 1 us ph2
 ===============  ================================================================  ===============
 
-The refresh aim brings a folding gate from 0 V to within 1 mV of its level in
-five ph1 phases, half of the power_up row. The corners' operating points are
+Both folding gates draw their charge from ibias, whose impedance is the
+reference diode's 1/gm, so a common-mode error of the gates decays through
+the switch and twice that impedance. The refresh aim lets such an error fall
+by e within one ph1. It does not cover the charging of uncharged gates at
+power-up, which the 2 uA of the reference limits (section 5). The corners' operating points are
 direct simulations, so the checks need no tables away from tt. Each table
 point that the sizing uses was compared with a direct operating point of the
 drawn device, and the six points agree within 2.2 % in drain current, gm and
@@ -99,20 +105,20 @@ The figures of the sizing over the 21 corners are listed below.
 ==============================  =====================  ============================
 figure                          value                  where
 ==============================  =====================  ============================
-least headroom                  53.5 mV                load, sf_cold_low
+least headroom                  53.9 mV                load, sf_cold_low
 least DC gain (gm of the pair)  68.3 dB                ff_hot_low
 supply current, enabled         37.2 to 38.2 uA        ff_hot_high highest
 supply current, bias only       7.28 to 7.89 uA        ff_hot_high highest
-supply current, all off         0.046 to 0.751 nA      sf_hot_high highest
-furthest outside the rails      1.6 mV                 load_a, sf_cold_high, all off
+supply current, all off         0.052 to 35.9 nA       ff_hot_high highest
+furthest outside the rails      1.0 mV                 pcas_drop, ff_hot_low, all off
 largest terminal voltage        1.980 V                vdd across, 1.98 V corners
-step error                      0.0278 to 0.0541 %     ff_hot_low
-refresh time constant           0.49 to 27.0 ns        fs_cold_low
+step error                      0.0277 to 0.0511 %     ss_hot_high
+refresh time constant           50.9 to 77.7 ns        fs_cold_low
 refresh switch resistance       0.41 to 22.6 kOhm      fs_cold_low
-vsum                            0.20 to 0.81 V         sf_cold_low lowest
-summing-node switch range       0.13 to 0.88 V         vsum -/+ 70 mV
+vsum                            0.19 to 0.81 V         sf_cold_low lowest
+summing-node switch range       0.12 to 0.88 V         vsum -/+ 70 mV
 refresh switch level            0.53 to 0.71 V
-cmbias against the load gate    -12.3 to +21.2 mV      ff_hot_high highest
+cmbias against the load gate    -12.2 to +21.4 mV      ff_hot_high highest
 thermal input noise (tables)    9.66 nV/rtHz           tt, folding driven
 ==============================  =====================  ============================
 
@@ -123,8 +129,9 @@ because a DC bench holds ph1 high. The dcgain bench of the ota replaces it
 
 The largest terminal voltage is the supply itself, across a device whose
 terminals sit at vdd and vss in a static state. No net leaves the rails by
-more than the 1.6 mV of a load drain that floats on leakage while the ota is
-off.
+more than the 1.0 mV of pcas_drop, which floats on leakage while the ota is
+off. The all-off current rises to 35.9 nA at 125 C, mostly the off-leakage of
+the minimum-length vsum switch, and is 0.10 nA at tt.
 
 4 Step in the charge-transfer network
 =====================================
@@ -146,27 +153,27 @@ The step check and the sizing's settling model are compared below.
 =============  ====================  ======================  =====
 corner         step error (%)        predicted error (%)     ratio
 =============  ====================  ======================  =====
-tt             0.0343                0.0092                  0.27
+tt             0.0351                0.0092                  0.26
 tt_cold_low    0.0278                0.0032                  0.12
-tt_cold_high   0.0291                0.0026                  0.09
-tt_hot_low     0.0414                0.0356                  0.86
-tt_hot_high    0.0420                0.0317                  0.75
-ss_cold_low    0.0278                0.0034                  0.12
-ss_cold_high   0.0316                0.0028                  0.09
-ss_hot_low     0.0470                0.0369                  0.79
-ss_hot_high    0.0478                0.0330                  0.69
-ff_cold_low    0.0283                0.0030                  0.11
-ff_cold_high   0.0285                0.0025                  0.09
-ff_hot_low     0.0541                0.0349                  0.65
-ff_hot_high    0.0351                0.0309                  0.88
-sf_cold_low    0.0278                0.0033                  0.12
-sf_cold_high   0.0280                0.0027                  0.10
-sf_hot_low     0.0423                0.0360                  0.85
-sf_hot_high    0.0427                0.0320                  0.75
-fs_cold_low    0.0304                0.0031                  0.10
-fs_cold_high   0.0304                0.0026                  0.08
-fs_hot_low     0.0377                0.0370                  0.98
-fs_hot_high    0.0381                0.0328                  0.86
+tt_cold_high   0.0295                0.0026                  0.09
+tt_hot_low     0.0434                0.0355                  0.82
+tt_hot_high    0.0444                0.0316                  0.71
+ss_cold_low    0.0277                0.0034                  0.12
+ss_cold_high   0.0322                0.0028                  0.09
+ss_hot_low     0.0495                0.0369                  0.75
+ss_hot_high    0.0511                0.0330                  0.65
+ff_cold_low    0.0284                0.0030                  0.11
+ff_cold_high   0.0287                0.0025                  0.09
+ff_hot_low     0.0365                0.0349                  0.96
+ff_hot_high    0.0375                0.0309                  0.82
+sf_cold_low    0.0279                0.0033                  0.12
+sf_cold_high   0.0285                0.0027                  0.09
+sf_hot_low     0.0441                0.0359                  0.82
+sf_hot_high    0.0448                0.0319                  0.71
+fs_cold_low    0.0307                0.0031                  0.10
+fs_cold_high   0.0306                0.0026                  0.08
+fs_hot_low     0.0402                0.0370                  0.92
+fs_hot_high    0.0413                0.0328                  0.79
 =============  ====================  ======================  =====
 
 Both signs give the same error at every corner, because the ota and the
@@ -175,8 +182,9 @@ corners and predicts 4 to 12 times too little at tt and the ten cold ones,
 where it sees only linear settling and the step is set by the boost's
 overshoot, so release1:sizing:settle_model stays in signoff/pending. The
 check's network was also compared with a second deck, a copy of the former
-study deck benches/study/ota_step.inc with Cp set to 0.45 pF. At ff_hot_low
-it gives 0.0570 % against the check's 0.0541 %, with a 0.8333 V input step
+study deck benches/study/ota_step.inc with Cp set to 0.45 pF, on the netlist
+before the power-down additions of section 5. At ff_hot_low it gave 0.0570 %
+against the check's 0.0541 % on the same netlist, with a 0.8333 V input step
 where the check takes 0.8318 V and a switch threshold of 0.9 V where the
 check takes vdd/2.
 
@@ -217,8 +225,11 @@ variant                                                   worst (%)   corner
 38 uA, coupling 0.94, four refresh, two ncas fingers      0.088       ss_hot_low
 ========================================================  ==========  ===============
 
-The aim of 38 uA and the coupling of 0.94 are kept. The supply is 37.2 to
-38.2 uA against the 50 uA current row, and the coupling capacitor grows from
+The aim of 38 uA and the coupling of 0.94 are kept. The power-down additions
+that followed the fresh review (MiM holds on vcn, vcp and the replica drops,
+clamps on the folding nodes, the vsum switch and clamp) moved ff_hot_low from
+0.054 % to 0.037 % and left the worst corner at ss_hot_high, 0.051 %. The
+supply is 37.2 to 38.2 uA against the 50 uA current row, and the coupling capacitor grows from
 13 um to 23.5 um a side (552 um2 each). A larger bleed or shorter boost
 devices turn the boost off sooner, and both made the step worse, because the
 boost still carries the rising output through the first 20 ns. A boost ratio
@@ -226,8 +237,19 @@ of 7 or 8 helps ff_hot_low and overshoots at ss_hot, so the ratio stays 6.
 The refresh switch is NMOS alone, because the refresh level (0.53 to 0.71 V)
 lies below \|Vtp\| and the PMOS half never conducts. Its charge, injected onto
 the folding gate when ph1 falls, lowers the folding current through ph2, so
-the finger count is the least that keeps the refresh time constant within
-its aim (27.0 ns against 68 ns at fs_cold_low).
+two fingers are kept. Their resistance stays under the reference diode's
+1/gm (21 to 30 kOhm) at every corner but fs_cold_low (22.6 kOhm).
+
+The larger coupling capacitors hold more charge, and both gates take it from
+ibias, which carries the 2 uA of the reference. benches/study/refresh_powerup_tt.sp
+(`make study-ota`) starts every node at 0 V with the summing nodes held at
+0.48 V and both enables rising together. The gates then slew by about 80 mV
+a period (2 uA for 90 ns into 2.38 pF) and come within 1.3 mV of their level
+at the end of ph1 of period 8 and within 0.1 mV at period 9, against the
+power_up row's 10 periods for the whole block. The powerup bench of
+integrator1 must judge this together with vsum, which drives the summing
+plates in reset from 1 uA (release1:sizing:refresh_charge and
+release1:sizing:vsum_buffer).
 
 At ff_hot_low the boosted rising output runs 150 mV of common mode above vcm
 and passes its pmos cascode's drain (outp reaches 1.20 V at 112 ns while the
@@ -244,5 +266,5 @@ corner with the CMFB in place.
 
 The step check is the sizing's costliest part. At 21 corners with both signs
 in one deck a corner it took 199.8 s wall with two jobs on two cores
-(taskset, this tree). The enable states are three more operating points in
+(taskset, on d4dcf55). The enable states are three more operating points in
 each corner's operating-point deck, whose cost is mostly loading the models.

@@ -5,6 +5,12 @@ from vibra_tiles.sizing.devices import Device, SizingError
 
 LOGIC = {"nfet": (0.42, 0.15), "pfet": (1.0, 0.15)}
 CLAMP_W, CLAMP_L = 0.42, 0.15
+# Capacitors on the replica drops and the cascode gate levels. Without them
+# vcn rose at more than 1 V/ns when en_bias rose, and the channel charge of
+# ncas_diode and ncas_drop pumped the small ncas_drop node to 2.8 V at the
+# 1.98 V corners.
+DROP_HOLD = (5.0, 5.0)
+GATE_HOLD = (8.0, 8.0)
 
 # The cascode and vsum levels come from narrow long devices, whose sizes were
 # chosen against the 21-corner headroom check. ncas_drop sets the folding
@@ -43,10 +49,21 @@ def size(targets, finger_w):
     for name, kind in (("bias", "p"), ("bias", "n"), ("amp", "p"), ("amp", "n")):
         model = "pfet" if kind == "p" else "nfet"
         devices[f"inv_{name}_{kind}"] = Device(model, *LOGIC[model], 1, f"{name} inverter")
+    # vsum would float to vdd - |VGS| while disabled and drag the summing
+    # nodes, and with them the coupled folding gates, 0.4 V below vss when the
+    # bias comes back, so its diode is switched off and vsum clamped to vss
+    devices["vsum_switch"] = Device("pfet", *LOGIC["pfet"], 1, "vsum diode supply, on with en_bias")
+    devices.update({
+        "hold_ncas_drop": Device("mim", *DROP_HOLD, 1, "ncas_drop to vss"),
+        "hold_pcas_drop": Device("mim", *DROP_HOLD, 1, "pcas_drop to vdd"),
+        "hold_vcn":       Device("mim", *GATE_HOLD, 1, "vcn to vss"),
+        "hold_vcp":       Device("mim", *GATE_HOLD, 1, "vcp to vdd"),
+    })
     for name, kind, role in (("clamp_ibias", "nfet", "ibias to vss while en_bias is low"),
                              ("clamp_vbp", "pfet", "vbp to vdd while en_bias is low"),
                              ("clamp_vcn", "nfet", "vcn to vss while en_bias is low"),
                              ("clamp_vcp", "pfet", "vcp to vdd while en_bias is low"),
+                             ("clamp_vsum", "nfet", "vsum to vss while en_bias is low"),
                              ("clamp_vbt", "pfet", "tail gate to vdd while en_amp is low"),
                              ("pass_vbt_n", "nfet", "vbp to the tail gate"),
                              ("pass_vbt_p", "pfet", "vbp to the tail gate"),

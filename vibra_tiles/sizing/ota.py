@@ -25,7 +25,7 @@ SIDES = ({"name": "a", "input": "inp", "fold": "fold_a", "gate": "gate_a", "outp
           "load": "load_a", "boost": "boost_a"},
          {"name": "b", "input": "inn", "fold": "fold_b", "gate": "gate_b", "output": "outp",
           "load": "load_b", "boost": "boost_b"})
-SIDED = ("input", "fold", "couple", "refresh", "ncas", "load", "pcas",
+SIDED = ("input", "fold", "couple", "refresh", "clamp_fold", "ncas", "load", "pcas",
          "sense", "sense_mirror", "boost_diode", "boost", "bleed")
 # devices that must stay saturated at every corner and condition
 SATURATED = ("tail", "input_a", "input_b", "fold_a", "fold_b", "ncas_a", "ncas_b", "load_a",
@@ -37,7 +37,7 @@ CHECKED = ("input_a", "fold_a", "tail", "load_a", "ncas_a", "pcas_a")
 # nmos alone, because the refresh level lies below |Vtp|. Each finger injects
 # charge onto the folding gate when ph1 falls, which lowers the folding current
 # through ph2 (four fingers left 0.072 % at ff_hot_low where one left 0.050 %),
-# so the count is the least that keeps the refresh time constant in its aim.
+# so two fingers keep the switch well under the reference diode's 1/gm.
 REFRESH_W, REFRESH_L, REFRESH_FINGERS = 1.0, 0.15, 2
 BLEED_W, BLEED_L = 1.0, 1.0
 NOISE_HZ = 1e5
@@ -163,6 +163,7 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
         "fold": Device("nfet", nfet.w, choices["l_fold"], fold_fingers, "folding source, driven"),
         "couple": Device("mim", side, side, 1, "input to folding gate"),
         "refresh": Device("nfet", REFRESH_W, REFRESH_L, REFRESH_FINGERS, "folding gate to vbn in ph1"),
+        "clamp_fold": Device("nfet", bias.CLAMP_W, bias.CLAMP_L, 1, "folding node to vss while en_amp is low"),
         "ncas": Device("nfet", nfet.w, choices["l_ncas"], 1, "nmos cascode"),
         "load": Device("pfet", pfet.w, choices["l_pmos"], cascode, "pmos load, cmfb gate"),
         "pcas": Device("pfet", pfet.w, choices["l_pcas"], cascode, "pmos cascode"),
@@ -420,15 +421,20 @@ def corner_settle(point, devices, design):
 
 
 def refresh_tau(point, devices):
-    """Resistance of one refresh switch in ph1 and the time constant of its folding gate."""
+    """Resistance of one refresh switch in ph1 and the common-mode time constant of the folding gates.
+
+    Both gates draw their charge through their switches from ibias, whose
+    impedance is that of the reference diode, so a common-mode error sees the
+    switch plus twice the diode's 1/gm.
+    """
     def value(name, quantity):
         return abs(device_value(point, name, devices, quantity)) * devices[name].fingers
 
-    conductance = value("refresh_a", "gds")
-    if conductance <= 0:
-        raise SizingError("the refresh switch does not conduct")
+    conductance, reference = value("refresh_a", "gds"), value("ref", "gm")
+    if conductance <= 0 or reference <= 0:
+        raise SizingError("the refresh switch or the reference diode does not conduct")
     gate = value("fold_a", "cgg") + mim_ff(devices["couple_a"].w, devices["couple_a"].l) * 1e-15
-    return 1 / conductance, gate / conductance
+    return 1 / conductance, (1 / conductance + 2 / reference) * gate
 
 
 def worst_refresh(refreshes, limit):
@@ -852,7 +858,7 @@ def main(argv=None):
           f"falling {step['falling']:.4f} %)")
     refresh_limit = targets["settling"]["refresh_ns"] * 1e-9
     (refresh_corner, (_, refresh)), slow = worst_refresh(result["refreshes"], refresh_limit)
-    print(f"longest refresh time constant {refresh * 1e9:.2f} ns at {refresh_corner}")
+    print(f"longest common-mode refresh time constant {refresh * 1e9:.2f} ns at {refresh_corner}")
     outside, across = result["outside"], result["across"]
     print(f"furthest outside the rails {outside[0] * 1e3:.1f} mV: {outside[1]} at {outside[2]}, {outside[3]}")
     print(f"largest terminal voltage {across[0]:.3f} V: {across[1]} at {across[2]}, {across[3]}")
