@@ -495,7 +495,7 @@ The ota of d9da641 was found to fail in the bias-first state and to miss the
 settling row at corners that its study never ran. The plan's review of that
 ota names these faults OT-1 to OT-6. The repair's own findings are listed
 below, each with the run that covers it. The runs are `make sizes` and
-`signoff run signoff/integrator1.toml` on @RUN@ (ota sizing study and ota
+`signoff run signoff/integrator1.toml` on 2aa37d4 (ota sizing study and ota
 benches).
 
 .. list-table::

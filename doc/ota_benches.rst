@@ -7,7 +7,7 @@ under benches/, run by `signoff run signoff/integrator1.toml` at the 21
 locked corners. The ota cell has no layout until build step 6, so signoff
 holds each row on the schematic through its item ROW/schematic, and the row
 itself stands in signoff/pending. Every figure below comes from that command
-on the commit that brought this revision of the note (@RUN@), on the
+on the commit that brought this revision of the note (2aa37d4), on the
 schematic cells/ota.spice rendered from design/integrator1/sizes.toml.
 
 1 Benches
@@ -84,7 +84,7 @@ stage, whose input noise is shaped by the loop.
 3 Results at 21 corners
 =======================
 
-The figures of each corner are listed below (signoff run on @RUN@, schematic). idd_ua is the
+The figures of each corner are listed below (signoff run on 2aa37d4, schematic). idd_ua is the
 enabled current, which is the worse state at every corner, bias_ua the
 bias-only current and off_na the current with every enable low.
 
@@ -148,7 +148,7 @@ ota's flicker noise out of the signal band.
 =============
 
 Each kind of figure was compared at tt with a value worked by hand from
-sizes.toml (`python -m vibra_tiles.benches.hand` on @RUN@).
+sizes.toml (`python -m vibra_tiles.benches.hand` on 2aa37d4).
 The tests hold every bench figure within a factor of sqrt(2) of its hand
 value, the enabled supply within 5 % and the bias-only supply within 10 %,
 so an error of a factor of 2 either way fails. The comparison is listed
@@ -192,7 +192,7 @@ and the enabled one hides.
 
 The offset bench gives the ota's input offset over signoff's 40 fixed-seed
 mismatch samples at tt: 3 sigma about the mean spans -7.35 mV to +6.52 mV
-(signoff run on @RUN@). The row ota_offset has no limit. It records what
+(signoff run on 2aa37d4). The row ota_offset has no limit. It records what
 the chopper at fs/2 must remove, which the chopped_offset row judges in
 integrator1 (build step 5).
 
@@ -202,7 +202,7 @@ integrator1 (build step 5).
 The costs below are wall times of `signoff sim signoff/integrator1.toml
 BENCH --schematic` at 21 corners, and of the whole configuration, on 2 cores
 (taskset) on 645ecf5's tree. The supply bench, with its bias-only and all-off
-points, was timed again on @RUN@.
+points, was timed again on 2aa37d4.
 
 =====================================================  ========
 run                                                    wall (s)
@@ -230,7 +230,7 @@ ph1, with ph1 and ph2 running. en_bias rises at 200 ns, en_amp rises at
 vsum reaches the plates through an ideal buffer in the testbench, because
 the ota has no buffer yet (release1:sizing:vsum_buffer). The study prints the
 largest voltage between two terminals of any device and the furthest
-excursion of any net past a rail, after the first 5 ns. Its figures on @RUN@'s
+excursion of any net past a rail, after the first 5 ns. Its figures on 2aa37d4's
 netlist are listed below.
 
 =============  ==========================================  ==================================

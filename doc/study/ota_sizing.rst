@@ -23,7 +23,7 @@ cascode gates and both folding nodes to their rails while low, so the cascodes
 are the power-down switches. MiM capacitors hold vcn, vcp and the two replica
 drops, whose small nodes were pumped past the rails when en_bias rose.
 
-The figures below come from `make sizes` on @RUN@
+The figures below come from `make sizes` on 2aa37d4
 (design/integrator1/sizes.toml holds every one of them), unless a section
 names another run.
 
