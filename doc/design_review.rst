@@ -565,7 +565,7 @@ benches).
        folding gates take their charge from ibias, which carries the 2 uA of
        the reference. From uncharged gates, with the summing nodes held at
        0.48 V, the gates slew by about 80 mV a period and reach their level
-       within 1.3 mV only at period 8 at tt, against the power_up row's 10
+       within 1.4 mV only at period 8 at tt, against the power_up row's 10
        periods for the whole block.
      - Not mended here. The powerup bench of integrator1 (build step 5)
        judges it together with vsum, and the choices are a refresh held on

@@ -17,7 +17,7 @@ Each deck instantiates the ota by name, takes {vdd} from the corner, feeds the
 2 uA reference current from its own source at vdd and runs one thread. The
 switched-capacitor CMFB has no DC operating point, so every deck closes the
 common mode with a testbench servo of gain 10 on the cmfb port. It holds the
-output common mode within 3 mV of 0.9 V, because cmbias lies at most 21.2 mV
+output common mode within 3 mV of 0.9 V, because cmbias lies at most 21.4 mV
 from the gate level that the loads need (sizes.toml). The differential output is held by a
 servo on the differential input through an RC of 1e9 s, which is open at
 every analysis frequency. The benches are listed below.

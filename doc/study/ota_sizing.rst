@@ -229,8 +229,8 @@ The aim of 38 uA and the coupling of 0.94 are kept. The power-down additions
 that followed the fresh review (MiM holds on vcn, vcp and the replica drops,
 clamps on the folding nodes, the vsum switch and clamp) moved ff_hot_low from
 0.054 % to 0.037 % and left the worst corner at ss_hot_high, 0.051 %. The
-supply is 37.2 to 38.2 uA against the 50 uA current row, and the coupling capacitor grows from
-13 um to 23.5 um a side (552 um2 each). A larger bleed or shorter boost
+supply is 37.2 to 38.2 uA against the 50 uA current row, and the coupling
+capacitor grows from 13 um to 23.5 um a side (552 um2 each). A larger bleed or shorter boost
 devices turn the boost off sooner, and both made the step worse, because the
 boost still carries the rising output through the first 20 ns. A boost ratio
 of 7 or 8 helps ff_hot_low and overshoots at ss_hot, so the ratio stays 6.
@@ -241,11 +241,12 @@ two fingers are kept. Their resistance stays under the reference diode's
 1/gm (21 to 30 kOhm) at every corner but fs_cold_low (22.6 kOhm).
 
 The larger coupling capacitors hold more charge, and both gates take it from
-ibias, which carries the 2 uA of the reference. benches/study/refresh_powerup_tt.sp
-(`make study-ota`) starts every node at 0 V with the summing nodes held at
-0.48 V and both enables rising together. The gates then slew by about 80 mV
-a period (2 uA for 90 ns into 2.38 pF) and come within 1.3 mV of their level
-at the end of ph1 of period 8 and within 0.1 mV at period 9, against the
+ibias, which carries the 2 uA of the reference. The study deck
+benches/study/refresh_powerup_tt.sp (`make study-ota`) starts every node at
+0 V with the summing nodes held at 0.48 V and both enables rising together.
+The gates then slew by about 80 mV a period (2 uA for 90 ns into 2.38 pF) and
+come within 1.4 mV of their level at the end of ph1 of period 8 and within
+0.3 mV at period 9, against the
 power_up row's 10 periods for the whole block. The powerup bench of
 integrator1 must judge this together with vsum, which drives the summing
 plates in reset from 1 uA (release1:sizing:refresh_charge and
