@@ -37,7 +37,8 @@ CHECKED = ("input_a", "fold_a", "tail", "load_a", "ncas_a", "pcas_a")
 # nmos alone, because the refresh level lies below |Vtp|. Each finger injects
 # charge onto the folding gate when ph1 falls, which lowers the folding current
 # through ph2 (four fingers left 0.072 % at ff_hot_low where one left 0.050 %),
-# so two fingers keep the switch well under the reference diode's 1/gm.
+# so two fingers are kept, under the reference diode's 1/gm at every corner
+# but fs_cold_low.
 REFRESH_W, REFRESH_L, REFRESH_FINGERS = 1.0, 0.15, 2
 BLEED_W, BLEED_L = 1.0, 1.0
 NOISE_HZ = 1e5
