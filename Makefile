@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 # the tree at hand, never an installed copy, so that a patched copy runs its own code
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lut sizes netlist study-ota study-edges layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
+.PHONY: all lut sizes netlist study-ota study-edges study-kick layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
 
 all: signoff
 
@@ -47,6 +47,11 @@ study-ota:
 # corners, outside CI
 study-edges: $(STAMP)
 	@$(STAGE) edges $(PY) -m vibra_tiles.benches.edges --jobs $(JOBS)
+
+# ibias and vsum at the falling edges of ph1 in the supply bench's clocked
+# network at 21 corners, outside CI
+study-kick: $(STAMP)
+	@$(STAGE) kick $(PY) -m vibra_tiles.benches.kick --jobs $(JOBS)
 
 # ---------------------------------------------------------------------------
 # build

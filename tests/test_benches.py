@@ -11,7 +11,7 @@ import pytest
 
 import numpy as np
 
-from vibra_tiles.benches import edges, hand, noise
+from vibra_tiles.benches import edges, hand, kick, noise
 from vibra_tiles.sizing import ota, spice
 
 ROOT = spice.ROOT
@@ -145,18 +145,49 @@ def _case(thermal, flicker, gain=100.0):
             "onoise.m.x1.m1": output, "onoise.m.x1.m1.id": thermal, "onoise.m.x1.m1.1overf": flicker}
 
 
+def _table(path, names, points, plot="AC Analysis"):
+    """An ASCII raw file of complex points, each a tuple in the order of names."""
+    lines = ["Title: case", "Date: none", f"Plotname: {plot}", "Flags: complex",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        cells = [f"{value.real:.15e},{value.imag:.15e}" for value in point]
+        lines += [f" {index}\t{cells[0]}"] + [f"\t{cell}" for cell in cells[1:]] + [""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def _refresh(folder, sigma=100e-6, pf=1.0, ratio=0.5, corner_hz=40e6):
+    """Refresh runs of a gate node of pf with sigma on it and a one-pole loop."""
+    node_hz, charge_hz = 1e7, 1e3
+    gate = 2 / (1j * 2 * math.pi * node_hz * pf * 1e-12)
+    held = ratio * 2 / (1j * 2 * math.pi * charge_hz) / (pf * 1e-12)
+    band = [(f, 1.5 / (1 + 1j * f / corner_hz)) for f in np.logspace(3, 10, 141)]
+    _table(os.path.join(folder, "refresh_gate.raw"), ["v(onoise_total)"], [(sigma,)], "Integrated Noise")
+    _table(os.path.join(folder, "refresh_node.raw"), ["frequency", "gate"], [(node_hz, gate)])
+    _table(os.path.join(folder, "refresh_charge.raw"), ["frequency", "input"], [(charge_hz, held)])
+    _table(os.path.join(folder, "refresh_band.raw"), ["frequency", "output"], band)
+    return ratio * sigma * math.sqrt(4 / (2 * math.pi * corner_hz)) * 1e9
+
+
 def _folder(tmp_path, low, high, ph1_low=None, ph1_high=None):
     for name, vectors in (("noise_low.raw", low), ("noise_high.raw", high),
                           ("noise_ph1_low.raw", ph1_low or low), ("noise_ph1_high.raw", ph1_high or high)):
         _raw(os.path.join(tmp_path, name), vectors)
+    _refresh(str(tmp_path))
     return str(tmp_path)
+
+
+# 100 uV on the gates, half of it at the input, over a 40 MHz pole
+REFRESH_NV = 0.5 * 100e-6 * math.sqrt(4 / (2 * math.pi * 40e6)) * 1e9
 
 
 def test_noise_drops_flicker(tmp_path):
     # 3 and 4 uV/rtHz at the output over a gain of 100: 30 nV thermal, 50 nV in all
     found = noise.figures(_folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6)))
-    assert found["vin_nv"] == pytest.approx(30.0, rel=1e-6)
-    assert found["vin_total_nv"] == pytest.approx(50.0, rel=1e-6)
+    assert found["vin_thermal_nv"] == pytest.approx(30.0, rel=1e-6)
+    assert found["vin_ota_total_nv"] == pytest.approx(50.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -165,8 +196,8 @@ def test_noise_takes_the_worse_level(tmp_path, order):
     if order:
         cases.reverse()
     found = noise.figures(_folder(tmp_path, *cases))
-    assert found["vin_nv"] == pytest.approx(30.0, rel=1e-6)
-    assert found["vin_total_nv"] == pytest.approx(math.sqrt(29) * 10, rel=1e-6)
+    assert found["vin_thermal_nv"] == pytest.approx(30.0, rel=1e-6)
+    assert found["vin_ota_total_nv"] == pytest.approx(math.sqrt(29) * 10, rel=1e-6)
 
 
 def test_noise_contributions_must_add_up(tmp_path):
@@ -219,7 +250,73 @@ def test_noise_missing_spectrum(tmp_path):
 def test_noise_main_prints_figures(tmp_path, capsys):
     assert noise.main([_folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6))]) == 0
     printed = spice.values(capsys.readouterr().out)
-    assert printed == pytest.approx({"vin_nv": 30.0, "vin_total_nv": 50.0, "vin_ph1_nv": 30.0})
+    assert printed["vin_ph1_nv"] == pytest.approx(30.0)
+    assert printed["vin_nv"] == pytest.approx(math.hypot(30.0, REFRESH_NV), rel=1e-3)
+    assert printed["vin_total_nv"] == pytest.approx(math.hypot(50.0, REFRESH_NV), rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# the refresh's sampled noise
+# ---------------------------------------------------------------------------
+def test_refresh_of_a_hand_case(tmp_path):
+    expected = _refresh(str(tmp_path), sigma=80e-6, pf=1.2, ratio=0.65, corner_hz=39e6)
+    found = noise.refresh(str(tmp_path))
+    assert found["vin_refresh_nv"] == pytest.approx(expected, rel=0.01)
+    assert found["refresh_gate_pf"] == pytest.approx(1.2, rel=1e-6)
+    assert found["refresh_ratio"] == pytest.approx(0.65, rel=1e-6)
+    assert found["refresh_tau_ns"] == pytest.approx(1e9 / (2 * math.pi * 39e6), rel=0.01)
+
+
+def test_rows_take_the_refresh_term(tmp_path):
+    folder = _folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6))
+    held = _refresh(folder, sigma=400e-6)
+    found = noise.figures(folder)
+    assert found["vin_refresh_nv"] == pytest.approx(held, rel=0.01)
+    assert found["vin_nv"] == pytest.approx(math.hypot(30.0, held), rel=1e-3)
+    assert found["vin_total_nv"] == pytest.approx(math.hypot(50.0, held), rel=1e-3)
+
+
+@pytest.mark.parametrize("levels,expected", [
+    ([1.0, 0.7072, 0.7070], (2, 3)), ([1.0, 0.9, 0.5, 0.9, 0.5], (2, 3)),
+])
+def test_corner_is_the_first_crossing(levels, expected):
+    frequency = [10.0 ** index for index in range(len(levels))]
+    found = noise.corner_hz(frequency, levels)
+    assert 10.0 ** (expected[0] - 1) < found <= 10.0 ** (expected[1] - 1)
+
+
+@pytest.mark.parametrize("levels", [[1.0, 0.9, 0.7072], [0.0, 0.0, 0.0]])
+def test_corner_must_be_found(levels):
+    with pytest.raises(noise.NoiseError):
+        noise.corner_hz([1.0, 10.0, 100.0], levels)
+
+
+@pytest.mark.parametrize("file", ["refresh_gate.raw", "refresh_node.raw", "refresh_charge.raw",
+                                  "refresh_band.raw"])
+def test_refresh_missing_run(tmp_path, file):
+    folder = _folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6))
+    os.remove(os.path.join(folder, file))
+    with pytest.raises(noise.NoiseError, match=file):
+        noise.figures(folder)
+    assert noise.main([folder]) == 1
+
+
+def test_refresh_garbled_run(tmp_path):
+    folder = _folder(tmp_path, _case(3e-6, 4e-6), _case(3e-6, 4e-6))
+    path = os.path.join(folder, "refresh_charge.raw")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("e+03,", "e+03;"))
+    with pytest.raises(noise.NoiseError, match="unreadable"):
+        noise.figures(folder)
+
+
+@pytest.mark.parametrize("change", [{"sigma": 0.0}, {"pf": -1.0}, {"ratio": 0.0}])
+def test_refresh_rejects_a_dead_run(tmp_path, change):
+    _refresh(str(tmp_path), **change)
+    with pytest.raises(noise.NoiseError):
+        noise.refresh(str(tmp_path))
 
 
 # ---------------------------------------------------------------------------
@@ -244,10 +341,25 @@ def test_gain_against_hand(tmp_path, hand_values):
     assert _within(10 ** (found["gain_min_db"] / 20), 10 ** (hand_values["dcgain.gain_db"][0] / 20))
 
 
-def test_noise_against_hand(tmp_path, hand_values):
-    run_bench("noise", tmp_path)
-    found = noise.figures(str(tmp_path))
-    assert _within(found["vin_nv"], hand_values["noise.vin_nv"][0])
+@pytest.fixture(scope="module")
+def noise_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise")
+    run_bench("noise", folder)
+    return noise.figures(str(folder))
+
+
+def test_noise_against_hand(noise_run, hand_values):
+    assert _within(noise_run["vin_thermal_nv"], hand_values["noise.vin_thermal_nv"][0])
+
+
+def test_refresh_against_hand(noise_run, hand_values):
+    # the gates' noise against kT/C, and its path to the input density apart
+    value, terms = hand_values["noise.vin_refresh_nv"]
+    assert _within(noise_run["refresh_gate_uv"], terms["gate_uv"])
+    conversion = noise_run["vin_refresh_nv"] / noise_run["refresh_gate_uv"]
+    assert _within(conversion, value / terms["gate_uv"])
+    assert noise_run["vin_nv"] == pytest.approx(math.hypot(noise_run["vin_thermal_nv"],
+                                                           noise_run["vin_refresh_nv"]))
 
 
 def test_ugf_against_hand(tmp_path, hand_values):
@@ -255,29 +367,65 @@ def test_ugf_against_hand(tmp_path, hand_values):
     assert _within(found["ugf_mhz"], hand_values["loopgain.ugf_mhz"][0])
 
 
-def test_supply_against_hand(tmp_path, hand_values):
-    found = run_bench("supply", tmp_path)
+@pytest.fixture(scope="module")
+def supply_run(tmp_path_factory):
+    return run_bench("supply", tmp_path_factory.mktemp("supply"))
+
+
+def test_supply_against_hand(supply_run, hand_values):
+    found = supply_run
     assert found["idd_enabled_ua"] == pytest.approx(hand_values["supply.idd_enabled_ua"][0], rel=0.05)
     # the sinks sit at a larger VDS than the cascoded reference and carry up to
     # 8 % more each, which the folding sources hide in the enabled figure
     assert found["idd_bias_ua"] == pytest.approx(hand_values["supply.idd_bias_ua"][0], rel=0.10)
-    assert found["idd_ua"] == max(found["idd_enabled_ua"], found["idd_bias_ua"])
+    assert found["idd_ua"] == max(found["idd_enabled_ua"], found["idd_bias_ua"], found["idd_clocked_ua"])
     # every enable low with the reference off leaves leakage alone
     assert 0 <= found["idd_off_na"] < 50
 
 
-@pytest.mark.parametrize("enabled,bias", [(30.0, 7.0), (7.0, 30.0)])
-def test_supply_takes_the_worse_state(tmp_path, enabled, bias):
-    # a stand-in that draws one current with en_amp high and another with it low
-    stand_in = (".subckt ota vdd vss ibias inp inn outp outn cmfb vsum cmbias ph1 en_bias en_amp\n"
-                "Vsum vsum 0 0.5\nVcmbias cmbias 0 0.75\nRbias ibias 0 300k\n"
-                "Rp outp 0 1meg\nRn outn 0 1meg\n"
-                f"Bdraw vdd 0 i = (v(en_amp) > 0.9 ? {enabled - 2}u : {bias - 2}u) * (v(en_bias) > 0.9 ? 1 : 0)\n"
-                ".ends ota\n")
-    found = run_bench("supply", tmp_path, stand_in)
+def test_clocked_against_a_second_run(supply_run, tmp_path):
+    # the clocked network alone at a tighter tolerance, its current integrated here
+    with open(os.path.join(BENCHES, "supply.sp")) as handle:
+        text = handle.read()
+    network = text[text.index("* second ota"):text.index(".control")]
+    deck = (spice.header("clocked supply, second run", "tt", 27) + f".include {ota.NETLIST}\n"
+            ".options reltol=1e-5\n.param vdd=1.8\n" + network +
+            ".control\ntran 0.05n 800n\nwrdata drawn.txt i(Vdd_clk)\n.endc\n.end\n")
+    spice.run(deck, str(tmp_path), "clocked")
+    time, current = np.loadtxt(tmp_path / "drawn.txt", unpack=True)
+    inside = (time >= 400e-9) & (time <= 800e-9)
+    average = -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    assert supply_run["idd_clocked_ua"] == pytest.approx(average * 1e6, rel=0.01)
+    # the boost draws more while the steps settle
+    assert supply_run["idd_clocked_ua"] > supply_run["idd_enabled_ua"]
+
+
+# the stand-in draws one current with en_amp high, another with it low, and
+# an extra current while ph1 is low, 110 of every 200 ns in the clocked run
+def _drawing(enabled, bias, extra, gm=300e-6):
+    draw = (f"Bdraw vdd 0 i = ((v(en_amp) > 0.9 ? {enabled - 2}u : {bias - 2}u)"
+            f" + (v(ph1) < 0.9 ? {extra}u : 0)) * (v(en_bias) > 0.9 ? 1 : 0)\n")
+    return stand_in(gm=gm).replace(".ends ota", draw + ".ends ota")
+
+
+@pytest.mark.parametrize("enabled,bias,extra,worst", [
+    (30.0, 7.0, -4.0, "idd_enabled_ua"), (7.0, 30.0, 1.0, "idd_bias_ua"),
+    (30.0, 7.0, 10.0, "idd_clocked_ua"), (30.0, 32.0, 10.0, "idd_clocked_ua"),
+])
+def test_supply_takes_the_worst_state(tmp_path, enabled, bias, extra, worst):
+    found = run_bench("supply", tmp_path, _drawing(enabled, bias, extra))
     assert found["idd_enabled_ua"] == pytest.approx(enabled, rel=1e-3)
     assert found["idd_bias_ua"] == pytest.approx(bias, rel=1e-3)
-    assert found["idd_ua"] == pytest.approx(max(enabled, bias), rel=1e-3)
+    assert found["idd_clocked_ua"] == pytest.approx(enabled + extra * 110 / 200, rel=0.01)
+    assert found["idd_ua"] == found[worst]
+    assert found["idd_ua"] == max(found["idd_enabled_ua"], found["idd_bias_ua"], found["idd_clocked_ua"])
+
+
+def test_supply_needs_the_clocked_steps(tmp_path):
+    # a stand-in with no gain leaves the network without its steps, so the row has no figure
+    found = run_bench("supply", tmp_path, _drawing(30.0, 7.0, 1.0, gm=1e-9))
+    assert "idd_ua" not in found
+    assert abs(found["clocked_step_v"] - 0.5) >= 0.05
 
 
 @pytest.mark.parametrize("measured,expected,inside", [
@@ -368,3 +516,45 @@ def test_edges_missing_or_garbled_data_fail(tmp_path):
     del levels["gate"]
     with pytest.raises(edges.EdgeError, match="gate"):
         edges.worst(time, levels, EDGE_NETS, 1.8)
+
+
+# ---------------------------------------------------------------------------
+# the ph1 kick study
+# ---------------------------------------------------------------------------
+def _kick_levels(first=-0.02, second=0.01):
+    # a dip after the fall at 295 ns, a bump after the one at 495 ns, a larger
+    # disturbance 15 ns after the one at 695 ns, outside the window
+    time = np.linspace(0, 720e-9, 14401)
+    def pulse(at, height):
+        return height * np.exp(-((time - at) / 1e-9) ** 2)
+    level = 0.6 + pulse(298e-9, first) + pulse(500e-9, second) + pulse(710e-9, 0.1)
+    return time, {"ibias_clk": level, "vsum_clk": 0.5 + 0.0 * time}
+
+
+def test_kick_against_hand_calculation():
+    time, levels = _kick_levels()
+    found = kick.kicks(time, levels)
+    assert found["ibias_clk"][0] == pytest.approx(-0.02, abs=1e-5)
+    assert found["ibias_clk"][1] == pytest.approx(298e-9, abs=0.1e-9)
+    assert found["vsum_clk"][0] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("first,second,expected", [(-0.02, 0.03, 0.03), (-0.03, 0.02, -0.03)])
+def test_kick_takes_the_larger_in_either_order(first, second, expected):
+    time, levels = _kick_levels(first, second)
+    assert kick.kicks(time, levels)["ibias_clk"][0] == pytest.approx(expected, abs=1e-5)
+
+
+def test_kick_needs_every_fall(tmp_path):
+    time, levels = _kick_levels()
+    keep = time < 700e-9
+    with pytest.raises(kick.KickError, match="695"):
+        kick.kicks(time[keep], {net: level[keep] for net, level in levels.items()})
+    with pytest.raises(kick.KickError):
+        kick.read(str(tmp_path / "none.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.6 0 0.5\n1e-9 six 1e-9 0.5\n")
+    with pytest.raises(kick.KickError):
+        kick.read(str(garbled))
+    with pytest.raises(kick.KickError, match="no clocked network"):
+        kick.network(str(tmp_path / "none.sp"))

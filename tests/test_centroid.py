@@ -217,6 +217,20 @@ def test_mim_floating(tmp_path):
         check(cases.mim_floating(tmp_path), "mim_floating", caps=[["TA", "TB"]])
 
 
+def test_mim_dummy_with_open_bottom(tmp_path):
+    # one y pitch up, the top cut stays on the DUM stub and the bottom cut leaves the BOT pad
+    # capm of row 1, column 2: (9200 + 300, 5440 + 340 + 300) to (9200 + 2700, 5440 + 340 + 2700) nm
+    result = check(cases.mim_moved_dummy(tmp_path, (0, 340)), "mim_moved_dummy", caps=[["TA", "TB"]])
+    assert result.unmatched_caps == [((9500, 6080, 11900, 8480), ("DUM", "no net"))]
+    assert (result.dummy_caps, result.dx, result.dy, result.passed) == (3, 0, 0, False)
+
+
+def test_mim_dummy_off_both_wires(tmp_path):
+    # 0.34 um to the right, both cuts leave their wires
+    with pytest.raises(CentroidError, match=r"cap at \(11.040, 6.940\) um .* reaches no named net"):
+        check(cases.mim_moved_dummy(tmp_path, (340, 0)), "mim_moved_dummy", caps=[["TA", "TB"]])
+
+
 @pytest.mark.parametrize("sets, caps, message", [
     ([], [], "no set of fingers or caps given"),
     ([], [["TA"]], "cap set 'TA' has fewer than two groups"),
@@ -248,7 +262,7 @@ def test_cli_caps_pass(tmp_path):
     run = _cli(cases.mim_array(tmp_path), "mim_array", "--caps", "TA,TB", "--caps", "TC,TD")
     lines = run.stdout.splitlines()
     assert run.returncode == 0
-    assert (lines[0], len(lines)) == ("caps: 0 dummy", 7)
+    assert (lines[0], len(lines)) == ("caps: 0 dummy, 0 unmatched", 7)
     assert lines[-2:] == ["worst: TA-TB dx=0.000 um dy=0.000 um", "CENTROID PASS mim_array"]
 
 
@@ -256,6 +270,15 @@ def test_cli_caps_fail(tmp_path):
     run = _cli(cases.mim_array(tmp_path, swap=True), "mim_array", "--caps", "TD,TC,TB,TA")
     assert run.returncode == 1
     assert run.stdout.splitlines()[-1] == "CENTROID FAIL mim_array: TA-TB dx=2.300 um dy=0.000 um over one pitch"
+
+
+def test_cli_caps_unmatched(tmp_path):
+    run = _cli(cases.mim_moved_dummy(tmp_path, (0, 340)), "mim_moved_dummy", "--caps", "TA,TB")
+    lines = run.stdout.splitlines()
+    assert run.returncode == 1
+    assert lines[:2] == ["caps: 3 dummy, 1 unmatched", "unmatched cap at (10.700, 7.280) um on DUM, no net"]
+    assert lines[-1] == ("CENTROID FAIL mim_moved_dummy: 1 unmatched cap(s), "
+                         "the first at (10.700, 7.280) um on DUM, no net")
 
 
 @pytest.mark.parametrize("case, options", [

@@ -238,10 +238,12 @@ def _stub(x, y, span, cut, track):
     return kdb.Box(x + span[0], y + bottom, x + span[1], y + top_edge)
 
 
-def draw_mim(folder, name, rows, bottoms=None):
+def draw_mim(folder, name, rows, bottoms=None, moved=None):
     """Rows are patterns of TOPS letters, row 0 at the bottom; a dot is a unit with no top wire.
 
     Bottoms maps a letter to the net of its bottom plates (BOT unless given).
+    Moved maps a (row, column) to the (dx, dy) by which that unit is drawn
+    off its wires, which stay in place.
     """
     layout = kdb.Layout()
     layout.dbu = tech.DBU_UM
@@ -265,7 +267,8 @@ def draw_mim(folder, name, rows, bottoms=None):
         # top cut up or down to its track; bottom cut to a track or to its own port
         for column, letter in enumerate(pattern):
             x = column * width
-            top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(x, y)))
+            dx, dy = (moved or {}).get((row, column), (0, 0))
+            top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(x + dx, y + dy)))
             if letter in TOPS:
                 top.shapes(met4).insert(_stub(x, y, TOP_STUB, TOP_CUT, tracks[TOPS[letter]]))
             net = (bottoms or {}).get(letter, "BOT")
@@ -294,6 +297,11 @@ def mim_spares(folder):
 
 def mim_floating(folder):
     return draw_mim(folder, "mim_floating", ["ABBA", "BA.B"])
+
+
+def mim_moved_dummy(folder, move):
+    # the dummy at row 1, column 2 drawn off its wires by move (nm)
+    return draw_mim(folder, "mim_moved_dummy", ["ABBA", "XXXX"], moved={(1, 2): move})
 
 
 def mim_series(folder):

@@ -6,6 +6,7 @@ import math
 import sys
 import tomllib
 
+from vibra_tiles.checks.capratio import mim_ff
 from vibra_tiles.sizing import ota
 
 BOLTZMANN = 1.380649e-23
@@ -103,9 +104,22 @@ def ugf_mhz(sizes):
     return beta * gm_eff / (2 * math.pi * load) / 1e6, {"beta": beta, "load_pf": load * 1e12}
 
 
+def refresh_nv(sizes):
+    """kT/C of both folding gates, through gm_fold/gm_eff to the input, over 1/(4 tau)."""
+    couple = _get(sizes, "device", "couple_a")
+    gate = mim_ff(couple["w"], couple["l"]) * 1e-15 / _get(sizes, "predicted", "coupling")
+    sigma = math.sqrt(2 * BOLTZMANN * KELVIN / gate)
+    ratio = _get(sizes, "predicted", "gm_fold_us") / _get(sizes, "predicted", "gm_eff_us")
+    tau = 1 / (2 * math.pi * ugf_mhz(sizes)[0] * 1e6)
+    density = ratio * sigma * math.sqrt(4 * tau)
+    return density * 1e9, {"gate_uv": sigma * 1e6, "gate_pf": gate * 1e12, "ratio": ratio,
+                           "tau_ns": tau * 1e9}
+
+
 def values(sizes_path=ota.SIZES, targets_path=ota.TARGETS):
     sizes, targets = load(sizes_path, targets_path)
-    return {"dcgain.gain_db": gain_db(sizes), "noise.vin_nv": noise_nv(sizes),
+    return {"dcgain.gain_db": gain_db(sizes), "noise.vin_thermal_nv": noise_nv(sizes),
+            "noise.vin_refresh_nv": refresh_nv(sizes),
             "loopgain.ugf_mhz": ugf_mhz(sizes), "supply.idd_enabled_ua": supply_ua(sizes, targets),
             "supply.idd_bias_ua": bias_ua(sizes, targets)}
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# noise.py: thermal and total input noise of the noise bench
+# noise.py: input noise of the noise bench, refresh term included
 # ---------------------------------------------------------------------------
 import math
 import os
@@ -11,10 +11,19 @@ TOLERANCE = 1e-3
 
 # figure, the raw files of its two levels, whether flicker counts
 FIGURES = (
-    ("vin_nv", ("noise_low.raw", "noise_high.raw"), False),
-    ("vin_total_nv", ("noise_low.raw", "noise_high.raw"), True),
+    ("vin_thermal_nv", ("noise_low.raw", "noise_high.raw"), False),
+    ("vin_ota_total_nv", ("noise_low.raw", "noise_high.raw"), True),
     ("vin_ph1_nv", ("noise_ph1_low.raw", "noise_ph1_high.raw"), False),
 )
+
+# refresh runs and their vectors; the ac runs drive each gate with 1 A
+REFRESH = {
+    "gate": ("refresh_gate.raw", ("v(onoise_total)",)),
+    "node": ("refresh_node.raw", ("frequency", "gate")),
+    "charge": ("refresh_charge.raw", ("frequency", "input")),
+    "band": ("refresh_band.raw", ("frequency", "output")),
+}
+INJECTED_A = 1.0
 
 
 class NoiseError(RuntimeError):
@@ -81,8 +90,83 @@ def densities(vectors, path=""):
     return math.sqrt(max(output ** 2 - flicker, 0.0)) / gain, total
 
 
+def read_table(path, names):
+    """The named vectors of an ASCII raw file, complex where the file is."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NoiseError(f"{path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError) as error:
+        raise NoiseError(f"{path}: not an ASCII raw file") from error
+    found = [line.split()[1] for line in lines[start + 1:values_at] if len(line.split()) >= 2]
+    if len(found) != count:
+        raise NoiseError(f"{path}: {len(found)} variables, expected {count}")
+    numbers = []
+    for line in lines[values_at + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers.append(complex(*(float(part) for part in words[-1].split(","))))
+        except (ValueError, TypeError) as error:
+            raise NoiseError(f"{path}: unreadable value line {line!r}") from error
+    if points < 1 or len(numbers) != count * points:
+        raise NoiseError(f"{path}: {len(numbers)} values, expected {count} x {points}")
+    vectors = {}
+    for name in names:
+        if name not in found:
+            raise NoiseError(f"{path}: no {name} among {found}")
+        column = found.index(name)
+        vectors[name] = [numbers[point * count + column] for point in range(points)]
+    return vectors
+
+
+def corner_hz(frequency, response):
+    """Where the response first falls 3 dB below its lowest-frequency value."""
+    reference = abs(response[0])
+    if not reference > 0:
+        raise NoiseError("the band's response is zero at its first frequency")
+    target = reference / math.sqrt(2)
+    for index in range(1, len(response)):
+        low, high = abs(response[index - 1]), abs(response[index])
+        if high <= target < low:
+            share = math.log(low / target) / math.log(low / high)
+            return frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
+    raise NoiseError("the band never falls 3 dB")
+
+
+def refresh(folder):
+    """Noise held on the folding gates at each refresh, as an input density."""
+    read = {key: read_table(os.path.join(folder, file), names) for key, (file, names) in REFRESH.items()}
+    sigma = read["gate"]["v(onoise_total)"][0].real
+    node_hz, node = read["node"]["frequency"][0].real, read["node"]["gate"][0]
+    charge_hz, held = read["charge"]["frequency"][0].real, read["charge"]["input"][0]
+    if not (sigma > 0 and node_hz > 0 and charge_hz > 0 and abs(held) > 0):
+        raise NoiseError(f"{folder}: a refresh run is zero or negative")
+
+    # both gates driven in opposite senses, so the difference carries twice the charge
+    capacitance = (2 * INJECTED_A / node).imag / (2 * math.pi * node_hz)
+    if not capacitance > 0:
+        raise NoiseError(f"{folder}: the folding gates show no capacitance")
+    per_charge = abs(held) * 2 * math.pi * charge_hz / (2 * INJECTED_A)
+    ratio = per_charge * capacitance
+    band = read["band"]
+    tau = 1 / (2 * math.pi * corner_hz([point.real for point in band["frequency"]], band["output"]))
+
+    # a white density that gives the same variance over the loop's band, 1/(4 tau)
+    density = ratio * sigma * math.sqrt(4 * tau)
+    return {"vin_refresh_nv": density * 1e9, "refresh_gate_uv": sigma * 1e6,
+            "refresh_gate_pf": capacitance * 1e12, "refresh_ratio": ratio, "refresh_tau_ns": tau * 1e9}
+
+
 def figures(folder):
-    """Each figure in nV/rtHz, the worse of its two levels."""
+    """Each figure in nV/rtHz, the worse of its two levels, and the refresh's terms."""
     found = {}
     read = {}
     for name, files, with_flicker in FIGURES:
@@ -94,6 +178,12 @@ def figures(folder):
             value = read[path][1 if with_flicker else 0] * 1e9
             worst = value if worst is None else max(worst, value)
         found[name] = worst
+    found.update(refresh(folder))
+
+    # the rows take the refresh term as one more uncorrelated source
+    held = found["vin_refresh_nv"]
+    found["vin_nv"] = math.hypot(found["vin_thermal_nv"], held)
+    found["vin_total_nv"] = math.hypot(found["vin_ota_total_nv"], held)
     return found
 
 

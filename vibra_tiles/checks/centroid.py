@@ -5,7 +5,7 @@ import argparse
 import itertools
 import sys
 from collections import namedtuple
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from fractions import Fraction
 
 import klayout.db as kdb
@@ -36,6 +36,7 @@ class Result:
     dummies: int
     unmatched: list
     dummy_caps: int = 0
+    unmatched_caps: list = field(default_factory=list)
 
 
 # ---------------------------------------------------------------------------
@@ -58,10 +59,10 @@ def _nets(path, layout, top):
     layers["via3_capm"] = layers["via3"] & layers["capm"]
     layers["via3"] -= layers["capm"]
 
-    # sd and capm pieces of every port net
+    # sd, capm and met3 pieces of every port net
     nets = {}
     for name, metal, spot in port_labels(layout, top, CentroidError):
-        net = nets.setdefault(name, {"sd": kdb.Region(), "capm": kdb.Region()})
+        net = nets.setdefault(name, {"sd": kdb.Region(), "capm": kdb.Region(), "met3": kdb.Region()})
         reach = trace(layers, LINKS, metal, spot)
         for end in net:
             net[end] += reach[end]
@@ -92,13 +93,15 @@ def _fingers(path, layers, nets):
 
 
 def _caps(path, layers, nets):
-    # one capm polygon is one unit, keyed by its bounding box
-    units = {_box(polygon): None for polygon in layers["capm"].each()}
+    # one capm polygon is one unit, keyed by its bounding box, with the nets of its top and bottom plates
+    units = {_box(polygon): [None, None] for polygon in layers["capm"].each()}
     for name, net in nets.items():
         for polygon in net["capm"].each():
-            units[_box(polygon)] = name
+            units[_box(polygon)][0] = name
+        for polygon in layers["capm"].interacting(net["met3"]).each():
+            units[_box(polygon)][1] = name
 
-    for box, name in units.items():
+    for box, (name, _) in units.items():
         if name is None:
             raise CentroidError(f"cap at {_at(box)} in {path} reaches no named net")
     return units
@@ -150,7 +153,7 @@ def check(path, cell, sets=(), caps=(), x_pitch=X_PITCH, y_pitch=Y_PITCH):
 
     # unit boxes of every group
     boxes = {name: [] for name in kinds}
-    unmatched = []
+    unmatched, unmatched_caps = [], []
     dummies = dummy_caps = 0
     if sets:
         for box, names in _fingers(path, layers, nets).items():
@@ -164,11 +167,15 @@ def check(path, cell, sets=(), caps=(), x_pitch=X_PITCH, y_pitch=Y_PITCH):
                 boxes[group].append(box)
         unmatched.sort()
     if caps:
-        for box, name in _caps(path, layers, nets).items():
-            if kinds.get(name) == "cap":
+        for box, (name, bottom) in _caps(path, layers, nets).items():
+            if bottom is None:
+                # a unit whose bottom plate reaches no port floats, so it is neither a dummy nor a group member
+                unmatched_caps.append((box, (name, "no net")))
+            elif kinds.get(name) == "cap":
                 boxes[name].append(box)
             else:
                 dummy_caps += 1
+        unmatched_caps.sort()
 
     # centres kept doubled and exact, so a distance of exactly one pitch passes
     centres = {}
@@ -189,8 +196,9 @@ def check(path, cell, sets=(), caps=(), x_pitch=X_PITCH, y_pitch=Y_PITCH):
             worst, score, distance = (one, other), ratio, (dx, dy)
 
     groups = {name: Group(name, len(boxes[name]), float(x), float(y)) for name, (x, y) in sorted(centres.items())}
+    passed = score <= 1 and not unmatched and not unmatched_caps
     return Result(cell, groups, worst, float(distance[0]), float(distance[1]),
-                  score <= 1 and not unmatched, dummies, unmatched, dummy_caps)
+                  passed, dummies, unmatched, dummy_caps, unmatched_caps)
 
 
 # ---------------------------------------------------------------------------
@@ -224,7 +232,9 @@ def main(argv=None):
         for box, names in result.unmatched:
             print(f"unmatched finger at {_at(box)} on {', '.join(names)}")
     if args.caps:
-        print(f"caps: {result.dummy_caps} dummy")
+        print(f"caps: {result.dummy_caps} dummy, {len(result.unmatched_caps)} unmatched")
+        for box, names in result.unmatched_caps:
+            print(f"unmatched cap at {_at(box)} on {', '.join(names)}")
     for group in result.groups.values():
         print(f"{group.name:<10} {group.count:>4}  x={group.x / 1000:.3f} um  y={group.y / 1000:.3f} um")
     pair = "-".join(result.worst)
@@ -236,6 +246,11 @@ def main(argv=None):
     if result.unmatched:
         box, names = result.unmatched[0]
         print(f"CENTROID FAIL {result.cell}: {len(result.unmatched)} unmatched finger(s), "
+              f"the first at {_at(box)} on {', '.join(names)}")
+        return 1
+    if result.unmatched_caps:
+        box, names = result.unmatched_caps[0]
+        print(f"CENTROID FAIL {result.cell}: {len(result.unmatched_caps)} unmatched cap(s), "
               f"the first at {_at(box)} on {', '.join(names)}")
         return 1
     print(f"CENTROID FAIL {result.cell}: {pair} {figure} over one pitch")

@@ -29,6 +29,8 @@ benches, rows and views.
 | `make sizes` | sizes the ota from `design/integrator1/targets.toml`, checks at 21 corners its headroom, its enable states, the refresh of its folding gates and its 0.5 V step in the charge-transfer network, writes `sizes.toml` and `cells/ota.spice` |
 | `make netlist` | renders `cells/ota.spice` from `sizes.toml` as it stands, without sizing |
 | `make study-ota` | the ota's open-loop gain and folding-gate coupling in ph2 against ph1, and its folding gates charged by the refresh from 0 V, at tt (study decks), outside CI |
+| `make study-edges` | terminal voltages and rail excursions of the ota through its enable edges at 21 corners, outside CI |
+| `make study-kick` | ibias and vsum at the falling edges of ph1 in the supply bench's clocked network at 21 corners, outside CI |
 | `make schematics` | writes the schematics in `cells/` from the cells' parameters |
 | `make check-centroid` | the centroid check on every matched cell (pair, mirror, capacitor array) |
 | `make check-ring` | the ring check on every guard-ring cell: closed rings around the guarded box, each tied to its port by metal |
@@ -91,7 +93,7 @@ The project needs the following on the machine.
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification benches and the planted faults |
 | Magic, netgen, ngspice, KLayout | device generators, extraction, LVS and simulation, called by the build and by `signoff` |
 | sky130A under `$PDK_ROOT` | layers, rules, device generators and models |
-| Python 3.11 | the library, with the pinned packages of `pyproject.toml` |
+| Python 3.11 or newer | the library, with the pinned packages of `pyproject.toml` |
 
 `signoff run signoff/tiles.toml` signs off the tiles, and `signoff run
 signoff/integrator1.toml` the ota and integrator1. The last line of each is the
