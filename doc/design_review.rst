@@ -48,7 +48,7 @@ The findings of the first review are listed below.
        judged in transient.
      - dcgain, loopgain, noise and supply converge at all 21 corners with
        the testbench servo on cmfb (signoff run signoff/integrator1.toml on
-       645ecf5, ota benches, section 3). The cm_error row waits for the
+       645ecf5, ota benches, section 4). The cm_error row waits for the
        settle bench (build step 5).
    * - DR-4
      - high
@@ -628,7 +628,7 @@ crossings, and ran power-up at two corners and the refresh at ten.
        folding nodes clamped it drew 24 to 54 uA through the input pair in
        the bias-only state.
      - `make study-edges` (vibra_tiles.benches.edges, 21 corners, ota
-       benches, section 7): ncas_drop is no longer pumped, and the worst
+       benches, section 8): ncas_drop is no longer pumped, and the worst
        device sees 2.030 to 2.062 V at the 1.98 V corners, which stays open
        as release1:sizing:enable_edges.
    * - RV-3
@@ -664,3 +664,98 @@ crossings, and ran power-up at two corners and the refresh at ten.
      - A copy of the former study step deck with a 0.05 V step on
        d4dcf55's netlist: 1.21 % at sf_hot_high and 0.389 % at tt;
        release1:sizing:small_step.
+
+8 Repair of the noise and current rows
+======================================
+
+The noise row left out the noise that each refresh holds on the folding
+gates, and the current row was read at DC with ph1 high only. The findings
+and their mends are listed below. The runs are `signoff run
+signoff/integrator1.toml` and `make study-kick` on e6662ce's tree (ota
+benches, sections 3, 4 and 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - RN-1
+     - high
+     - The noise bench held the folding gates with inductors, so the kT/C
+       noise left on them when ph1 falls, which acts as an input error
+       through ph2, was in no figure while the noise row was called met. On
+       d9da641 it was estimated at 13.3 nV/rtHz at tt against 25.
+     - The noise bench holds a second ota in the charge-transfer network
+       and prints vin_refresh_nv from the gates' ph1 noise, their
+       capacitance, the gate-to-input ratio of a held charge and the loop's
+       tau at each corner. vin_nv and vin_total_nv add it in power.
+     - vin_refresh_nv 4.48 to 8.64 nV/rtHz, vin_nv 8.75 to 15.15 nV/rtHz
+       (ff_hot_low) over 21 corners. At tt the gates' noise is 76.80 uV
+       against 83.51 uV by kT/C and the term 6.31 against 6.04 nV/rtHz by
+       hand (test_refresh_against_hand, test_refresh_of_a_hand_case and the
+       missing, garbled and dead-run cases in test_benches.py). The loop
+       model's per-sample variance stays open as
+       release1:model:refresh_noise.
+   * - RN-2
+     - medium
+     - The supply bench was DC with ph1 high, while a clocked run with
+       alternating 0.5 V steps drew about 3 uA more (32.8 uA against
+       29.58 uA at tt on the 30 uA sizing).
+     - The supply bench clocks a second ota in the charge-transfer network
+       and prints idd_clocked_ua, the average over two whole periods. idd_ua
+       is the worst of the enabled, bias-only and clocked states, and is
+       printed only when the network made its 0.5 V steps.
+     - idd_clocked_ua 39.96 to 41.42 uA (ff_hot_high), the worst state at
+       every corner. A second run at tt with reltol 1e-5, integrated by the
+       test, gives 40.60 uA against 40.60 uA
+       (test_clocked_against_a_second_run). The worst of three states in
+       four orders and a network without steps are covered by
+       test_supply_takes_the_worst_state and
+       test_supply_needs_the_clocked_steps. release1:sizing:supply_aim
+       carries the new figures.
+   * - RN-3
+     - low
+     - The ota benches note said that the floating folding gates add nothing
+       at DC. They follow the input through the coupling capacitors in ph2.
+     - The sentence is corrected (ota benches, section 2). The dc_gain row
+       still takes the figure with ph1 high, the lower one.
+     - `make study-ota` on 2aa37d4's netlist: 78.2 dB at 10 Hz in ph2
+       against 73.0 dB with ph1 high.
+   * - RN-4
+     - low
+     - pyproject.toml refused every Python but 3.11, so the installed-package
+       test failed on Debian's Python 3.13.
+     - requires-python is ">=3.11".
+     - The whole test suite on /usr/bin/python3 (3.13.5) in a venv made by
+       tools/venv: 355 passed in 65.7 s, on the tests of ceede64 with the
+       new pyproject.toml. Before the change the same venv failed
+       test_installed_package_finds_its_magic_script.
+   * - RN-5
+     - medium
+     - A dummy MiM unit whose top plate reached DUM and whose bottom plate
+       reached no port counted as a dummy, so the centroid check passed a
+       dummy that floats. The check traced the top plates only. Moving a
+       dummy tile of caps_ref by 0.34 um, as the finding describes, was
+       tried at a corner, in a dummy row, in a dummy column and on the far
+       side, and left both plates on DUM every time, because the row plate,
+       the column strap and the bridge overlap the tile by more than that.
+     - The check traces the bottom plates too. A unit whose bottom plate
+       reaches no port is listed as unmatched and fails the check, as an
+       open top plate already did.
+     - test_mim_dummy_with_open_bottom, test_mim_dummy_off_both_wires and
+       test_cli_caps_unmatched on drawn cases, and on caps_ref itself
+       test_dummy_with_open_bottom_plate (fails) and
+       test_dummy_moved_one_pitch_stays_tied (passes, 38 dummies).
+   * - RN-6
+     - medium
+     - At each fall of ph1 the refresh kicks ibias and vsum just as the Cs
+       top plates leave vsum.
+     - Not mended here. The figures are kept for the sample and reset_cm
+       benches of integrator1 and for the vsum buffer.
+     - `make study-kick`: ibias -45.1 to -65.3 mV within 0.5 ns, vsum
+       +37.1 to +50.5 mV and still 2.5 to 6.3 mV off when ph2 rises;
+       release1:sizing:ph1_kick.

@@ -7,8 +7,8 @@ under benches/, run by `signoff run signoff/integrator1.toml` at the 21
 locked corners. The ota cell has no layout until build step 6, so signoff
 holds each row on the schematic through its item ROW/schematic, and the row
 itself stands in signoff/pending. Every figure below comes from that command
-on the commit that brought this revision of the note (2aa37d4), on the
-schematic cells/ota.spice rendered from design/integrator1/sizes.toml.
+on e6662ce, on the schematic cells/ota.spice rendered from
+design/integrator1/sizes.toml, which is unchanged since 2aa37d4.
 
 1 Benches
 =========
@@ -30,12 +30,17 @@ dcgain      gain_min_db, the least of 11 output points from -0.5 V to     ph1 hi
             miss of an output target
 loopgain    loop_db at 10 Hz, ugf_mhz, pm_deg, by a differential probe    ph2
             (Tian's voltage and current injection) at the ota outputs
-noise       vin_nv (every contribution but flicker), vin_total_nv, at     ph2
-            100 kHz, input-referred; vin_ph1_nv for the record            (vin_ph1_nv: ph1)
-supply      idd_ua, the worse of idd_enabled_ua and idd_bias_ua, each     ph1 high
-            the vdd current plus the reference current; idd_bias_ua
-            with en_bias high and en_amp low; idd_off_na with every
-            enable low and the reference current off
+noise       vin_nv, the ota's thermal noise (vin_thermal_nv, every        ph2
+            contribution but flicker) at 100 kHz with the refresh's       (vin_ph1_nv: ph1)
+            sampled noise (vin_refresh_nv) added in power;
+            vin_total_nv, the same with flicker; vin_ph1_nv for the
+            record
+supply      idd_ua, the worst of idd_enabled_ua, idd_bias_ua and          ph1 high, and
+            idd_clocked_ua, each the vdd current plus the reference       clocked
+            current; idd_bias_ua with en_bias high and en_amp low;
+            idd_clocked_ua, the average over two whole periods in the
+            charge-transfer network; idd_off_na with every enable low
+            and the reference current off
 offset      offset_mv, the source in series with inp that nulls the       ph1 high
             output, 40 mismatch samples at tt
 ==========  ============================================================  ===================
@@ -45,11 +50,12 @@ and then vsum + 70 mV, and each figure is the worse of the two. The offset
 bench takes the summing node at vsum. While en_amp is low the supply bench
 holds cmfb at cmbias, as the CMFB's capacitors do in integrator1.
 
-vin_nv keeps the channel and resistance noise of every device, and the
-gate-current noise, which these models give as zero. It is the thermal noise
-of the row. The reduction is done by vibra_tiles.benches.noise after the deck,
-which checks that the contributions add up to ngspice's output noise within
-0.1 % in power before it takes the flicker terms out.
+vin_thermal_nv keeps the channel and resistance noise of every device, and
+the gate-current noise, which these models give as zero. The reduction is
+done by vibra_tiles.benches.noise after the deck, which checks that the
+contributions add up to ngspice's output noise within 0.1 % in power before
+it takes the flicker terms out. The refresh term of vin_nv and vin_total_nv is
+described in section 3.
 
 2 Conditions
 ============
@@ -60,15 +66,18 @@ with ph1 high. The benches treat the two phases as follows.
 
 - dcgain, supply and offset keep ph1 high. The refresh switches then hold the
   folding gates at vbn, so the DC gain is that of the input pair alone. During
-  ph2 the gates float, and at DC they would still sit at their held charge,
-  so the driven folding sources add nothing at DC in either phase.
+  ph2 the gates float on their held charge and follow the input through the
+  coupling capacitors down to DC, so the driven folding sources add to the
+  gain. The study deck benches/study/ota_ph2_gain_tt.sp gives 78.2 dB at
+  10 Hz in ph2 against 73.0 dB with ph1 high (section 5). The dc_gain row
+  takes the lower figure, with ph1 high.
 - loopgain and noise are run in ph2, with the refresh switches open. An
   inductor of 1e12 H from each folding gate to ibias gives the gate its
   refresh level at DC and is open at every analysis frequency, so the gates
   are driven through the coupling capacitors as in the charge-transfer phase.
   The inductor adds no noise. The kT/C noise that each refresh leaves on the
-  gates is a sampled noise and is not in vin_nv (release1:model:refresh_noise).
-  The inductors reach the inner nets gate_a and gate_b of the ota, so the
+  gates is a sampled noise, which a second ota in the same deck gives (section
+  3). The inductors reach the inner nets gate_a and gate_b of the ota, so the
   layout of build step 6 must label both nets in its top cell.
 - loopgain places Cs 0.55 pF and Cp 0.45 pF from each summing node to ground,
   Ci 1.83 pF across, and loads each output with the next stage's 0.15 pF and
@@ -81,38 +90,106 @@ larger (21 to 48 nV/rtHz) because the folding sources' noise is then not
 divided by their own gain. In ph1 the ota only holds its output for the next
 stage, whose input noise is shaped by the loop.
 
-3 Results at 21 corners
+3 Refresh noise and clocked current
+===================================
+
+Each refresh leaves kT/C noise on the folding gates when ph1 falls. The gates
+then float through ph2, so this noise acts as an input error held for the
+whole charge-transfer phase. The noise bench holds a second ota in the
+charge-transfer network of the loopgain bench, in ph2, with its summing nodes
+held at DC only and both switches of each Cs path (2 x 1.2 kOhm) in series.
+Four further runs give the term at each corner.
+
+- A .noise of v(gate_a, gate_b) with ph1 high, integrated from 1 kHz to
+  100 GHz, gives sigma, the noise across the gates.
+- 1 A at 10 MHz into each gate, in opposite senses and with ph1 high, gives
+  the capacitance of each gate from the imaginary part of its admittance.
+- 1 A at 1 kHz into each gate of the second ota gives the differential input
+  that a charge held on the gates leaves once the loop has settled. With the
+  gate capacitance this is the gate-to-input ratio.
+- A sweep from a source in series with the second ota's inputs gives the
+  loop's -3 dB frequency and so tau = 1/(2 pi f3).
+
+vin_refresh_nv is ratio x sigma x sqrt(4 tau), the white density that gives
+the same variance over the loop's noise bandwidth of 1/(4 tau). vin_nv and
+vin_total_nv add it in power to the ota's own figures. The noise bench also
+prints refresh_gate_uv, refresh_gate_pf, refresh_ratio and refresh_tau_ns.
+
+The supply bench holds a second ota with its own supply in the
+charge-transfer network of the sizing's step check. It has ideal switches of
+1.2 kOhm, 200 ns periods with ph1 and ph2 of 90 ns, rst in the first ph1,
+and input and reference swapped every period, so that the output steps 0.5 V
+up and down in turn. idd_clocked_ua is the average of its supply current,
+reference included, over periods 2 and 3, taken with the first ota switched
+off. The bench prints idd_ua only when the measured steps are within 0.05 V
+of 0.5 V, so a network that did not step leaves the current row without a
+figure, which fails.
+
+4 Results at 21 corners
 =======================
 
-The figures of each corner are listed below (signoff run on 2aa37d4, schematic). idd_ua is the
-enabled current, which is the worse state at every corner, bias_ua the
-bias-only current and off_na the current with every enable low.
+The figures of each corner are listed below (signoff run on e6662ce's tree,
+schematic). thermal_nv and refresh_nv are vin_thermal_nv and vin_refresh_nv,
+which vin_nv adds in power.
 
-=============  ===========  =======  =======  ======  ======  ============  ==========  ======  =======  ========
-corner         gain_min_db  loop_db  ugf_mhz  pm_deg  vin_nv  vin_total_nv  vin_ph1_nv  idd_ua  bias_ua  off_na
-=============  ===========  =======  =======  ======  ======  ============  ==========  ======  =======  ========
-tt             72.23        72.32    38.06    80.14   9.49    30.35         23.65       37.55   7.51     0.109
-tt_cold_low    71.19        71.24    44.26    80.65   7.55    28.66         21.78       37.27   7.34     0.052
-tt_cold_high   73.63        72.99    43.51    79.27   7.39    28.20         17.29       37.82   7.70     0.074
-tt_hot_low     70.32        71.07    31.39    80.63   12.43   33.53         31.60       37.42   7.40     6.490
-tt_hot_high    71.90        72.10    30.90    79.59   12.25   33.12         29.44       37.82   7.66     9.988
-ss_cold_low    71.73        72.09    45.35    80.36   7.57    28.74         28.25       37.19   7.28     0.052
-ss_cold_high   74.16        73.82    44.65    79.01   7.42    28.28         17.72       37.72   7.64     0.080
-ss_hot_low     70.66        71.75    31.99    80.30   12.47   33.55         32.80       37.33   7.34     2.024
-ss_hot_high    72.21        72.74    31.53    79.28   12.28   33.15         30.02       37.68   7.58     2.971
-ff_cold_low    70.56        70.27    43.08    80.98   7.54    28.63         19.33       37.36   7.40     0.053
-ff_cold_high   73.05        72.10    42.09    79.62   7.38    28.17         16.92       37.94   7.77     0.073
-ff_hot_low     69.69        70.14    30.81    81.13   12.45   33.61         30.84       37.63   7.52     20.862
-ff_hot_high    71.37        71.26    30.31    80.14   12.25   33.20         29.04       38.21   7.87     34.374
-sf_cold_low    70.46        70.63    43.90    81.08   7.57    28.66         19.31       37.21   7.30     0.051
-sf_cold_high   73.16        72.61    43.43    79.81   7.41    28.20         17.23       37.78   7.68     0.072
-sf_hot_low     70.03        70.83    31.27    80.92   12.45   33.52         31.11       37.37   7.36     2.088
-sf_hot_high    71.66        71.91    30.83    79.94   12.27   33.12         29.39       37.76   7.61     3.197
-fs_cold_low    71.84        71.77    44.54    80.24   7.53    28.66         34.13       37.33   7.38     0.054
-fs_cold_high   74.06        73.34    43.53    78.74   7.38    28.21         17.43       37.86   7.73     0.077
-fs_hot_low     70.05        70.92    31.65    80.80   12.50   33.72         33.25       37.48   7.45     21.178
-fs_hot_high    71.74        72.00    31.32    79.78   12.30   33.28         29.93       37.93   7.74     31.361
-=============  ===========  =======  =======  ======  ======  ============  ==========  ======  =======  ========
+============  ===========  =======  =======  ======  ==========  ==========  ======  ============  ==========
+corner        gain_min_db  loop_db  ugf_mhz  pm_deg  thermal_nv  refresh_nv  vin_nv  vin_total_nv  vin_ph1_nv
+============  ===========  =======  =======  ======  ==========  ==========  ======  ============  ==========
+tt            72.23        72.32    38.06    80.14   9.49        6.31        11.39   31.00         23.65
+tt_cold_low   71.19        71.24    44.26    80.65   7.55        4.96        9.03    29.09         21.78
+tt_cold_high  73.63        72.99    43.51    79.27   7.39        4.99        8.92    28.64         17.29
+tt_hot_low    70.32        71.07    31.39    80.63   12.43       7.96        14.76   34.46         31.60
+tt_hot_high   71.90        72.10    30.90    79.59   12.25       7.87        14.56   34.05         29.44
+ss_cold_low   71.73        72.09    45.35    80.36   7.57        4.48        8.79    29.09         28.25
+ss_cold_high  74.16        73.82    44.65    79.01   7.42        4.64        8.75    28.66         17.72
+ss_hot_low    70.66        71.75    31.99    80.30   12.47       7.40        14.50   34.36         32.80
+ss_hot_high   72.21        72.74    31.53    79.28   12.28       7.32        14.30   33.95         30.02
+ff_cold_low   70.56        70.27    43.08    80.98   7.54        5.47        9.32    29.15         19.33
+ff_cold_high  73.05        72.10    42.09    79.62   7.38        5.41        9.15    28.68         16.92
+ff_hot_low    69.69        70.14    30.81    81.13   12.45       8.64        15.15   34.71         30.84
+ff_hot_high   71.37        71.26    30.31    80.14   12.25       8.53        14.93   34.28         29.04
+sf_cold_low   70.46        70.63    43.90    81.08   7.57        5.12        9.14    29.12         19.31
+sf_cold_high  73.16        72.61    43.43    79.81   7.41        4.99        8.94    28.63         17.23
+sf_hot_low    70.03        70.83    31.27    80.92   12.45       8.02        14.81   34.47         31.11
+sf_hot_high   71.66        71.91    30.83    79.94   12.27       7.89        14.58   34.05         29.39
+fs_cold_low   71.84        71.77    44.54    80.24   7.53        4.67        8.86    29.04         34.13
+fs_cold_high  74.06        73.34    43.53    78.74   7.38        4.98        8.90    28.64         17.43
+fs_hot_low    70.05        70.92    31.65    80.80   12.50       7.94        14.80   34.64         33.25
+fs_hot_high   71.74        72.00    31.32    79.78   12.30       7.87        14.60   34.20         29.93
+============  ===========  =======  =======  ======  ==========  ==========  ======  ============  ==========
+
+The supply figures and the terms of the refresh noise of each corner are
+listed below. enabled_ua, bias_ua and clocked_ua are the three states of
+which idd_ua takes the worst, and off_na is the current with every enable
+low. gate_uv is the noise across the folding gates in ph1, gate_pf the
+capacitance of each gate, ratio the gate-to-input ratio and tau_ns the
+loop's time constant.
+
+============  ======  ==========  =======  ==========  ======  =======  =======  =====  ======
+corner        idd_ua  enabled_ua  bias_ua  clocked_ua  off_na  gate_uv  gate_pf  ratio  tau_ns
+============  ======  ==========  =======  ==========  ======  =======  =======  =====  ======
+tt            40.60   37.55       7.51     40.60       0.109   76.8     1.255    0.645  4.06
+tt_cold_low   40.09   37.27       7.34     40.09       0.052   65.2     1.259    0.635  3.58
+tt_cold_high  40.79   37.82       7.70     40.79       0.074   66.9     1.266    0.626  3.55
+tt_hot_low    40.48   37.42       7.40     40.48       6.490   89.1     1.246    0.642  4.84
+tt_hot_high   41.13   37.82       7.66     41.13       9.988   89.0     1.253    0.637  4.82
+ss_cold_low   39.96   37.19       7.28     39.96       0.052   60.2     1.391    0.629  3.50
+ss_cold_high  40.76   37.72       7.64     40.76       0.080   63.6     1.398    0.620  3.46
+ss_hot_low    40.40   37.33       7.34     40.40       2.024   84.3     1.382    0.638  4.74
+ss_hot_high   41.04   37.68       7.58     41.04       2.971   84.4     1.388    0.632  4.71
+ff_cold_low   40.17   37.36       7.40     40.17       0.053   70.1     1.134    0.643  3.69
+ff_cold_high  40.84   37.94       7.77     40.84       0.073   70.4     1.142    0.635  3.67
+ff_hot_low    40.62   37.63       7.52     40.62       20.862  94.3     1.119    0.650  4.97
+ff_hot_high   41.42   38.21       7.87     41.42       34.374  94.0     1.125    0.644  4.95
+sf_cold_low   40.06   37.21       7.30     40.06       0.051   66.7     1.260    0.637  3.64
+sf_cold_high  40.72   37.78       7.68     40.72       0.072   66.5     1.266    0.627  3.59
+sf_hot_low    40.39   37.37       7.36     40.39       2.088   89.2     1.247    0.644  4.88
+sf_hot_high   41.03   37.76       7.61     41.03       3.197   88.7     1.253    0.638  4.86
+fs_cold_low   40.14   37.33       7.38     40.14       0.054   62.0     1.258    0.634  3.54
+fs_cold_high  40.90   37.86       7.73     40.90       0.077   67.1     1.266    0.626  3.52
+fs_hot_low    40.45   37.48       7.45     40.45       21.178  88.6     1.245    0.645  4.82
+fs_hot_high   41.14   37.93       7.74     41.14       31.361  89.1     1.250    0.638  4.78
+============  ======  ==========  =======  ==========  ======  =======  =======  =====  ======
 
 The rows are summarised below.
 
@@ -120,16 +197,21 @@ The rows are summarised below.
 row            figure              limit               worst          status
 =============  ==================  ==================  =============  =====================
 dc_gain        dcgain.gain_min_db  at least 60 dB      69.69 dB       met on the schematic
-noise          noise.vin_nv        at most 25 nV/rtHz  12.50 nV/rtHz  met on the schematic
-current        supply.idd_ua       at most 50 uA       38.21 uA       met on the schematic
-noise_total    noise.vin_total_nv  at most 25 nV/rtHz  33.72 nV/rtHz  missed (stretch)
+noise          noise.vin_nv        at most 25 nV/rtHz  15.15 nV/rtHz  met on the schematic
+current        supply.idd_ua       at most 50 uA       41.42 uA       met on the schematic
+noise_total    noise.vin_total_nv  at most 25 nV/rtHz  34.71 nV/rtHz  missed (stretch)
 phase_margin   loopgain.pm_deg     at least 60 deg     78.74 deg      met (stretch)
 =============  ==================  ==================  =============  =====================
 
-The worst corners are ff_hot_low for dc_gain, fs_hot_low for noise and
-noise_total, ff_hot_high for current and fs_cold_high for phase_margin. The
-current row counts the ota and its bias, as integrator1's switched-capacitor
-CMFB draws no static current. With en_bias alone the ota draws 7.28 to
+The worst corners are ff_hot_low for dc_gain, noise and noise_total,
+ff_hot_high for current and fs_cold_high for phase_margin. The refresh adds
+4.48 to 8.64 nV/rtHz to the noise row, the most at ff_hot_low, where the gate
+capacitance is least. It leaves the row 9.85 nV/rtHz inside its limit, so the
+gate capacitance was not raised. The clocked current is the worst supply state
+at every corner, 2.8 to 3.2 uA above the enabled DC point, because the boost
+draws while the steps settle. The current row counts the ota and its bias,
+as integrator1's switched-capacitor CMFB draws no static current. With
+en_bias alone the ota draws 7.28 to
 7.87 uA, the reference and its five branches, and with every enable low
 0.11 nA at tt and at most 34.4 nA at 125 C (ff_hot_high), where the
 minimum-length vsum switch leaks.
@@ -138,17 +220,19 @@ The unity-gain frequency falls to 30.3 MHz at 125 C, a closed-loop time
 constant of 5.3 ns against the 4.5 ns aim, and the step in the
 charge-transfer network meets the settling row at every corner (ota sizing
 study, section 4) (release1:sizing:tau_aim). Flicker noise is 90 % of the
-noise power at 100 kHz at tt (vin_nv against vin_total_nv), and nearly all of
+noise power at 100 kHz at tt (vin_thermal_nv against the total without the
+refresh term, 30.35 nV/rtHz), and nearly all of
 it comes from the folding sources (the contributions in noise_low.raw of the
 tt run). noise_total therefore misses by a factor of 1.1 to 1.4 and stays
 listed in signoff/pending. In integrator1, chopping at fs/2 moves the
 ota's flicker noise out of the signal band.
 
-4 Hand checks
+5 Hand checks
 =============
 
 Each kind of figure was compared at tt with a value worked by hand from
-sizes.toml (`python -m vibra_tiles.benches.hand` on 2aa37d4).
+sizes.toml (`python -m vibra_tiles.benches.hand` on e6662ce, bench figures
+from the signoff run of section 4).
 The tests hold every bench figure within a factor of sqrt(2) of its hand
 value, the enabled supply within 5 % and the bias-only supply within 10 %,
 so an error of a factor of 2 either way fails. The comparison is listed
@@ -170,7 +254,22 @@ supply         2 uA reference, four sinks and the nmos    37.0 uA        37.55 u
                fingers at 1 uA
 bias only      2 uA reference, four sinks and the nmos    7.0 uA         7.51 uA        1.07
                cascode source at 1 uA
+refresh gates  sqrt(2kT/C) across both gates, C the       83.51 uV       76.80 uV       0.92
+               coupling capacitor over the sizing's
+               coupling, 1.189 pF a gate
+refresh noise  gates' noise x gm_fold/gm_eff (0.634) x    6.04 nV/rtHz   6.31 nV/rtHz   1.04
+               sqrt(4 tau), tau 3.25 ns from the hand
+               unity-gain frequency
 =============  =========================================  =============  =============  =====
+
+The tests compare the refresh's gate noise and its conversion to the input
+(vin_refresh_nv over the gate noise) each with its hand value, within sqrt(2).
+The bench's gate capacitance is 1.255 pF against 1.189 pF by hand, its ratio
+0.645 against 0.634 and its tau 4.06 ns against 3.25 ns. The clocked current
+has no hand value. A second simulation of the clocked network alone at tt,
+with reltol 1e-5 and its current integrated by the test over the same two
+periods, gives 40.60 uA against the bench's 40.60 uA, and the test holds the
+two within 1 %.
 
 The gain's hand value leaves out the cascodes' body effect, which raises
 their gain. The noise and the unity-gain frequency use the sizing's coupling
@@ -187,7 +286,7 @@ the hand value. The bias sinks sit at a larger VDS than the cascoded
 reference and carry up to 8 % more each, which the bias-only figure shows
 and the enabled one hides.
 
-5 Mismatch
+6 Mismatch
 ==========
 
 The offset bench gives the ota's input offset over signoff's 40 fixed-seed
@@ -196,31 +295,34 @@ mismatch samples at tt: 3 sigma about the mean spans -7.35 mV to +6.52 mV
 the chopper at fs/2 must remove, which the chopped_offset row judges in
 integrator1 (build step 5).
 
-6 Costs
+7 Costs
 =======
 
 The costs below are wall times of `signoff sim signoff/integrator1.toml
 BENCH --schematic` at 21 corners, and of the whole configuration, on 2 cores
-(taskset) on 645ecf5's tree. The supply bench, with its bias-only and all-off
-points, was timed again on 2aa37d4.
+(taskset). dcgain, loopgain and offset were timed on 645ecf5's tree, and the
+noise and supply benches, with the second ota of section 3, on e6662ce's tree.
 
 =====================================================  ========
 run                                                    wall (s)
 =====================================================  ========
 dcgain, 21 corners, 22 operating points and 1 Hz runs  41.4
 loopgain, 21 corners                                   10.7
-noise, 21 corners, four .noise runs each               11.7
-supply, 21 corners, three enable states                7.9
+noise, 21 corners, four .noise runs and the refresh    73.4
+supply, 21 corners, three DC states and 800 ns clocked 155.0
 offset, tt, 40 mismatch samples                        10.1
-signoff run signoff/integrator1.toml, with the fault   120.5
 =====================================================  ========
 
-In CI on a clean clone of 645ecf5 (`taskset -c 0,1 bash .ci/run`, empty HOME),
-the stage signoff-integrator1 took 140.4 s, of which the spec check took 91 s
-and the fault 49 s, and the whole run took 426 s against the 40-minute aim.
+In CI on a clean clone of e6662ce (`taskset -c 0,1 bash .ci/run`, empty HOME),
+the stage signoff-integrator1 took 366.9 s, of which the spec check took
+301 s and the fault 66 s, and the whole run took 839 s against the 40-minute
+aim. The clocked run of the supply bench is the largest part. Its deck also
+carries the first ota, switched off, which doubles the size of the matrix, so
+the same network alone runs in about half the time (9.5 s against 19 s a
+corner at tt).
 
-7 Enable edges
-==============
+8 Enable edges and the ph1 kick
+================================
 
 The DC states are checked by the sizing. The edges between them are run by
 `make study-edges` (vibra_tiles.benches.edges) at 21 corners, outside CI. The
@@ -266,3 +368,47 @@ the refresh switches about 9 ns later and pass_vbt_p when en_amp rises.
 ref_drain is kicked 167 to 338 mV below vss when en_bias falls, as far as
 its junction lets it. These stay in signoff/pending as
 release1:sizing:enable_edges for the stress bench of integrator1.
+
+The refresh also disturbs its own bias when ph1 falls. `make study-kick`
+(vibra_tiles.benches.kick, outside CI) runs the supply bench's clocked
+network at 21 corners and takes, at the falls of ph1 at 295, 495 and 695 ns,
+the largest excursion of ibias and of vsum within 10 ns from their levels
+1 ns before the edge, and what is left of it 10 ns after the edge, when ph2
+rises. Its figures on the tree of this revision of the note (the netlist of
+2aa37d4) are listed below.
+
+=============  ========  ======  =======  =======  ======  =======
+corner         ibias mV  at ns   left mV  vsum mV  at ns   left mV
+=============  ========  ======  =======  =======  ======  =======
+tt             -56.6     295.5   0.57     45.2     297.0   3.71
+tt_cold_low    -48.4     695.5   0.53     39.7     696.8   3.10
+tt_cold_high   -56.8     295.5   1.10     47.3     296.9   3.67
+tt_hot_low     -56.6     695.5   0.26     43.4     697.1   5.32
+tt_hot_high    -63.3     295.5   2.05     48.5     297.2   6.19
+ss_cold_low    -45.3     695.5   0.70     37.2     696.8   3.35
+ss_cold_high   -56.8     295.5   0.77     47.3     296.9   3.41
+ss_hot_low     -55.9     695.5   0.36     42.9     697.1   5.98
+ss_hot_high    -63.9     295.5   1.61     49.1     297.2   6.33
+ff_cold_low    -50.8     695.5   0.28     41.4     696.8   2.65
+ff_cold_high   -57.9     295.5   1.45     48.3     296.9   4.04
+ff_hot_low     -57.2     695.5   0.24     43.9     697.1   4.92
+ff_hot_high    -62.9     295.5   2.21     48.2     297.2   5.94
+sf_cold_low    -50.1     695.5   0.72     40.7     696.8   3.41
+sf_cold_high   -57.3     295.5   0.90     47.7     296.9   3.35
+sf_hot_low     -55.7     695.5   0.23     42.7     697.1   5.35
+sf_hot_high    -60.7     295.5   1.90     46.3     297.2   5.81
+fs_cold_low    -45.1     695.5   0.29     37.1     696.8   2.49
+fs_cold_high   -58.6     295.5   1.30     48.7     296.9   3.93
+fs_hot_low     -56.8     695.5   0.59     44.1     697.1   6.00
+fs_hot_high    -65.3     295.5   1.49     50.5     297.2   6.12
+=============  ========  ======  =======  =======  ======  =======
+
+ibias is pulled down by 45.1 to 65.3 mV within 0.5 ns of the edge, by the
+channel charge of the refresh switches, and is back within 2.2 mV when ph2
+rises. vsum rises by 37.1 to 50.5 mV about 2 ns after the edge and is still
+2.5 to 6.3 mV off when ph2 rises. The Cs top plates leave vsum at this edge,
+so the sampled charge can carry part of the kick. The switches of this
+network are ideal and open at mid-swing of ph1, later than the refresh, so
+the study does not show how much is sampled. The row
+release1:sizing:ph1_kick holds these figures for the sample and reset_cm
+benches of integrator1, or for the vsum buffer to mend.

@@ -537,6 +537,16 @@ def test_kick_against_hand_calculation():
     assert found["ibias_clk"][0] == pytest.approx(-0.02, abs=1e-5)
     assert found["ibias_clk"][1] == pytest.approx(298e-9, abs=0.1e-9)
     assert found["vsum_clk"][0] == pytest.approx(0.0, abs=1e-12)
+    # every pulse has died away by the window's end, and the one at 710 ns
+    # peaks five widths after it
+    assert found["ibias_clk"][2] < 1e-8
+
+
+def test_kick_keeps_what_is_left():
+    # a 3 mV shift at 300 ns stays through the window of the fall at 295 ns
+    time, levels = _kick_levels()
+    levels["vsum_clk"] = levels["vsum_clk"] + 0.003 * (time > 300e-9)
+    assert kick.kicks(time, levels)["vsum_clk"][2] == pytest.approx(0.003, abs=1e-9)
 
 
 @pytest.mark.parametrize("first,second,expected", [(-0.02, 0.03, 0.03), (-0.03, 0.02, -0.03)])

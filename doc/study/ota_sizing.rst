@@ -125,7 +125,7 @@ thermal input noise (tables)    9.66 nV/rtHz           tt, folding driven
 The DC gain is taken from the operating points as the input pair's gm over
 the output conductance of the cascoded branches, with the refresh switches on,
 because a DC bench holds ph1 high. The dcgain bench of the ota replaces it
-(ota benches, section 3).
+(ota benches, section 4).
 
 The largest terminal voltage is the supply itself, across a device whose
 terminals sit at vdd and vss in a static state. No net leaves the rails by
@@ -229,8 +229,9 @@ The aim of 38 uA and the coupling of 0.94 are kept. The power-down additions
 that followed the fresh review (MiM holds on vcn, vcp and the replica drops,
 clamps on the folding nodes, the vsum switch and clamp) moved ff_hot_low from
 0.054 % to 0.037 % and left the worst corner at ss_hot_high, 0.051 %. The
-supply is 37.2 to 38.2 uA against the 50 uA current row, and the coupling
-capacitor grows from 13 um to 23.5 um a side (552 um2 each). A larger bleed or shorter boost
+supply is 37.2 to 38.2 uA at DC against the 50 uA current row, and 40.0 to
+41.4 uA when clocked with alternating steps (ota benches, section 4). The
+coupling capacitor grows from 13 um to 23.5 um a side (552 um2 each). A larger bleed or shorter boost
 devices turn the boost off sooner, and both made the step worse, because the
 boost still carries the rising output through the first 20 ns. A boost ratio
 of 7 or 8 helps ff_hot_low and overshoots at ss_hot, so the ratio stays 6.

@@ -56,11 +56,12 @@ def read(data_path):
 def kicks(time, levels, falls_ns=FALLS_NS):
     """Largest excursion of each net within the window after a fall, from its level just before.
 
-    Each is (volts, time in s), the sign kept.
+    Each is (volts, time in s, volts left at the end of the window), the
+    excursion's sign kept, the largest left of any fall.
     """
     found = {}
     for net, level in levels.items():
-        largest = None
+        largest, left = None, 0.0
         for fall in falls_ns:
             start, end = (fall - BEFORE_NS) * 1e-9, (fall + WINDOW_NS) * 1e-9
             if time[0] > start or time[-1] < end:
@@ -72,7 +73,8 @@ def kicks(time, levels, falls_ns=FALLS_NS):
             candidate = (float(excursion[index]), float(time[inside][index]))
             if largest is None or abs(candidate[0]) > abs(largest[0]):
                 largest = candidate
-        found[net] = largest
+            left = max(left, abs(float(np.interp(end, time, level)) - base))
+        found[net] = (*largest, left)
     return found
 
 
@@ -98,10 +100,10 @@ def main(argv=None):
     except (KickError, spice.SpiceError) as error:
         print(f"KICK FAIL: {error}", file=sys.stderr)
         return 1
-    print(f"{'corner':<14} {'ibias':<22} {'vsum'}")
+    print(f"{'corner':<14} {'ibias, at, left after 10 ns':<34} {'vsum, at, left after 10 ns'}")
     for corner, each in found.items():
-        print(f"{corner:<14} " + "   ".join(f"{each[net][0] * 1e3:7.1f} mV {each[net][1] * 1e9:6.1f} ns"
-                                           for net in NETS))
+        print(f"{corner:<14} " + "   ".join(f"{kick * 1e3:7.1f} mV {at * 1e9:6.1f} ns {left * 1e3:5.2f} mV"
+                                           for kick, at, left in (each[net] for net in NETS)))
     return 0
 
 
