@@ -671,8 +671,8 @@ crossings, and ran power-up at two corners and the refresh at ten.
 The noise row left out the noise that each refresh holds on the folding
 gates, and the current row was read at DC with ph1 high only. The findings
 and their mends are listed below. The runs are `signoff run
-signoff/integrator1.toml` and `make study-kick` on e6662ce's tree (ota
-benches, sections 3, 4 and 8).
+signoff/integrator1.toml` on e6662ce's tree and `make study-kick` on
+45fb872 (ota benches, sections 3, 4 and 8).
 
 .. list-table::
    :header-rows: 1

@@ -374,7 +374,7 @@ The refresh also disturbs its own bias when ph1 falls. `make study-kick`
 network at 21 corners and takes, at the falls of ph1 at 295, 495 and 695 ns,
 the largest excursion of ibias and of vsum within 10 ns from their levels
 1 ns before the edge, and what is left of it 10 ns after the edge, when ph2
-rises. Its figures on the tree of this revision of the note (the netlist of
+rises. Its figures on 45fb872 (the netlist of
 2aa37d4) are listed below.
 
 =============  ========  ======  =======  =======  ======  =======
