@@ -93,8 +93,6 @@ alter Ven_bias dc = 0
 alter Iref dc = 0
 op
 let idd_off_na = -(i(Vdd) + i(Vref)) * 1e9
-let idd_enabled_ua = $most
-let idd_bias_ua = $bias
 set off = "$&idd_off_na"
 
 * clocked, the first ota left off: the average over periods 2 and 3, one

@@ -240,6 +240,23 @@ def test_noise_garbled_file(tmp_path):
         noise.figures(folder)
 
 
+def test_noise_raw_shape(tmp_path):
+    case = _case(3e-6, 4e-6)
+    names = list(case)
+    two = tmp_path / "two.raw"
+    _table(str(two), names, [tuple(case.values()), tuple(case.values())], "Noise Spectral Density Curves")
+    with pytest.raises(noise.NoiseError, match="2 points, expected 1"):
+        noise.read_raw(str(two))
+    short = tmp_path / "short.raw"
+    short.write_text(two.read_text().replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(noise.NoiseError, match="expected"):
+        noise.read_table(str(short))
+    headless = tmp_path / "headless.raw"
+    headless.write_text("0\t1.0\n")
+    with pytest.raises(noise.NoiseError, match="not an ASCII raw file"):
+        noise.read_table(str(headless))
+
+
 def test_noise_missing_spectrum(tmp_path):
     case = _case(3e-6, 4e-6)
     del case["inoise_spectrum"]

@@ -30,8 +30,8 @@ class NoiseError(RuntimeError):
     pass
 
 
-def read_raw(path):
-    """Vectors of a one-point ASCII raw file, by name."""
+def read_table(path):
+    """Every vector of an ASCII raw file by name, a list of points each, complex where the file is."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -44,8 +44,6 @@ def read_raw(path):
         values_at = lines.index("Values:")
     except (StopIteration, ValueError, IndexError) as error:
         raise NoiseError(f"{path}: not an ASCII raw file") from error
-    if points != 1:
-        raise NoiseError(f"{path}: {points} points, expected 1")
     names = []
     for line in lines[start + 1:values_at]:
         words = line.split()
@@ -58,12 +56,22 @@ def read_raw(path):
         if not words:
             continue
         try:
-            numbers.append(float(words[-1]))
-        except ValueError as error:
+            numbers.append(complex(*(float(part) for part in words[-1].split(","))))
+        except (ValueError, TypeError) as error:
             raise NoiseError(f"{path}: unreadable value line {line!r}") from error
-    if len(names) != count or len(numbers) != count:
-        raise NoiseError(f"{path}: {len(names)} names and {len(numbers)} values, expected {count}")
-    vectors = dict(zip(names, numbers))
+    if count < 1 or points < 1 or len(names) != count or len(numbers) != count * points:
+        raise NoiseError(f"{path}: {len(names)} names and {len(numbers)} values, "
+                         f"expected {count} x {points}")
+    return {name: numbers[column::count] for column, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Vectors of a one-point ASCII raw file of noise spectra, by name."""
+    table = read_table(path)
+    points = len(next(iter(table.values())))
+    if points != 1:
+        raise NoiseError(f"{path}: {points} points, expected 1")
+    vectors = {name: values[0].real for name, values in table.items()}
     for name in SPECTRA:
         if name not in vectors:
             raise NoiseError(f"{path}: no {name}")
@@ -90,43 +98,6 @@ def densities(vectors, path=""):
     return math.sqrt(max(output ** 2 - flicker, 0.0)) / gain, total
 
 
-def read_table(path, names):
-    """The named vectors of an ASCII raw file, complex where the file is."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise NoiseError(f"{path}: {error}") from error
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:")
-        values_at = lines.index("Values:")
-    except (StopIteration, ValueError, IndexError) as error:
-        raise NoiseError(f"{path}: not an ASCII raw file") from error
-    found = [line.split()[1] for line in lines[start + 1:values_at] if len(line.split()) >= 2]
-    if len(found) != count:
-        raise NoiseError(f"{path}: {len(found)} variables, expected {count}")
-    numbers = []
-    for line in lines[values_at + 1:]:
-        words = line.split()
-        if not words:
-            continue
-        try:
-            numbers.append(complex(*(float(part) for part in words[-1].split(","))))
-        except (ValueError, TypeError) as error:
-            raise NoiseError(f"{path}: unreadable value line {line!r}") from error
-    if points < 1 or len(numbers) != count * points:
-        raise NoiseError(f"{path}: {len(numbers)} values, expected {count} x {points}")
-    vectors = {}
-    for name in names:
-        if name not in found:
-            raise NoiseError(f"{path}: no {name} among {found}")
-        column = found.index(name)
-        vectors[name] = [numbers[point * count + column] for point in range(points)]
-    return vectors
-
-
 def corner_hz(frequency, response):
     """Where the response first falls 3 dB below its lowest-frequency value."""
     reference = abs(response[0])
@@ -143,7 +114,14 @@ def corner_hz(frequency, response):
 
 def refresh(folder):
     """Noise held on the folding gates at each refresh, as an input density."""
-    read = {key: read_table(os.path.join(folder, file), names) for key, (file, names) in REFRESH.items()}
+    read = {}
+    for key, (file, names) in REFRESH.items():
+        path = os.path.join(folder, file)
+        table = read_table(path)
+        missing = [name for name in names if name not in table]
+        if missing:
+            raise NoiseError(f"{path}: no {', '.join(missing)}")
+        read[key] = table
     sigma = read["gate"]["v(onoise_total)"][0].real
     node_hz, node = read["node"]["frequency"][0].real, read["node"]["gate"][0]
     charge_hz, held = read["charge"]["frequency"][0].real, read["charge"]["input"][0]
