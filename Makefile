@@ -75,11 +75,12 @@ check-capratio: layouts
 	    $(PY) -m vibra_tiles.checks.capratio build/extracted/caps_ref.spice \
 	    --ratio IP:SP --ratio IN:SN --expect 10/3'
 
-# the verdicts are kept, so that make test can print them again after the pending list
+# the verdicts are kept, so that make test can print them again after the
+# pending list; the benches' post steps run on the project's python
 signoff: layouts netlist
 	@mkdir -p build
-	@$(STAGE) signoff-tiles bash -o pipefail -c '$(SIGNOFF) run signoff/tiles.toml | tee build/signoff-tiles.txt'
-	@$(STAGE) signoff-integrator1 bash -o pipefail -c '$(SIGNOFF) run signoff/integrator1.toml | tee build/signoff-integrator1.txt'
+	@$(STAGE) signoff-tiles bash -o pipefail -c 'PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run signoff/tiles.toml | tee build/signoff-tiles.txt'
+	@$(STAGE) signoff-integrator1 bash -o pipefail -c 'PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run signoff/integrator1.toml | tee build/signoff-integrator1.txt'
 
 # 500 mismatch samples of each matching bench, outside CI
 mc500: layouts

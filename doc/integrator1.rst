@@ -7,8 +7,9 @@ delta-sigma ADC. The architecture of release 1 (sections 7 and 8) holds, with
 the changes below. They follow the second review of the plan, whose cases were
 checked with the study decks in benches/study (integrator1 review cases,
 measured figures), and the design review of these changes (vibra-tiles review,
-section 3). None of these parts is built yet, so every rule here stands as a
-row of signoff/pending until its bench passes.
+section 3). Of these parts only the bootstrapped switch is built, as a
+schematic (section 4), so every other rule here stands as a row of
+signoff/pending until its bench passes.
 
 1 Ports and common modes
 ========================
@@ -86,32 +87,74 @@ common-mode errors must lie within 2 mV.
 4 Switches
 ==========
 
-Every switch that passes a level between 0.3 V and vdd - 0.3 V is a
-transmission gate of nfet_01v8_lvt and pfet_01v8_lvt devices. That covers the
-Cs path (input, reference and bottom-plate switches), the reset switches, both
-choppers and the CMFB switches. A standard-threshold gate (nfet 4/0.15, pfet
-16/0.15) reaches 174 kOhm at 0.88 V at ss, -40 C, 1.62 V, while the
-low-threshold gate of the same widths (pfet at its least length of 0.35 um)
-stays under 2.08 kOhm. The clock inverters of the switches use standard
-devices, because an off pfet_01v8_lvt 16/0.35 leaks 16.6 nA at tt, 27 C
-(vibra-tiles review, R3-9, rerun with benches/study/lvt_switch_tt.sp).
+Every clocked switch that passes a level between about 0.45 V and
+vdd - 0.45 V at any corner is a bootstrapped NMOS switch, the cell bootswitch
+(vibra_tiles.primitives.bootswitch). It covers the input, reference,
+output-chopper, output-plate reset, CMFB and summing-node switches. A
+transmission gate of standard devices (nfet 4/0.15, pfet 16/0.15) reaches
+174 kOhm at 0.88 V at ss, -40 C, 1.62 V. The low-threshold gate of the same
+widths would stay under 2.08 kOhm, but nfet_01v8_lvt and pfet_01v8_lvt are not
+among the specification's devices, so the level rule asks for the
+bootstrapped switch instead. A switch held on while disabled (the CMFB hold)
+is a standard transmission gate with its gates at the rails, because a
+bootstrapped switch that was never opened has no charge on its boost
+capacitor.
+
+The ports of bootswitch are listed below.
+
+==========  ==========================================================
+port        function
+==========  ==========================================================
+A           side that holds the level (input, reference, vsum, vcm)
+Z           side of the capacitor plate
+CK          on while high
+VDD, VSS    supply and ground
+==========  ==========================================================
+
+While CK is low, the boost capacitor (MiM 8 x 8 um, about 140 fF) is charged
+to VDD between its plates TOP and BOT, and the gate G is held at VSS through
+a stack of two nfets. When CK rises, BOT is tied to A and TOP to G, so that
+VGS stays near VDD at every level (the gate settles at about 0.92 VDD above A
+at tt). The switch and the device that ties BOT to A sit in a p-well W that
+is tied to A while the switch is on and to VSS while it is off. The boosted
+gate then never faces the substrate, and no body junction conducts when Z
+lies below A. The upper device of the pull-down stack sits in its own p-well
+at its source. BOT and W are released three inverters after the gate is
+pulled down. The layout of build step 6 needs deep n-well under both p-wells
+and an n-well at TOP for the three pfets of the boost.
 
 The series resistance of each path is limited at every corner and at every
-level of its range, as listed below.
+level of its range, as listed below. The bench paths measures one switch at
+0.1, 0.4, 0.7, 1.0 and 1.3 V, which covers every switch's range at every
+corner, and takes the worst level twice for the sampling path and three
+times for the charge-transfer path (signoff sim on 21 corners, the commit
+of this revision of the note).
 
-===============================  ================================  ===========
-path                             switches in series                limit
-===============================  ================================  ===========
-sampling (ph1)                   input and bottom-plate switch     7.5 kOhm
-charge transfer (ph2)            reference and ph2 switch          2.4 kOhm
-===============================  ================================  ===========
+===============================  ===========================================  ===========  ======================
+path                             switches in series                           limit        bench, 21 corners
+===============================  ===========================================  ===========  ======================
+sampling (ph1)                   input and top-plate switch                   7.5 kOhm     0.268 to 0.706 kOhm
+charge transfer (ph2)            reference, top-plate and input-chopper       2.4 kOhm     0.401 to 1.058 kOhm
+===============================  ===========================================  ===========  ======================
 
-With 550 fF the sampling limit gives a time constant of 7.5 kOhm x 550 fF =
-4.1 ns, so a 90 ns ph1 holds about 22 time constants.
+The worst corner of both is fs_hot_low. At tt one switch measures 0.21 kOhm,
+against 0.21 kOhm for its main device alone at VGS = 0.92 VDD in a second
+simulation. With 550 fF the sampling limit gives a time constant of
+7.5 kOhm x 550 fF = 4.1 ns, so a 90 ns ph1 holds about 22 time constants.
 The charge-transfer limit keeps the switch pole within the 5.8 ns that the
 settling row allows, less the 4.5 ns aimed at for the OTA. The bench sample
 extracts the ph1 sampling error against input level at every corner
 (sample_err_uv), and the sndr model includes it.
+
+No device may see more than 1.98 V between two terminals at the 1.98 V
+corners. The bench switch_stress clocks the switch with 0.5 ns edges at a
+level of 0.12 V and of 1.3 V, with its plate reset to the other end while
+the switch is off, and vibra_tiles.benches.stress takes the largest voltage
+between two terminals of any device of the cell. The switch reaches 2.07 to
+2.14 V, 0.09 to 0.16 V over the limit, at the clock edges, where capacitive
+kicks carry nodes past the rails (the output of the last delay inverter, and
+the clock against BOT at turn-on). The row stays open as
+integrator1:spec:switch_stress (section 9 lists the attempts).
 
 5 Chopping
 ==========
@@ -176,7 +219,37 @@ leak        integrator1  state_loss_pct at five state levels, chop_dead_ns
 8 Library additions
 ===================
 
-The low-threshold switches need nfet_01v8_lvt and pfet_01v8_lvt unit tiles,
-which are built (tile_nfet_lvt_w4_l0p15_nf1 and tile_pfet_lvt_w4_l0p35_nf4 in
-signoff/tiles.toml), entries in the gm/ID tables (build step 4) and a
-low-threshold variant of the switch primitive (build step 3).
+The library gains the bootstrapped switch (cells/bootswitch.spice, written
+by `make schematics` from vibra_tiles.primitives.bootswitch). It has no
+layout yet. Its layout needs deep n-well, which no tile of the library
+draws so far. The low-threshold tiles (tile_nfet_lvt_w4_l0p15_nf1 and
+tile_pfet_lvt_w4_l0p35_nf4) and the switch_lvt cell stay in the library and
+in signoff/tiles.toml, but no signed-off block uses them.
+
+9 Stress of the bootstrapped switch
+===================================
+
+The switch was sized for its path resistance first and then changed four
+times against the stress limit, each change run with `signoff sim
+signoff/integrator1.toml switch_stress --schematic` at the ten 1.98 V
+corners. The steps are listed below.
+
+=====  ===================================================================  ==============  ====================
+step   change                                                               largest         worst device
+=====  ===================================================================  ==============  ====================
+1      first sizing, the gate lifted by a 1/0.15 pfet                       2.30 to 2.42 V  switch, gate against
+                                                                                            the plate at turn-on
+2      a second nfet holds the lift's gate at BOT while on, BOT pulled      2.18 to 2.21 V  lift_on, clock
+       down by 2/0.15, the lift 0.5/0.15                                                    against BOT
+3      BOT pulled down by 4/0.15, the lift 0.5/0.3                          2.13 to 2.15 V  drop_hi, VDD against
+                                                                                            X below VSS
+4      the lower pull-down device 0.42/0.15 instead of 0.42/0.5             2.07 to 2.14 V  last delay inverter,
+                                                                                            lift_on
+=====  ===================================================================  ==============  ====================
+
+Each step moved the worst pair to another node that a clock edge kicks past a
+rail by 0.1 to 0.2 V. A limit equal to the highest supply leaves no room for
+the overshoot of an ordinary inverter driven by a 0.5 ns edge, so the row
+stays open with its best figure, 2.14 V. A study before these steps, with
+the clock inverted by an ideal source, put the largest voltage away from the
+inverters at 2.08 to 2.10 V.

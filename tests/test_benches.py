@@ -11,7 +11,7 @@ import pytest
 
 import numpy as np
 
-from vibra_tiles.benches import edges, hand, kick, noise
+from vibra_tiles.benches import edges, hand, kick, noise, stress
 from vibra_tiles.sizing import ota, spice
 
 ROOT = spice.ROOT
@@ -585,3 +585,92 @@ def test_kick_needs_every_fall(tmp_path):
         kick.read(str(garbled))
     with pytest.raises(kick.KickError, match="no clocked network"):
         kick.network(str(tmp_path / "none.sp"))
+
+
+# ---------------------------------------------------------------------------
+# the bootstrapped switch's benches
+# ---------------------------------------------------------------------------
+def _resistive_switch(slope):
+    """A stand-in switch of 200 Ohm plus slope x its level while CK is high."""
+    return (".subckt bootswitch A Z CK VDD VSS\n"
+            f"Bsw Z A i = (v(Z) - v(A)) / (200 + {slope} * v(A)) * (v(CK) > 0.9 ? 1 : 1e-9)\n"
+            ".ends bootswitch\n")
+
+
+@pytest.mark.parametrize("slope,level", [(300.0, 1.3), (-100.0, 0.1)])
+def test_paths_take_the_worst_level(tmp_path, slope, level):
+    found = run_bench("paths", tmp_path, _resistive_switch(slope))
+    switch = (200 + slope * level) / 1e3
+    assert found["switch_kohm"] == pytest.approx(switch, rel=1e-3)
+    assert found["sample_path_kohm"] == pytest.approx(2 * switch, rel=1e-3)
+    assert found["transfer_path_kohm"] == pytest.approx(3 * switch, rel=1e-3)
+
+
+def test_paths_against_one_device(tmp_path):
+    # the bench's switch at tt against its main device alone at a level of
+    # 0.7 V, body at its source and VGS at 0.92 vdd, the boost ratio of the
+    # 8 um MiM (about 140 fF) against about 12 fF on the gate
+    bench = run_bench("paths", tmp_path / "bench",
+                      netlist=f".lib {spice.library()} tt\n.include {os.path.join(ROOT, 'cells', 'bootswitch.spice')}\n")
+    deck = (spice.header("one device", "tt", 27) + "Vs s 0 0.7\nVg g 0 {0.7 + 0.92 * 1.8}\nVd d 0 0.71\n"
+            "X1 d g s s sky130_fd_pr__nfet_01v8 w=4 l=0.15\n"
+            ".control\nop\nlet device_kohm = 0.01 / abs(i(Vd)) / 1k\nprint device_kohm\n.endc\n.end\n")
+    device = spice.values(spice.run(deck, str(tmp_path), "device"))["device_kohm"]
+    assert _within(bench["switch_kohm"], device)
+
+
+# ---------------------------------------------------------------------------
+# the stress reduction
+# ---------------------------------------------------------------------------
+STRESS_CELL = (".subckt bootswitch A Z CK VDD VSS\n"
+               "XMone Z G A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+               "XMtwo VDD G TOP TOP sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+               ".ends bootswitch\n")
+
+
+def _stress_folder(folder, peaks, cell=STRESS_CELL):
+    """One file a peak: G rises to the peak at 50 ns over A at 0.5 V and TOP at vdd."""
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text(cell)
+    time = np.linspace(0, 100e-9, 1001)
+    for index, peak in enumerate(peaks):
+        gate = peak * np.exp(-((time - 50e-9) / 2e-9) ** 2)
+        columns = [time, 1.8 + 0 * time, 0 * time, 0.5 + 0 * time, 0.5 + 0 * time, gate, 1.8 + 0 * time]
+        header = "time v(vdd) v(ck) v(a1) v(z1) v(x1.g) v(x1.top)"
+        np.savetxt(folder / f"stress_{index}.txt", np.array(columns).T, header=header, comments="")
+    return str(folder)
+
+
+def test_stress_against_hand_calculation(tmp_path):
+    # G reaches 2.6 V: XMone sees 2.6 V from G to VSS, XMtwo 0.8 V from G to TOP
+    span, device, at, file = stress.worst(_stress_folder(tmp_path / "one", [2.6]), "bootswitch")
+    assert (device, file) == ("Mone", "stress_0.txt")
+    assert span == pytest.approx(2.6, abs=1e-6) and at == pytest.approx(50e-9)
+
+
+@pytest.mark.parametrize("peaks,file", [([2.0, 2.3], "stress_1.txt"), ([2.3, 2.0], "stress_0.txt")])
+def test_stress_takes_the_worst_file(tmp_path, peaks, file):
+    span, _, _, found = stress.worst(_stress_folder(tmp_path / "two", peaks), "bootswitch")
+    assert (span, found) == (pytest.approx(2.3, abs=1e-6), file)
+
+
+def test_stress_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(stress.StressError, match="no stress"):
+        stress.worst(_stress_folder(tmp_path / "none", []), "bootswitch")
+    folder = _stress_folder(tmp_path / "garbled", [2.0])
+    path = os.path.join(folder, "stress_0.txt")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("v(x1.top)", "i(vdd)"))
+    with pytest.raises(stress.StressError, match="unread column"):
+        stress.worst(folder, "bootswitch")
+    with open(path, "w") as handle:
+        handle.write(text.replace(" v(x1.top)", ""))
+    with pytest.raises(stress.StressError, match="columns"):
+        stress.worst(folder, "bootswitch")
+    # a device net with no column
+    folder = _stress_folder(tmp_path / "short", [2.0], STRESS_CELL.replace("TOP TOP", "TOP WELL"))
+    with pytest.raises(stress.StressError, match="WELL"):
+        stress.worst(folder, "bootswitch")
+    assert stress.main(["bootswitch", str(tmp_path / "nothing")]) == 1

@@ -6,6 +6,7 @@ import re
 import pytest
 
 from vibra_tiles.grid import X_PITCH, Y_PITCH
+from vibra_tiles.primitives.bootswitch import BootSwitch
 from vibra_tiles.primitives.guardring import GuardRing, RingCell
 from vibra_tiles.primitives.mirror import Mirror
 from vibra_tiles.primitives.pair import Pair
@@ -172,3 +173,23 @@ def test_no_common_centroid_refused():
         point_symmetric(5, 5, {"IP": 12, "IN": 12, "SP": 1})
     with pytest.raises(ValueError, match="do not fill"):
         point_symmetric(4, 13, {"IP": 20, "IN": 20})
+
+
+# ---------------------------------------------------------------------------
+# the bootstrapped switch
+# ---------------------------------------------------------------------------
+def test_boosted_nets_never_face_the_substrate():
+    # G and TOP rise to the level plus vdd, so no nfet touching them may have
+    # its body at VSS, and every pfet touching them sits in the TOP well
+    for element in BootSwitch("bootswitch").elements():
+        if len(element.nodes) != 4:
+            continue
+        drain, gate, source, *body = element.nodes
+        if {"G", "TOP"} & {drain, gate, source}:
+            allowed = {"W", "X"} if "nfet" in element.model else {"TOP"}
+            assert body[0] in allowed, element.name
+
+
+def test_bootswitch_has_no_layout_yet():
+    with pytest.raises(NotImplementedError, match="build step 6"):
+        BootSwitch("bootswitch").layout(None)

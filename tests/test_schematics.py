@@ -7,15 +7,18 @@ import re
 import pytest
 
 from vibra_tiles.build import CELLS_DIR
-from vibra_tiles.cells import CELLS
+from vibra_tiles.cells import CELLS, SCHEMATIC_ONLY
 from vibra_tiles.netlist import render
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+EVERY = {**CELLS, **SCHEMATIC_ONLY}
+
+
+@pytest.mark.parametrize("name", sorted(EVERY))
 def test_committed_schematic_is_current(name):
     path = os.path.join(CELLS_DIR, f"{name}.spice")
     with open(path) as handle:
-        assert handle.read() == CELLS[name].schematic(), f"run make schematics for {name}"
+        assert handle.read() == EVERY[name].schematic(), f"run make schematics for {name}"
 
 
 def test_every_finger_its_own_element():
@@ -26,8 +29,8 @@ def test_every_finger_its_own_element():
 
 
 def test_no_multiplier_anywhere():
-    for name in CELLS:
-        assert not re.search(r"\b(m|mult)\s*=", CELLS[name].schematic(), re.I), name
+    for name in EVERY:
+        assert not re.search(r"\b(m|mult)\s*=", EVERY[name].schematic(), re.I), name
 
 
 def test_repeated_element_names_refused():

@@ -6,7 +6,7 @@ import os
 import sys
 
 from vibra_tiles import gds, tech
-from vibra_tiles.cells import CELLS
+from vibra_tiles.cells import CELLS, SCHEMATIC_ONLY
 from vibra_tiles.primitives.guardring import RingCell
 from vibra_tiles.units import devices
 
@@ -32,7 +32,7 @@ def schematics(names, outdir=CELLS_DIR):
     for name in names:
         path = os.path.join(outdir, f"{name}.spice")
         with open(path, "w") as handle:
-            handle.write(CELLS[name].schematic())
+            handle.write({**CELLS, **SCHEMATIC_ONLY}[name].schematic())
         written.append(path)
     return written
 
@@ -89,8 +89,9 @@ def main(argv=None):
         tech.check_kit(args.kit)
     except ValueError as err:
         parser.error(str(err))
-    names = args.cells or sorted(CELLS)
-    unknown = [n for n in names if n not in CELLS]
+    known = {**CELLS, **SCHEMATIC_ONLY} if args.what == "schematics" else CELLS
+    names = args.cells or sorted(known)
+    unknown = [n for n in names if n not in known]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
     if args.what == "list":

@@ -7,6 +7,7 @@ from laygo2.object.physical import Pin
 
 from vibra_tiles.grid import MET1_PITCH, MET2_PITCH, X_PITCH, Y_PITCH, placement_grid, routing_grids
 from vibra_tiles.netlist import render
+from vibra_tiles.primitives.bootswitch import BootSwitch
 from vibra_tiles.primitives.caparray import CapArray
 from vibra_tiles.primitives.guardring import RingCell
 from vibra_tiles.primitives.mirror import Mirror
@@ -122,4 +123,10 @@ CELLS = {cell.name: cell for cell in (
     Switch("switch_svt_nf2", nmos=(1.0, 0.3, 2), pmos=(2.0, 0.3, 2)),
     RingCell("ring_pair_ref", Pair("pair_ref", "pfet", 4.0, 1.0, units=4), "ntap"),
     RingCell("ring_mirror_ref", Mirror("mirror_ref", "nfet", 1.0, 4.0, units=4), "ptap"),
+)}
+
+# schematics whose layout comes later: make schematics writes them, make
+# layouts leaves them out
+SCHEMATIC_ONLY = {cell.name: cell for cell in (
+    BootSwitch("bootswitch"),
 )}

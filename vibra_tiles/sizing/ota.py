@@ -453,8 +453,8 @@ def worst_refresh(refreshes, limit):
 STATES = {"enabled": (1, 1, 1), "bias_only": (1, 0, 1), "all_off": (0, 0, 0)}
 
 
-def netlist_nets(netlist_path):
-    """The ota's nets and each device's terminal nets, read from the rendered netlist."""
+def netlist_nets(netlist_path, subckt="ota"):
+    """Each device's terminal nets in one subckt, read from a rendered netlist."""
     try:
         with open(netlist_path) as handle:
             text = handle.read()
@@ -463,7 +463,7 @@ def netlist_nets(netlist_path):
     terminals, inside = {}, False
     for line in text.splitlines():
         words = line.split()
-        if words[:2] == [".subckt", "ota"]:
+        if words[:2] == [".subckt", subckt]:
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
@@ -473,7 +473,7 @@ def netlist_nets(netlist_path):
                 raise SizingError(f"{netlist_path}: unread device line: {line}")
             terminals[words[0][1:]] = tuple(words[1:model])
     if not terminals:
-        raise SizingError(f"{netlist_path}: no devices in subckt ota")
+        raise SizingError(f"{netlist_path}: no devices in subckt {subckt}")
     return terminals
 
 
