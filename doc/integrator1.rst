@@ -127,8 +127,8 @@ The series resistance of each path is limited at every corner and at every
 level of its range, as listed below. The bench paths measures one switch at
 0.1, 0.4, 0.7, 1.0 and 1.3 V, which covers every switch's range at every
 corner, and takes the worst level twice for the sampling path and three
-times for the charge-transfer path (signoff sim on 21 corners, the commit
-of this revision of the note).
+times for the charge-transfer path (`signoff sim signoff/integrator1.toml
+paths --schematic` on d4c938b's tree, 21 corners).
 
 ===============================  ===========================================  ===========  ======================
 path                             switches in series                           limit        bench, 21 corners
@@ -232,7 +232,7 @@ in signoff/tiles.toml, but no signed-off block uses them.
 The switch was sized for its path resistance first and then changed four
 times against the stress limit, each change run with `signoff sim
 signoff/integrator1.toml switch_stress --schematic` at the ten 1.98 V
-corners. The steps are listed below.
+corners. The last step is d4c938b. The steps are listed below.
 
 =====  ===================================================================  ==============  ====================
 step   change                                                               largest         worst device
