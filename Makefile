@@ -33,9 +33,10 @@ lut: $(STAMP)
 sizes: lut
 	@$(STAGE) sizes $(PY) -m vibra_tiles.sizing.ota --jobs $(JOBS)
 
-# the ota netlist again from sizes.toml as it stands, without sizing
+# the ota and integrator1 netlists again from sizes.toml as it stands,
+# without sizing
 netlist: $(STAMP)
-	@$(STAGE) netlist $(PY) -m vibra_tiles.sizing.ota --render
+	@$(STAGE) netlist sh -c '$(PY) -m vibra_tiles.sizing.ota --render && $(PY) -m vibra_tiles.netlist.integrator1'
 
 # the ota's gain in ph2 against ph1 and its folding gates charged from 0 V,
 # at tt, outside CI; the step at 21 corners is the sizing's own check

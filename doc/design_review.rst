@@ -759,3 +759,90 @@ signoff/integrator1.toml` on e6662ce's tree and `make study-kick` on
      - `make study-kick`: ibias -45.1 to -65.3 mV within 0.5 ns, vsum
        +37.1 to +50.5 mV and still 2.5 to 6.3 mV off when ph2 rises;
        release1:sizing:ph1_kick.
+
+9 First integrator1 schematic
+=============================
+
+The first integrator1 schematic (cells/integrator1.spice from its template,
+every clocked switch bootstrapped) was run at tt for eight periods with
+inp - inn = 50 mV, chop and dac low and equal references. It should step the
+output by Cs/Ci x 50 mV = 14.8 mV a period and moved it by 0.3 to 2.1 mV a
+period in the wrong sense.
+A helper traced the causes with its own decks on copies of the netlist. Its
+findings are listed below. None is mended in the committed schematic yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - IN-1
+     - critical
+     - A bootstrapped switch held on from power-up never charges its boost
+       capacitor. The output chopper's straight switches, on while chop
+       rests low, start with 0.447 V on the capacitor and stay open, so the
+       ota is out of the loop (ota_outp and ota_outn at 1.800 V from 1 ns
+       to 1608 ns).
+     - Not mended. The chopper needs a turn-on edge after power-up (one chop
+       pulse with 5 ns gave 14.0 to 10.5 mV a period), or switches that do
+       not need one.
+     - The helper's decks f1 and f3 on the first schematic.
+   * - IN-2
+     - high
+     - The charges start arbitrary. The folding gates start near 0 V, and
+       the first refresh pulls ibias from 0.628 V to 0.106 V, which starves
+       the tail and the sinks for about seven periods. cmfb starts at
+       0.229 V and the summing nodes at 0.588 V.
+     - Not mended. With the gates started at 0.628 V and en_amp low for the
+       first 10 ns (the cmfb hold then sets the sense capacitors), the
+       output stepped 14.77 to 14.32 mV a period.
+     - Deck f2; release1:sizing:refresh_charge and the powerup bench.
+   * - IN-3
+     - high
+     - A bootstrapped switch draws 15 to 18 fC a cycle from its A terminal
+       (levels 0.48 to 0.9 V) and kicks a floating Z when it opens. On the
+       summing nodes and the cmfb node this drives the common modes away:
+       with IN-1 and IN-2 mended the output common mode ran from 0.872 V to
+       1.592 V over eight periods, and the reference capacitors of the cmfb
+       doubled their charge at the end of ph1 (0.152 V to 0.306 V).
+       Turning A and Z round does not help, and a later release of the
+       bottom plate changed nothing (15.27 fC).
+     - Not mended. Plain nfets on the summing-node switches and
+       transmission gates on the choppers, the output reset and the cmfb
+       switches gave 14.78 mV every period and an output common mode of
+       0.845 to 0.949 V, but the plan's level rule (architecture section 7,
+       SW-2) asks for bootstrapped switches there, so the rule or the switch
+       must change first. A switch whose lift device opens before the gate
+       is discharged was not tried.
+     - Decks f5 and f6 and a single-switch deck into 2.5 pF (-3.8 mV a
+       cycle); release1:sizing:switch_charge.
+   * - IN-4
+     - high
+     - vsum, the replica diode at 1 uA, cannot hold the summing nodes and
+       the returning top plates: it jumps from 0.477 V to 0.765 V when the
+       reset connects, and the top plates lift it to 0.689 V at the start
+       of ph1.
+     - Not mended. A vsum branch of eight times the fingers kept the summing
+       nodes at 0.489 to 0.503 V for 7 uA more.
+     - Deck f8; release1:sizing:vsum_buffer (RV-1).
+   * - IN-5
+     - medium
+     - Once the switches are clean, the output common mode settles 45 to
+       50 mV above vcm, because cmfb settles at 0.775 to 0.781 V against
+       cmbias at 0.747 V and the switched-capacitor cmfb is a level shift
+       from cmbias.
+     - Not mended.
+     - Decks f5, f7 and f8; release1:sizing:cmbias_offset.
+   * - IN-6
+     - none
+     - Chopper, output wiring, cmfb sense and reference polarity were
+       checked: chop high steps +14.78 mV as chop low does, and with refp
+       1.0 V and refn 0.8 V dac low gives -44.34 mV and dac high +73.90 mV,
+       0.2957 x (50 -/+ 200) mV.
+     - None needed. The quantizer must drive dac low while the output is
+       positive.
+     - Decks dac0, dac1 and chopx.

@@ -7,9 +7,10 @@ delta-sigma ADC. The architecture of release 1 (sections 7 and 8) holds, with
 the changes below. They follow the second review of the plan, whose cases were
 checked with the study decks in benches/study (integrator1 review cases,
 measured figures), and the design review of these changes (vibra-tiles review,
-section 3). Of these parts only the bootstrapped switch is built, as a
-schematic (section 4), so every other rule here stands as a row of
-signoff/pending until its bench passes.
+section 3). The bootstrapped switch is built as a schematic (section 4), and
+a first schematic of integrator1 is drafted (section 10) but does not work
+yet, so every rule here stands as a row of signoff/pending until its bench
+passes.
 
 1 Ports and common modes
 ========================
@@ -253,3 +254,39 @@ the overshoot of an ordinary inverter driven by a 0.5 ns edge, so the row
 stays open with its best figure, 2.14 V. A study before these steps, with
 the clock inverted by an ideal source, put the largest voltage away from the
 inverters at 2.08 to 2.10 V.
+
+10 First schematic
+==================
+
+cells/integrator1.spice is written by `make netlist`
+(vibra_tiles.netlist.integrator1) from sizes.toml, cells/ota.spice and the switch's parameters.
+It holds the ota, the bootstrapped switch, five logic cells and integrator1
+with the ports of the architecture. Cs is one MiM of 16.5 um a side
+(554 fF), Ci two of 21.5 um (1875 fF), and the cmfb's sense and reference
+capacitors 5.5 um (64 fF) and 4 um (34 fF). The switches of each side are
+listed below. All of them are bootstrapped, and two transmission gates hold
+each output at vcm and cmfb at cmbias while en_amp is low.
+
+=================  ================  ============  ============================
+switch             A (level side)    Z             on while
+=================  ================  ============  ============================
+Ssample            inp or inn        Cs bottom     ph1d
+Stop               vsum              Cs top        ph1
+Sref_pos           refp or refn      Cs bottom     ph2d and not dac
+Sref_neg           refn or refp      Cs bottom     ph2d and dac
+Stransfer          summing node      Cs top        ph2
+Sreset_sum         vsum              summing node  rst
+Sreset_out         vcm               output        rst
+Schop_in, _x       summing node      ota input     straight, cross
+Schop_out, _x      ota output        output        straight, cross
+Scm_vcm, Scm_bias  vcm, cmbias       Cref plates   ph1
+Scm_out, Scm_fb    output, cmfb      Cref plates   ph2
+=================  ================  ============  ============================
+
+The chop phases come from two cross-coupled NOR gates, each fed back through
+four inverters of L 0.5 um, so that straight and cross never overlap. A run
+at tt with 50 mV at the input moved the output by 0.3 to 2.1 mV a period, in
+the wrong sense, against a step of +14.8 mV, for the reasons in the design
+review, section 9 (IN-1 to IN-5). With the chopper given a turn-on edge, the
+charges started by hand and plain switches on the floating nodes, a copy of
+it stepped 14.78 mV every period. No bench of integrator1 is built yet.
