@@ -198,9 +198,15 @@ reference charge. The deck checks that this reference run has itself settled
 within 0.5 mV over its last 10 of 40 periods, and compares every strobed node
 of the power-up run with it.
 
-The powerdown bench holds every clock static, because one low-threshold switch
-takes about 0.16 uA of gate charge at 5 MHz (vibra-tiles review, R3-9, rerun
-with benches/study/lvt_switch_tt.sp).
+The powerdown bench (benches/powerdown.sp) holds every enable, clock and
+logic input low with the reference current off, and prints the vdd current.
+On the first schematic of section 10 it gives 16.99 nA at tt against the
+50 nA of the power_down row (`signoff sim signoff/integrator1.toml powerdown
+--schematic`, 3.7 s). The 30 bootstrapped switches leak 0.50 nA each through
+their clock inverters, and a second simulation that adds 30 switches and the
+ota, each run alone, agrees within the tests' factor of sqrt(2). At ff,
+125 C, 1.98 V the same netlist draws 10.0 uA, 293 nA a switch, outside the
+row's corner.
 
 7 Benches added
 ===============
@@ -290,3 +296,15 @@ the wrong sense, against a step of +14.8 mV, for the reasons in the design
 review, section 9 (IN-1 to IN-5). With the chopper given a turn-on edge, the
 charges started by hand and plain switches on the floating nodes, a copy of
 it stepped 14.78 mV every period. No bench of integrator1 is built yet.
+
+The benches of the switch and of integrator1 built so far cost the wall times
+below, with `signoff sim signoff/integrator1.toml BENCH --schematic` on
+2 cores (taskset).
+
+=============  ==============================  ========
+bench          corners                         wall (s)
+=============  ==============================  ========
+paths          21                              25.2
+switch_stress  10 (the 1.98 V corners)         26.8
+powerdown      1 (tt, the row's corner)        3.7
+=============  ==============================  ========

@@ -674,3 +674,35 @@ def test_stress_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(stress.StressError, match="WELL"):
         stress.worst(folder, "bootswitch")
     assert stress.main(["bootswitch", str(tmp_path / "nothing")]) == 1
+
+
+# ---------------------------------------------------------------------------
+# the powerdown bench
+# ---------------------------------------------------------------------------
+def test_powerdown_of_a_stand_in(tmp_path):
+    # 1.8 V across 100 MOhm draws 18 nA, and every other port is open
+    stand_in = (".subckt integrator1 vdd vss ibias vcm refp refn inp inn outp outn ph1 ph1d ph2 ph2d "
+                "chop dac rst en_bias en_amp\nRleak vdd vss 100meg\nRout_p outp vss 1g\nRout_n outn vss 1g\n"
+                "Rbias ibias vss 1g\n.ends integrator1\n")
+    assert run_bench("powerdown", tmp_path, stand_in)["idd_na"] == pytest.approx(18.0, rel=1e-3)
+
+
+def test_powerdown_against_its_parts(tmp_path):
+    # a second simulation: the ota all off (supply bench) and every switch of
+    # integrator1 off, one at a time, added up
+    cells = os.path.join(ROOT, "cells")
+    whole = run_bench("powerdown", tmp_path / "whole",
+                      netlist=f".lib {spice.library()} tt\n.include {os.path.join(cells, 'integrator1.spice')}\n")
+    with open(os.path.join(cells, "integrator1.spice")) as handle:
+        switches = len(re.findall(r"^X\S+ .* bootswitch$", handle.read(), re.M))
+    deck = (spice.header("one switch off", "tt", 27) + f".include {os.path.join(cells, 'bootswitch.spice')}\n"
+            "Vdd vdd 0 1.8\nVa a 0 0.9\nVz z 0 0.9\nVck ck 0 0\nX1 a z ck vdd 0 bootswitch\n"
+            ".control\nop\nlet switch_na = -i(Vdd) * 1e9\nprint switch_na\n.endc\n.end\n")
+    switch = spice.values(spice.run(deck, str(tmp_path), "switch"))["switch_na"]
+    deck = (spice.header("ota off", "tt", 27) + f".include {ota.NETLIST}\n"
+            "Vdd vdd 0 1.8\nVin inp 0 0.9\nXota vdd 0 ibias inp inp outp outn cmfb vsum cmbias 0 0 0 ota\n"
+            "Rbias ibias 0 1g\nRp outp 0 1g\nRn outn 0 1g\nRc cmfb 0 1g\n"
+            ".control\nop\nlet ota_na = -i(Vdd) * 1e9\nprint ota_na\n.endc\n.end\n")
+    amplifier = spice.values(spice.run(deck, str(tmp_path), "ota"))["ota_na"]
+    assert switches == 30
+    assert _within(whole["idd_na"], switches * switch + amplifier)
