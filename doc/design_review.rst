@@ -769,7 +769,8 @@ inp - inn = 50 mV, chop and dac low and equal references. It should step the
 output by Cs/Ci x 50 mV = 14.8 mV a period and moved it by 0.3 to 2.1 mV a
 period in the wrong sense.
 A helper traced the causes with its own decks on copies of the netlist. Its
-findings are listed below. None is mended in the committed schematic yet.
+findings are listed below. IN-1 is mended in the committed schematic, the
+others are not.
 
 .. list-table::
    :header-rows: 1
@@ -787,10 +788,14 @@ findings are listed below. None is mended in the committed schematic yet.
        rests low, start with 0.447 V on the capacitor and stay open, so the
        ota is out of the loop (ota_outp and ota_outn at 1.800 V from 1 ns
        to 1608 ns).
-     - Not mended. The chopper needs a turn-on edge after power-up (one chop
-       pulse with 5 ns gave 14.0 to 10.5 mV a period), or switches that do
-       not need one.
-     - The helper's decks f1 and f3 on the first schematic.
+     - Both chop phases now wait for en_amp (a NAND with en_amp in place of
+       the first buffer), so a chopper that rests on sees its turn-on edge
+       when en_amp rises. With en_amp rising at 10 ns and nothing started by
+       hand, the output stepped 14.75 mV a period at tt (14.75, 29.55, 44.30
+       and 59.06 mV at the ends of ph2), while its common mode still rose
+       from 1.245 V to 1.355 V (IN-3).
+     - Decks f1 and f3 on the first schematic; the four-period run on
+       the mended one.
    * - IN-2
      - high
      - The charges start arbitrary. The folding gates start near 0 V, and

@@ -290,12 +290,18 @@ Scm_out, Scm_fb    output, cmfb      Cref plates   ph2
 =================  ================  ============  ============================
 
 The chop phases come from two cross-coupled NOR gates, each fed back through
-four inverters of L 0.5 um, so that straight and cross never overlap. A run
-at tt with 50 mV at the input moved the output by 0.3 to 2.1 mV a period, in
-the wrong sense, against a step of +14.8 mV, for the reasons in the design
-review, section 9 (IN-1 to IN-5). With the chopper given a turn-on edge, the
-charges started by hand and plain switches on the floating nodes, a copy of
-it stepped 14.78 mV every period. No bench of integrator1 is built yet.
+four inverters of L 0.5 um, so that straight and cross never overlap, and
+both wait for en_amp. A bootstrapped switch that has never been opened has no
+charge on its boost capacitor, so a chopper resting on from power-up would
+stay open. The first run of the schematic, without that gate, moved the
+output by 0.3 to 2.1 mV a period in the wrong sense against a step of
++14.8 mV (design review, section 9, IN-1 to IN-5). With the gate and en_amp
+rising at 10 ns, the output steps 14.75 mV a period at tt, but its common
+mode rises from 1.245 V to 1.355 V over four periods, because every
+bootstrapped switch draws 15 to 18 fC a cycle from its A terminal (IN-3). A
+copy with plain switches on the floating nodes and its charges started by
+hand stepped 14.78 mV every period with the common mode within 0.95 V. No
+transient bench of integrator1 is built yet.
 
 The benches of the switch and of integrator1 built so far cost the wall times
 below, with `signoff sim signoff/integrator1.toml BENCH --schematic` on
