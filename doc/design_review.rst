@@ -851,3 +851,114 @@ others are not.
      - None needed. The quantizer must drive dac low while the output is
        positive.
      - Decks dac0, dac1 and chopx.
+
+10 Fresh review of the bootstrapped switch
+==========================================
+
+One fresh reviewer was given the plan's requirements for the switches
+(architecture, sections 7 and 8) and the study netlist of the switch with its
+testbench, and nothing else of the project. That netlist preceded the
+committed switch: its clkb came from the testbench, its bottom plate and well
+were released two inverters after clkb, and its lower pull-down device was
+0.42/0.5 um. The reviewer added diffusion areas and stand-in well
+capacitances and worked the cases below with its own decks. Its clean
+results were the on-resistance (133 to 379 Ohm over 21 corners and levels
+0.07 to 1.29 V, three in series 1.14 kOhm), turn-on in every case, off
+leakage of at most 160 pA at 125 C, no forward bias of the switched well, of
+X or of TOP against the substrate, and at most 1.785 V on the main switch
+within the listed ranges. It did not run mismatch, a layout, the PDK's well
+diodes, or the switch with its own clock inverters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - BS-1
+     - critical
+     - At 125 C and low levels the gate hung at 0.6 to 0.75 V after turn-off,
+       because the bottom plate and the well reached VSS before the gate
+       fell: at ss, 125 C, 1.62 V with A at 0.07 V the switch still
+       conducted 18.7 ns after clk fell.
+     - The committed switch releases BOT and W three inverters after CKB and
+       its lower pull-down is 0.42/0.15 um, as the reviewer proposed.
+     - A check of the committed switch at ss 125 C 1.62 V, tt 125 C 1.62 V,
+       ss 125 C 1.98 V, ss -40 C 1.62 V and ff -40 C 1.98 V, levels 0.07,
+       0.3 and 0.9 V: the gate falls below the level plus 0.35 V within
+       0.41 to 0.59 ns and below 50 mV within 0.74 ns. Not run at the other
+       16 corners.
+   * - BS-2
+     - critical
+     - Each turn-on draws 23 to 132 fC from A (a floating 0.55 pF plate
+       drops by 21 to 120 mV at tt, levels 0.12 to 1.15 V), about three
+       quarters of it while the bottom plate's pull-down still conducts,
+       and each turn-off draws 29 to 195 fC more from an ideal A.
+     - Not mended. The committed switch draws 15 to 18 fC a cycle (IN-3).
+       A release of BOT and W before the gate rises and a pull-down only
+       after the gate is off would cut it further.
+     - release1:sizing:switch_charge.
+   * - BS-3
+     - critical
+     - Devices that hold exactly VDD between two terminals at rest (the
+       upper pull-down against X, the charge pfet, the bottom pull-down,
+       every inverter, the MiM at 1.980 V) exceed 1.98 V at every 1.98 V
+       corner as soon as an edge kicks a node past a rail: 2.025 to
+       2.100 V in the core with 5 to 0.2 ns edges, 2.076 to 2.418 V on the
+       delay inverters.
+     - Not mended. A topology in which no device holds the full supply at
+       rest, or a statement of how the rule applies to devices held at a
+       rail, is needed. The committed switch reaches 2.07 to 2.14 V.
+     - integrator1:spec:switch_stress (integrator1 design description,
+       section 9).
+   * - BS-4
+     - high
+     - Junctions conduct every cycle: the charge pfet's p+ at VDD into the
+       floating TOP well by 0.57 to 0.85 V after turn-off for 1.3 to 17 ns
+       (6.1 uA for 17 ns at ss, 125 C, 1.62 V), the emitter of a vertical
+       pnp into the substrate, and the lift's gate node 0.58 V below VSS
+       for 3.9 ns.
+     - Not mended and not run on the committed switch.
+     - release1:sizing:switch_junctions.
+   * - BS-5
+     - high
+     - Conduction stops up to 1.27 ns after the clk edge at output levels,
+       so the output chopper needs at least 1.56 ns of clock dead time to
+       keep 0.5 ns at conduction. With the BS-1 hang the input chopper
+       would have needed 19.4 ns.
+     - The chop phases of integrator1 are separated by four inverters of
+       L 0.5 um. Their dead time at conduction is not measured yet.
+     - release1:bench:leak (chop_dead_ns).
+   * - BS-6
+     - medium
+     - The plate takes a pedestal of -1.9 to -14.1 mV when the switch
+       opens, with a slope of -4.2 to -7.8 mV/V over the input and output
+       ranges, about 85 % of it from the well swinging from A to VSS through
+       the plate-side junction.
+     - Not mended. A small plate-side diffusion and a budget in the sample
+       bench.
+     - release1:sizing:switch_pedestal; release1:bench:sample.
+   * - BS-7
+     - low
+     - The plan's level list puts the summing-node switches at 0.12 to
+       0.88 V, while vsum reaches about 1.05 V at fs, 125 C, 1.98 V.
+     - The paths bench takes every switch from 0.1 V to 1.3 V at every
+       corner.
+     - paths bench, 21 corners.
+   * - BS-8
+     - low
+     - The netlists carry no diffusion areas and no well capacitance, so the
+       boost is optimistic: 1.32 to 1.45 V at 1.62 V and 1.58 to 1.75 V at
+       1.98 V with them, against 1.46 to 1.79 V without.
+     - Not mended. The extracted netlist of build step 6 carries them.
+     - release1:layout:bootswitch.
+   * - BS-9
+     - low
+     - By reasoning from the deep n-well and n-well spacings, each switch
+       takes 200 to 300 um2, 6000 to 9000 um2 for 30 switches, 20 to 30 %
+       of the 30000 um2 area row.
+     - Not mended. Shared deep n-well among switches.
+     - release1:layout:bootswitch; release1:row:area.

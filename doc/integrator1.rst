@@ -157,6 +157,13 @@ kicks carry nodes past the rails (the output of the last delay inverter, and
 the clock against BOT at turn-on). The row stays open as
 integrator1:spec:switch_stress (section 9 lists the attempts).
 
+A fresh review of the switch's study version (design review, section 10)
+found that each switching cycle draws charge from A, that junctions conduct
+after turn-off, that the plate takes a level-dependent pedestal when the
+switch opens, and that devices holding exactly VDD at rest cannot meet the
+stress limit once an edge kicks a node past a rail. Only its turn-off hang
+is mended in the committed switch. The others stand in signoff/pending.
+
 5 Chopping
 ==========
 
