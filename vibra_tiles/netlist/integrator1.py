@@ -17,8 +17,8 @@ PORTS = ("vdd", "vss", "ibias", "vcm", "refp", "refn", "inp", "inn", "outp", "ou
 
 # side, other side, input, reference on take_pos, on take_neg, and the ota
 # outputs that reach this side's output straight and crossed
-SIDES = (("p", "n", "inp", "refp", "refn", "p", "ota_outn", "ota_outp"),
-         ("n", "p", "inn", "refn", "refp", "n", "ota_outp", "ota_outn"))
+SIDES = (("p", "n", "inp", "refp", "refn", "ota_outn", "ota_outp"),
+         ("n", "p", "inn", "refn", "refp", "ota_outp", "ota_outn"))
 
 LOGIC = {"n_w": 0.42, "p_w": 0.84, "wide_w": 1.68, "l": 0.15, "slow_l": 0.5, "delay_stages": 4}
 HOLD = {"n_w": 1.0, "p_w": 2.0}
