@@ -27,11 +27,11 @@ benches, rows and views.
 | `make test` | runs the tests, sizes the ota, builds every layout, signs off both configurations, prints `signoff/pending` and then both verdicts again |
 | `make lut` | sweeps the gm/ID tables of one nfet and one pfet finger into `build/lut` |
 | `make sizes` | sizes the ota from `design/integrator1/targets.toml`, checks at 21 corners its headroom, its enable states, the refresh of its folding gates and its 0.5 V step in the charge-transfer network, writes `sizes.toml` and `cells/ota.spice` |
-| `make netlist` | renders `cells/ota.spice` from `sizes.toml` as it stands, without sizing |
+| `make netlist` | renders `cells/ota.spice` and `cells/integrator1.spice` from `sizes.toml` as it stands, without sizing |
 | `make study-ota` | the ota's open-loop gain and folding-gate coupling in ph2 against ph1, and its folding gates charged by the refresh from 0 V, at tt (study decks), outside CI |
 | `make study-edges` | terminal voltages and rail excursions of the ota through its enable edges at 21 corners, outside CI |
 | `make study-kick` | ibias and vsum at the falling edges of ph1 in the supply bench's clocked network at 21 corners, outside CI |
-| `make schematics` | writes the schematics in `cells/` from the cells' parameters |
+| `make schematics` | writes the schematics in `cells/` from the cells' parameters, the bootstrapped switch's included |
 | `make check-centroid` | the centroid check on every matched cell (pair, mirror, capacitor array) |
 | `make check-ring` | the ring check on every guard-ring cell: closed rings around the guarded box, each tied to its port by metal |
 | `make check-capratio` | the extracted Ci/Cs of the reference capacitor array against 10/3 |
