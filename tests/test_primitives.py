@@ -6,7 +6,7 @@ import re
 import pytest
 
 from vibra_tiles.grid import X_PITCH, Y_PITCH
-from vibra_tiles.primitives.bootswitch import BootSwitch
+from vibra_tiles.primitives.bootswitch import ISOLATED_WELLS, BootSwitch
 from vibra_tiles.primitives.guardring import GuardRing, RingCell
 from vibra_tiles.primitives.mirror import Mirror
 from vibra_tiles.primitives.pair import Pair
@@ -186,7 +186,7 @@ def test_boosted_nets_never_face_the_substrate():
             continue
         drain, gate, source, *body = element.nodes
         if {"G", "TOP"} & {drain, gate, source}:
-            allowed = {"W", "X"} if "nfet" in element.model else {"TOP"}
+            allowed = set(ISOLATED_WELLS) if "nfet" in element.model else {"TOP"}
             assert body[0] in allowed, element.name
 
 

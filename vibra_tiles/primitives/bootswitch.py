@@ -46,7 +46,7 @@ class BootSwitch(Primitive):
     placed between A and the gate, so VGS stays near VDD at any level. The
     switch sits in a p-well that is tied to A while on and to VSS while off,
     so that no terminal pair of the switch sees the boosted gate against
-    VSS, and no body junction is forward-biased when Z lies below A. A is the
+    VSS, and its body junctions stay off when Z lies below A. A is the
     side that holds the level. Schematic only until the layout of build step 6.
     """
 
