@@ -921,7 +921,11 @@ diodes, or the switch with its own clock inverters.
        (6.1 uA for 17 ns at ss, 125 C, 1.62 V), the emitter of a vertical
        pnp into the substrate, and the lift's gate node 0.58 V below VSS
        for 3.9 ns.
-     - Not mended and not run on the committed switch.
+     - Not run in full on the committed switch. Its stress runs at the ten
+       1.98 V corners (d4c938b's tree, levels 0.12 and 1.3 V) keep TOP
+       within 0.19 to 0.38 V below VDD and every inner node within 0.18 V
+       below VSS (BOT the lowest), short of forward bias. The 1.62 V corners
+       and the wells' own diodes were not run.
      - release1:sizing:switch_junctions.
    * - BS-5
      - high
