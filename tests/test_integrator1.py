@@ -10,7 +10,7 @@ from vibra_tiles.checks.capratio import mim_ff
 from vibra_tiles.netlist import integrator1
 from vibra_tiles.sizing import ota
 
-OWN = {"ota", "bootswitch", "i1_inv", "i1_slow", "i1_nand2", "i1_nor2", "i1_tgate"}
+OWN = {"ota", "bootswitch", "bootswitch_ref", "bootswitch_cm", "i1_inv", "i1_slow", "i1_nand2", "i1_nor2", "i1_tgate"}
 DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
 
 
@@ -63,3 +63,14 @@ def test_missing_or_garbled_sizes_fail(tmp_path):
         integrator1.netlist(ota.SIZES, str(broken))
     assert integrator1.main(["--sizes", str(tmp_path / "none.toml"), "--netlist", str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_floating_nodes_lift_their_switches_from_a_driven_level(text):
+    """Summing-node and cmfb switches take their boost charge from vsum or cmbias."""
+    floating = {"sum_p", "sum_n", "cmfb"}
+    for line in text.splitlines():
+        if line.startswith("XS"):
+            words = line.split()
+            if words[1] in floating:
+                assert words[-1] in ("bootswitch_ref", "bootswitch_cm"), line
+                assert words[3] in ("vsum", "cmbias"), line

@@ -178,16 +178,27 @@ def test_no_common_centroid_refused():
 # ---------------------------------------------------------------------------
 # the bootstrapped switch
 # ---------------------------------------------------------------------------
-def test_boosted_nets_never_face_the_substrate():
+@pytest.mark.parametrize("referenced", [False, True])
+def test_boosted_nets_never_face_the_substrate(referenced):
     # G and TOP rise to the level plus vdd, so no nfet touching them may have
     # its body at VSS, and every pfet touching them sits in the TOP well
-    for element in BootSwitch("bootswitch").elements():
+    for element in BootSwitch("bootswitch", referenced=referenced).elements():
         if len(element.nodes) != 4:
             continue
         drain, gate, source, *body = element.nodes
         if {"G", "TOP"} & {drain, gate, source}:
             allowed = set(ISOLATED_WELLS) if "nfet" in element.model else {"TOP"}
             assert body[0] in allowed, element.name
+
+
+def test_referenced_switch_lifts_from_r_alone():
+    plain = {element.name: element.nodes for element in BootSwitch("bootswitch").elements()}
+    referenced = {element.name: element.nodes
+                  for element in BootSwitch("bootswitch_ref", referenced=True).elements()}
+    moved = {name for name in plain if plain[name] != referenced[name]}
+    assert {name.split("_f")[0] for name in moved} == {"Mtie", "Mwell_a"}
+    assert all("A" not in referenced[name] and "R" in referenced[name] for name in moved)
+    assert BootSwitch("bootswitch_ref", referenced=True).ports == ("A", "Z", "R", "CK", "VDD", "VSS")
 
 
 def test_bootswitch_has_no_layout_yet():

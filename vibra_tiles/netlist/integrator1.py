@@ -22,6 +22,10 @@ SIDES = (("p", "n", "inp", "refp", "refn", "ota_outn", "ota_outp"),
 
 LOGIC = {"n_w": 0.42, "p_w": 0.84, "wide_w": 1.68, "l": 0.15, "slow_l": 0.5, "delay_stages": 4}
 HOLD = {"n_w": 1.0, "p_w": 2.0}
+# The cmfb switches only move the reference capacitors' charge, so they are
+# narrow. The channel charge of a 4 um switch left on the cmfb node moved the
+# output common mode by about 10 mV a period.
+CM_SWITCH_W = 0.42
 MIM_STEP_UM = 0.5
 MIM_MAX_UM = 30.0
 
@@ -68,10 +72,14 @@ def netlist(sizes_path=ota.SIZES, ota_path=ota.NETLIST):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise NetlistError(str(error)) from error
     switch = BootSwitch("bootswitch").schematic()
+    referenced = BootSwitch("bootswitch_ref", referenced=True).schematic()
+    common_mode = BootSwitch("bootswitch_cm", switch_w=CM_SWITCH_W, referenced=True).schematic()
     template = render.environment().get_template("integrator1.spice.j2")
     return template.render(ports=PORTS, sides=SIDES, caps=capacitors(sizes), logic=LOGIC, hold=HOLD,
                            models=render.MODELS, ota=_subckt(amplifier, ota_path),
-                           bootswitch=_subckt(switch, "bootswitch"))
+                           bootswitch=_subckt(switch, "bootswitch"),
+                           bootswitch_ref=_subckt(referenced, "bootswitch_ref"),
+                           bootswitch_cm=_subckt(common_mode, "bootswitch_cm"))
 
 
 def main(argv=None):

@@ -39,6 +39,10 @@ BOOST_UM = (8.0, 8.0)
 ISOLATED_WELLS = ("W", "X")
 
 
+# the devices whose source moves from A to R in the referenced switch
+REFERENCED = ("tie", "well_a")
+
+
 class BootSwitch(Primitive):
     """Bootstrapped NMOS switch from A to Z, on while CK is high.
 
@@ -48,16 +52,27 @@ class BootSwitch(Primitive):
     so that no terminal pair of the switch sees the boosted gate against
     VSS, and its body junctions stay off when Z lies below A. A is the
     side that holds the level. Schematic only until the layout of build step 6.
+
+    With referenced=True the bottom plate and the well are tied to a fifth
+    port R in place of A. R is a driven copy of the level (vsum for the
+    summing-node switches), so the charge that lifts the gate, about 15 fC a
+    cycle, comes from R and not from a floating A. R must not lie more than
+    about 0.3 V above A or Z, or the well's junctions conduct.
     """
 
     ports = ("A", "Z", "CK", "VDD", "VSS")
 
-    def __init__(self, name, switch_w=4.0, boost_um=BOOST_UM):
+    def __init__(self, name, switch_w=4.0, boost_um=BOOST_UM, referenced=False):
         self.name = name
         self.sizes = dict(DEVICES)
         kind, _, l, *nodes = self.sizes["switch"]
         self.sizes["switch"] = (kind, switch_w, l, *nodes)
         self.boost_um = boost_um
+        if referenced:
+            self.ports = ("A", "Z", "R", "CK", "VDD", "VSS")
+            for role in REFERENCED:
+                kind, w, l, drain, gate, source, body = self.sizes[role]
+                self.sizes[role] = (kind, w, l, drain, gate, "R", body)
 
     def elements(self):
         elements = []
