@@ -19,6 +19,11 @@ GATE_HOLD = (8.0, 8.0)
 NCAS_DROP = (0.42, 4.0)
 PCAS_DROP = (1.0, 2.0)
 VSUM_DIODE = (1.0, 4.0)
+# vsum takes back the summing nodes and the returning top plates in each ph1;
+# with one finger at the unit current the summing nodes took more than 14
+# periods to come down to it after power-up, so its diode and sink are four
+# fingers
+VSUM_FINGERS = 4
 
 
 def size(targets, finger_w):
@@ -41,8 +46,8 @@ def size(targets, finger_w):
         "pcas_sink":    Device("nfet", wn, ln, 1, "pmos cascode bias sink"),
         "pcas_diode":   Device("pfet", wp, choices["l_pcas"], 1, "pmos cascode gate diode, vcp"),
         "pcas_drop":    Device("pfet", *PCAS_DROP, 1, "load-drain replica, triode"),
-        "vsum_diode":   Device("pfet", *VSUM_DIODE, 1, "input replica, vsum"),
-        "vsum_sink":    Device("nfet", wn, ln, 1, "vsum sink"),
+        "vsum_diode":   Device("pfet", *VSUM_DIODE, VSUM_FINGERS, "input replica, vsum"),
+        "vsum_sink":    Device("nfet", wn, ln, VSUM_FINGERS, "vsum sink"),
         "cm_diode":     Device("pfet", wp, lp, 1, "cmfb level, cmbias"),
         "cm_sink":      Device("nfet", wn, ln, 1, "cmfb level sink"),
     }
@@ -52,7 +57,7 @@ def size(targets, finger_w):
     # vsum would float to vdd - |VGS| while disabled and drag the summing
     # nodes, and with them the coupled folding gates, 0.4 V below vss when the
     # bias comes back, so its diode is switched off and vsum clamped to vss
-    devices["vsum_switch"] = Device("pfet", *LOGIC["pfet"], 1, "vsum diode supply, on with en_bias")
+    devices["vsum_switch"] = Device("pfet", *LOGIC["pfet"], VSUM_FINGERS, "vsum diode supply, on with en_bias")
     devices.update({
         "hold_ncas_drop": Device("mim", *DROP_HOLD, 1, "ncas_drop to vss"),
         "hold_pcas_drop": Device("mim", *DROP_HOLD, 1, "pcas_drop to vdd"),
@@ -74,6 +79,6 @@ def size(targets, finger_w):
                              ("pass_pcas_n", "nfet", "vcp to the pmos cascode gates"),
                              ("pass_pcas_p", "pfet", "vcp to the pmos cascode gates")):
         devices[name] = Device(kind, CLAMP_W, CLAMP_L, 1, role)
-    # every sink is one finger at the unit current
-    branches = sum(1 for device in devices.values() if device.role.endswith(("sink", "source")))
+    # every sink finger carries the unit current
+    branches = sum(device.fingers for device in devices.values() if device.role.endswith(("sink", "source")))
     return devices, supply["ibias_ua"] + branches * unit
