@@ -694,15 +694,20 @@ def test_powerdown_against_its_parts(tmp_path):
     whole = run_bench("powerdown", tmp_path / "whole",
                       netlist=f".lib {spice.library()} tt\n.include {os.path.join(cells, 'integrator1.spice')}\n")
     with open(os.path.join(cells, "integrator1.spice")) as handle:
-        switches = len(re.findall(r"^X\S+ .* bootswitch$", handle.read(), re.M))
-    deck = (spice.header("one switch off", "tt", 27) + f".include {os.path.join(cells, 'bootswitch.spice')}\n"
-            "Vdd vdd 0 1.8\nVa a 0 0.9\nVz z 0 0.9\nVck ck 0 0\nX1 a z ck vdd 0 bootswitch\n"
-            ".control\nop\nlet switch_na = -i(Vdd) * 1e9\nprint switch_na\n.endc\n.end\n")
-    switch = spice.values(spice.run(deck, str(tmp_path), "switch"))["switch_na"]
+        text = handle.read()
+    counts = {cell: len(re.findall(rf"^X\S+ .* {cell}$", text, re.M))
+              for cell in ("bootswitch", "bootswitch_ref", "bootswitch_cm")}
+    switches = 0.0
+    for cell, count in counts.items():
+        ports = "a z ck" if cell == "bootswitch" else "a z a ck"
+        deck = (spice.header("one switch off", "tt", 27) + f".include {os.path.join(cells, 'integrator1.spice')}\n"
+                f"Vdd vdd 0 1.8\nVa a 0 0.9\nVz z 0 0.9\nVck ck 0 0\nX1 {ports} vdd 0 {cell}\n"
+                ".control\nop\nlet switch_na = -i(Vdd) * 1e9\nprint switch_na\n.endc\n.end\n")
+        switches += count * spice.values(spice.run(deck, str(tmp_path), cell))["switch_na"]
     deck = (spice.header("ota off", "tt", 27) + f".include {ota.NETLIST}\n"
             "Vdd vdd 0 1.8\nVin inp 0 0.9\nXota vdd 0 ibias inp inp outp outn cmfb vsum cmbias 0 0 0 ota\n"
             "Rbias ibias 0 1g\nRp outp 0 1g\nRn outn 0 1g\nRc cmfb 0 1g\n"
             ".control\nop\nlet ota_na = -i(Vdd) * 1e9\nprint ota_na\n.endc\n.end\n")
     amplifier = spice.values(spice.run(deck, str(tmp_path), "ota"))["ota_na"]
-    assert switches == 30
-    assert _within(whole["idd_na"], switches * switch + amplifier)
+    assert sum(counts.values()) == 30
+    assert _within(whole["idd_na"], switches + amplifier)
