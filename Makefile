@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 # the tree at hand, never an installed copy, so that a patched copy runs its own code
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lut sizes netlist study-ota study-edges study-kick layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
+.PHONY: all lut sizes netlist study-ota study-edges study-kick transient layouts schematics check-centroid check-ring check-capratio signoff mc500 pytest pending test clean
 
 all: signoff
 
@@ -82,6 +82,14 @@ signoff: layouts netlist
 	@mkdir -p build
 	@$(STAGE) signoff-tiles bash -o pipefail -c 'PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run signoff/tiles.toml | tee build/signoff-tiles.txt'
 	@$(STAGE) signoff-integrator1 bash -o pipefail -c 'PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run signoff/integrator1.toml | tee build/signoff-integrator1.txt'
+
+# the long transient benches of integrator1 at 21 corners, outside CI;
+# JOBS cores at a time
+transient: netlist
+	@mkdir -p build
+	@for bench in settle powerup; do \
+	    $(STAGE) $$bench bash -o pipefail -c "PATH=$(CURDIR)/$(VENV)/bin:\$$PATH $(SIGNOFF) sim signoff/integrator1_transient.toml $$bench --schematic -j $(JOBS) --out build/signoff/transient-$$bench | tee build/transient-$$bench.txt" || exit 1; \
+	done
 
 # 500 mismatch samples of each matching bench, outside CI
 mc500: layouts

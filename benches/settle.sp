@@ -5,16 +5,20 @@ Settling of integrator1 after 0.5 V steps in both chopper states
 .options num_threads=1 reltol=1e-5 bypass=1
 
 * period of 1.2 us with ph1 from 0 to 90 ns and ph2 from 100 ns to 1.1 us, so
-* every ph2 settles for 1 us; chop, dac and the input change 5 ns before ph1
+* every ph2 settles for 1 us; chop, dac and the input change 5 ns before ph1;
+* the first period starts at t0
 .param period = 1.2u
 .param edge   = 0.5n
-.param change = {period - 5n}
+.param t0     = 20n
+.param change = {t0 + period - 5n}
 
-* input and reference levels: each swings 0.416 V about its common mode, so
-* input and reference together move the output by Cs/Ci x 1.664 V = 0.5 V
-.param swing  = {0.5 * 1.83 / 0.55 / 4}
-.param cm_in  = {vdd/2 + 0.05}
-.param cm_ref = {vdd/2 - 0.02}
+* input and reference levels: each swings 0.423 V about its common mode, so
+* input and reference together move the output by Cs/Ci x 1.69 V = 0.5 V with
+* Cs 554 fF and Ci 1875 fF as drawn; side -1 puts dV at -70 mV, side 1 at +70 mV
+.param swing  = {0.5 * 1875 / 554 / 4}
+.param side   = -1
+.param cm_in  = {vdd/2 - 0.05 * side}
+.param cm_ref = {vdd/2 + 0.02 * side}
 
 Vdd      vdd      0   {vdd}
 Iref     vdd      ibias  2u
@@ -22,15 +26,16 @@ Vcm      vcm      0   0.9
 Vrefp    refp     0   {cm_ref + swing}
 Vrefn    refn     0   {cm_ref - swing}
 
-* clocks; the run starts in ph1 with rst high and en_amp low, so the operating
-* point holds every capacitor at its reset charge
-Vph1     ph1      0   pulse({vdd} 0 90n {edge} {edge} {period - 90n - edge} {period})
-Vph1d    ph1d     0   pulse({vdd} 0 92n {edge} {edge} {period - 92n - edge} {period})
-Vph2     ph2      0   pulse(0 {vdd} 100n {edge} {edge} {1u - edge} {period})
-Vph2d    ph2d     0   pulse(0 {vdd} 100n {edge} {edge} {1u + 2n - edge} {period})
-Vrst     rst      0   pwl(0 {vdd} 90n {vdd} {90n + edge} 0)
+* clocks; the operating point is solved with every clocked switch open, so
+* that each boost capacitor holds its charge, and en_amp low, so that the holds
+* set the outputs and cmfb; rst clears Ci in the first ph1
+Vph1     ph1      0   pulse(0 {vdd} {t0} {edge} {edge} {90n - edge} {period})
+Vph1d    ph1d     0   pulse(0 {vdd} {t0} {edge} {edge} {92n - edge} {period})
+Vph2     ph2      0   pulse(0 {vdd} {t0 + 100n} {edge} {edge} {1u - edge} {period})
+Vph2d    ph2d     0   pulse(0 {vdd} {t0 + 100n} {edge} {edge} {1u + 2n - edge} {period})
+Vrst     rst      0   pwl(0 0 {t0} 0 {t0 + edge} {vdd} {t0 + 90n} {vdd} {t0 + 90n + edge} 0)
 Ven_bias en_bias  0   {vdd}
-Ven_amp  en_amp   0   pwl(0 0 2n 0 {2n + edge} {vdd})
+Ven_amp  en_amp   0   pwl(0 0 10n 0 {10n + edge} {vdd})
 
 * sign of the input, dac and chop over twelve periods: four with no step,
 * then steps of +, -, -, +, +, -, -, + with chop 1, 0, 0, 1, 0, 1, 1, 0, so
@@ -66,47 +71,59 @@ Cload_n  outn     0   0.15p
 
 Xdut vdd 0 ibias vcm refp refn inp inn outp outn ph1 ph1d ph2 ph2d chop dac rst en_bias en_amp integrator1
 
-* dV at -70 mV (input at vdd/2 + 50 mV, references at vdd/2 - 20 mV) and at
-* +70 mV; each step's error is the largest distance from its value at the end
+* each step's error is the largest distance from its value at the end
 * of the 1 us ph2, from 40 ns to 90 ns after ph2 rises, over the step's size;
-* the common-mode error is read 90 ns after ph2 rises in every period
+* the common-mode error is read 90 ns after ph2 rises from period 5 on
 .control
 set worst = 0
 set cm_worst = 0
+set stray = 0
 foreach side -1 1
-  let level_in = 0.9 + 0.05 * $side
-  let level_ref = 0.9 - 0.02 * $side
-  alterparam cm_in = $&level_in
-  alterparam cm_ref = $&level_ref
+  alterparam side = $side
   reset
-  tran 5n 14.4u
+  tran 5n 14.42u
   let vd = v(outp) - v(outn)
   let cm_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1000
+
+  * steps
   foreach k 6 8 10 12
-    let t_before = ($k - 1) * 1.2e-6 + 99e-9
-    let t_final = ($k - 1) * 1.2e-6 + 1099e-9
-    let t_from = ($k - 1) * 1.2e-6 + 140e-9
-    let t_to = ($k - 1) * 1.2e-6 + 190e-9
+    let t_before = ($k - 1) * 1.2e-6 + 20e-9 + 99e-9
+    let t_final = ($k - 1) * 1.2e-6 + 20e-9 + 1099e-9
+    let t_from = ($k - 1) * 1.2e-6 + 20e-9 + 140e-9
+    let t_to = ($k - 1) * 1.2e-6 + 20e-9 + 190e-9
     meas tran before find vd at=$&t_before
     meas tran final find vd at=$&t_final
-    let err = abs(vd - final)
-    meas tran peak max err from=$&t_from to=$&t_to
-    meas tran start find err at=$&t_from
-    let pct = max(peak, start) / abs(final - before) * 100
-    echo "step in period $k, input common mode $&level_in: $&before V to $&final V, error $&pct %"
-    if pct > $worst
-      set worst = $&pct
+    let size = abs(final - before)
+
+    * error_pct is withheld after any step more than 50 mV away from 0.5 V,
+    * because the row is written for that step
+    if abs(size - 0.5) > 0.05
+      echo "step in period $k, side $side: $&before V to $&final V is not a 0.5 V step"
+      set stray = 1
+    else
+      let residue = abs(vd - final)
+      meas tran peak max residue from=$&t_from to=$&t_to
+      meas tran start find residue at=$&t_from
+      let pct = max(peak, start) / size * 100
+      echo "step in period $k, side $side: $&before V to $&final V, residue $&pct %"
+      if pct > $worst
+        set worst = $&pct
+      end
     end
   end
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12
-    let strobe = ($k - 1) * 1.2e-6 + 190e-9
+
+  * output common mode
+  foreach k 5 6 7 8 9 10 11 12
+    let strobe = ($k - 1) * 1.2e-6 + 20e-9 + 190e-9
     meas tran cm find cm_mv at=$&strobe
     if abs(cm) > abs($cm_worst)
       set cm_worst = $&cm
     end
   end
 end
-echo "error_pct = $worst"
+if $stray = 0
+  echo "error_pct = $worst"
+end
 echo "cm_error_mv = $cm_worst"
 .endc
 
