@@ -769,8 +769,8 @@ inp - inn = 50 mV, chop and dac low and equal references. It should step the
 output by Cs/Ci x 50 mV = 14.8 mV a period and moved it by 0.3 to 2.1 mV a
 period in the wrong sense.
 A helper traced the causes with its own decks on copies of the netlist. Its
-findings are listed below. IN-1 is mended in the committed schematic, the
-others are not.
+findings are listed below. IN-1 was mended in the first schematic, IN-2 and
+IN-3 in the second, and IN-4 in part.
 
 .. list-table::
    :header-rows: 1
@@ -802,10 +802,12 @@ others are not.
        the first refresh pulls ibias from 0.628 V to 0.106 V, which starves
        the tail and the sinks for about seven periods. cmfb starts at
        0.229 V and the summing nodes at 0.588 V.
-     - Not mended. With the gates started at 0.628 V and en_amp low for the
-       first 10 ns (the cmfb hold then sets the sense capacitors), the
-       output stepped 14.77 to 14.32 mV a period.
-     - Deck f2; release1:sizing:refresh_charge and the powerup bench.
+     - Mended in 216d152: the ota's refresh input is ph1 or not en_amp, so
+       the folding gates charge to the bias while en_amp is low. In a
+       power-up study at tt from every node at 0 V (en_amp 195 ns after
+       en_bias) gate_a read 0.6275 V at the end of the first ph2 against
+       ibias at 0.6275 V.
+     - Deck f2; powerup bench.
    * - IN-3
      - high
      - A bootstrapped switch draws 15 to 18 fC a cycle from its A terminal
@@ -816,23 +818,27 @@ others are not.
        doubled their charge at the end of ph1 (0.152 V to 0.306 V).
        Turning A and Z round does not help, and a later release of the
        bottom plate changed nothing (15.27 fC).
-     - Not mended. Plain nfets on the summing-node switches and
-       transmission gates on the choppers, the output reset and the cmfb
-       switches gave 14.78 mV every period and an output common mode of
-       0.845 to 0.949 V, but the plan's level rule (architecture section 7,
-       SW-2) asks for bootstrapped switches there, so the rule or the switch
-       must change first. A switch whose lift device opens before the gate
-       is discharged was not tried.
+     - Mended in a8de003 within the level rule: the switches whose A is a
+       floating node lift their gates from a driven copy of the level (the
+       referenced switch: its bottom plate and well tie to R, vsum for the
+       transfer and input-chopper switches, cmbias for Scm_fb), and the cmfb
+       switches are 0.42 um wide. In the settle bench at tt (df8a1c7) the
+       output returns to within 0.4 mV of zero after each pair of 0.5 V
+       steps.
      - Decks f5 and f6 and a single-switch deck into 2.5 pF (-3.8 mV a
-       cycle); release1:sizing:switch_charge.
+       cycle); settle bench.
    * - IN-4
      - high
      - vsum, the replica diode at 1 uA, cannot hold the summing nodes and
        the returning top plates: it jumps from 0.477 V to 0.765 V when the
        reset connects, and the top plates lift it to 0.689 V at the start
        of ph1.
-     - Not mended. A vsum branch of eight times the fingers kept the summing
-       nodes at 0.489 to 0.503 V for 7 uA more.
+     - Mended in part in ebb7dfe and 216d152: vsum is four fingers of its
+       replica (3 uA more), and each summing node is held at vss while
+       en_amp is low, so that the reset lifts it to vsum through the pfet
+       diode, which sources readily. The output holds had lifted the
+       floating summing nodes to 0.9 V through Ci at power-up, and the
+       one-finger vsum needed more than 14 periods to take them down.
      - Deck f8; release1:sizing:vsum_buffer (RV-1).
    * - IN-5
      - medium
@@ -966,3 +972,82 @@ diodes, or the switch with its own clock inverters.
        of the 30000 um2 area row.
      - Not mended. Shared deep n-well among switches.
      - release1:layout:bootswitch; release1:row:area.
+
+11 Transient benches of integrator1
+===================================
+
+The settle and powerup benches were built on the second schematic, and the
+settle bench was run at 21 corners by `make transient` (integrator1 design
+description, section 11). The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - TB-1
+     - high
+     - The first settle deck solved its operating point in ph1 with rst high,
+       so the boost capacitors of the closed switches held whatever charge
+       the operating point left them. At tt with dV at +70 mV its figures
+       moved with the tolerance: error_pct 0.0433 % at reltol 1e-5 against
+       0.0500 % at 1e-6, cm_error_mv 35.9 against -189.3, and the output
+       kept 22 to 60 mV of offset through the run.
+     - The deck solves its operating point with every clocked switch open
+       and en_amp low, and rst clears Ci in the first ph1 (df8a1c7).
+     - At tt the deck at reltol 1e-6 gives 0.03815 % and -29.28 mV against
+       0.03829 % and -29.19 mV at 1e-5 (DR-11), and each pair of steps
+       returns the output to within 0.5 mV of zero.
+   * - TB-2
+     - high
+     - integrator1 costs about 15 to 20 s a 200 ns period at reltol 1e-5 on one
+       core, so the settle bench takes 224 to 468 s a corner and about
+       58 min at 21 corners on 2 cores, and the powerup bench about 9 min a
+       corner. Both rows together would take about 2.5 hours of the 60 minute
+       CI budget. ngspice's HSPICE-compatible mode loads the kit's device
+       subcircuits about ten times faster but made the transients about a
+       third slower, and the option bypass=1 cut the transient time by about
+       40 % with the same figures to 0.1 mV.
+     - The two benches sit in signoff/integrator1_transient.toml, run by
+       `make transient` outside CI, and their rows stay pending with that
+       run's figures. signoff/integrator1.toml loads the kit in the
+       HSPICE-compatible mode, with every figure unchanged.
+     - integrator1 design description, section 11; a signoff run with and
+       without the mode on the same tree gave the same 158 figures.
+   * - TB-3
+     - critical
+     - At 20 of 21 corners the output common mode runs 60 to 567 mV above
+       vcm through the settle run (ss_cold_high the most). At ss_cold_high
+       cmfb sits at 1.23 to 1.32 V, and the summing node starts 0.26 V above
+       vsum at the end of the first ph2 and comes down to 0.04 V above it by
+       period 12. The steps then settle to 0.10 to 0.74 % at 40 ns, and at
+       ss_cold_low the first measured step is still 25 % off.
+     - Not mended.
+     - Settle bench at 21 corners; integrator1:spec:settling,
+       release1:row:cm_error.
+   * - TB-4
+     - high
+     - In the powerup bench at tt on a8de003 the power-up run did not settle
+       within 20 periods, and the reference run itself moved cmfb by
+       0.47 mV over its last 10 of 40 periods: cmfb, the outputs, vcn and the
+       folding gates decay by about 0.95 a period in both runs, while the
+       sized cmfb alone should take 0.65.
+     - Not mended.
+     - Powerup bench; integrator1:spec:power_up.
+   * - TB-5
+     - medium
+     - DR-9 asks the settle bench to read the output also at the end of ph1,
+       after the chopper flips it; the bench reads the steps in ph2 only.
+     - Not mended.
+     - release1:bench:settle_ph1.
+   * - TB-6
+     - low
+     - The deck sets no largest time step, so the reading 40 ns into ph2 is
+       interpolated between time points. On a behavioural stand-in with
+       2.5 ns steps there the figure read 2 to 3 % high.
+     - None: on integrator1 the reltol 1e-6 run agrees within 0.4 %.
+     - tests/test_settle.py (stand-in within 2 % of the closed form).

@@ -189,29 +189,29 @@ alone, and en_amp switches only the ota's own branches, through the tail gate
 and the gates of both cascodes. While en_bias is low, vsum is clamped to vss
 and its diode's supply is switched off, so the summing nodes rest at vss and
 come up with vsum. The bias-first state (en_bias high, en_amp
-low) draws 7.28 to 7.87 uA over 21 corners, and with every enable low the
-ota draws 0.11 nA at tt and up to 34.4 nA at 125 C (supply bench,
-idd_bias_ua and idd_off_na). The sizing
+low) draws 10.34 to 11.18 uA over 21 corners with vsum at four fingers
+(`signoff run signoff/integrator1.toml` on df8a1c7, supply bench,
+idd_bias_ua), 7.28 to 7.87 uA before, and with every enable low the ota
+draws 0.11 nA at tt and up to 34.4 nA at 125 C (idd_off_na, on the earlier
+sizing). The sizing
 checks in all three states that no net leaves the rails and that no device
 sees more than 1.98 V (ota sizing study, section 2).
 
 In the powerup bench, rst is asserted during ph1 of every period, and the
-outputs and the cmfb node are strobed at the end of ph2, so that the OTA and
-the CMFB loops are closed when strobed. The settled values come from a second
-run of the same netlist with the enables high from the start. Its ota bias
-nodes are loaded with .ic from an operating point of the ota with the
-testbench cmfb servo, as in dcgain, and its CMFB capacitors start at their
-reference charge. The deck checks that this reference run has itself settled
-within 0.5 mV over its last 10 of 40 periods, and compares every strobed node
-of the power-up run with it.
+outputs, cmfb and the bias nodes are strobed at the end of ph2, so that the
+OTA and the CMFB loops are closed when strobed. Its reference run starts from
+the operating point with en_amp low, so that the holds set the outputs,
+cmfb and the CMFB capacitors, and must itself settle within 0.5 mV over its
+last 10 of 40 periods (section 11).
 
 The powerdown bench (benches/powerdown.sp) holds every enable, clock and
 logic input low with the reference current off, and prints the vdd current.
-On the first schematic of section 10 it gives 16.99 nA at tt against the
-50 nA of the power_down row (`signoff sim signoff/integrator1.toml powerdown
---schematic`, 3.7 s). The 30 bootstrapped switches leak 0.50 nA each through
-their clock inverters, and a second simulation that adds 30 switches and the
-ota, each run alone, agrees within the tests' factor of sqrt(2). At ff,
+On the first schematic it gave 16.99 nA at tt against the 50 nA of the
+power_down row, and on the second (df8a1c7, `signoff run
+signoff/integrator1.toml`) 16.17 nA. The bootstrapped switches leak about
+0.5 nA each through their clock inverters, and a second simulation that
+adds each kind of switch, run alone, and the ota agrees within the tests'
+factor of sqrt(2). At ff,
 125 C, 1.98 V the same netlist draws 10.0 uA, 293 nA a switch, outside the
 row's corner.
 
@@ -268,56 +268,160 @@ stays open with its best figure, 2.14 V. A study before these steps, with
 the clock inverted by an ideal source, put the largest voltage away from the
 inverters at 2.08 to 2.10 V.
 
-10 First schematic
-==================
+10 Schematic
+============
 
 cells/integrator1.spice is written by `make netlist`
 (vibra_tiles.netlist.integrator1) from sizes.toml, cells/ota.spice and the switch's parameters.
-It holds the ota, the bootstrapped switch, five logic cells and integrator1
-with the ports of the architecture. Cs is one MiM of 16.5 um a side
-(554 fF), Ci two of 21.5 um (1875 fF), and the cmfb's sense and reference
-capacitors 5.5 um (64 fF) and 4 um (34 fF). The switches of each side are
-listed below. All of them are bootstrapped, and two transmission gates hold
-each output at vcm and cmfb at cmbias while en_amp is low.
+It holds the ota, three kinds of bootstrapped switch, five logic cells and
+integrator1 with the ports of the architecture. Cs is one MiM of 16.5 um a
+side (554 fF), Ci two of 21.5 um (1875 fF), and the cmfb's sense and
+reference capacitors 5.5 um (64 fF) and 4 um (34 fF). The switches of each
+side are listed below. R is the level from which a referenced switch lifts
+its gate.
 
-=================  ================  ============  ============================
-switch             A (level side)    Z             on while
-=================  ================  ============  ============================
-Ssample            inp or inn        Cs bottom     ph1d
-Stop               vsum              Cs top        ph1
-Sref_pos           refp or refn      Cs bottom     ph2d and not dac
-Sref_neg           refn or refp      Cs bottom     ph2d and dac
-Stransfer          summing node      Cs top        ph2
-Sreset_sum         vsum              summing node  rst
-Sreset_out         vcm               output        rst
-Schop_in, _x       summing node      ota input     straight, cross
-Schop_out, _x      ota output        output        straight, cross
-Scm_vcm, Scm_bias  vcm, cmbias       Cref plates   ph1
-Scm_out, Scm_fb    output, cmfb      Cref plates   ph2
-=================  ================  ============  ============================
+=================  ================  ============  ============  ================  =====
+switch             A (level side)    Z             R             on while          kind
+=================  ================  ============  ============  ================  =====
+Ssample            inp or inn        Cs bottom                   ph1d              plain
+Stop               vsum              Cs top                      ph1               plain
+Sref_pos           refp or refn      Cs bottom                   ph2d, not dac     plain
+Sref_neg           refn or refp      Cs bottom                   ph2d and dac      plain
+Stransfer          summing node      Cs top        vsum          ph2               ref
+Sreset_sum         vsum              summing node                rst               plain
+Sreset_out         vcm               output                      rst               plain
+Schop_in, _x       summing node      ota input     vsum          straight, cross   ref
+Schop_out, _x      ota output        output                      straight, cross   plain
+Scm_vcm, Scm_bias  vcm, cmbias       Cref plates   vcm, cmbias   ph1               cm
+Scm_out, Scm_fb    output, cmfb      Cref plates   output,       ph2               cm
+                                                   cmbias
+=================  ================  ============  ============  ================  =====
+
+A plain switch ties its boost capacitor's bottom plate and its well to A
+while it is on, so each cycle draws the charge that lifts the gate, 15 to
+18 fC, from A. That is harmless where A is driven, but on the summing nodes
+and on cmfb, which only capacitors hold, it pumped the common modes away in
+the first schematic (design review, section 9, IN-3). The referenced switch
+(ref) ties both to R, a driven copy of the level, so the charge comes from
+vsum or cmbias instead. R lies within the summing node's dV and kick of A,
+so VGS stays within about 0.1 V of VDD. The cmfb switches (cm) are
+referenced too and 0.42 um wide, because they only move the 34 fF reference
+charge and the channel charge of a 4 um switch, left on cmfb at each opening,
+had shifted the output common mode by about 10 mV a period.
+
+Three mends serve the start. The ota's refresh input is driven by ph1 or
+not en_amp, so that the folding gates charge to the bias while en_amp is low
+instead of pulling ibias down at the first ph1. Each summing node is held at
+vss by an nfet (0.42/0.5 um) while en_amp is low, because the output holds
+lift the floating summing plates through Ci to about 0.9 V at power-up, and
+vsum sinks only its bias current while its pfet diode sources readily. vsum
+itself is four fingers of its replica (4 uA, 3 uA more than before), so
+that the reset brings the summing nodes to it within the first ph1s.
 
 The chop phases come from two cross-coupled NOR gates, each fed back through
 four inverters of L 0.5 um, so that straight and cross never overlap, and
 both wait for en_amp. A bootstrapped switch that has never been opened has no
 charge on its boost capacitor, so a chopper resting on from power-up would
-stay open. The first run of the schematic, without that gate, moved the
-output by 0.3 to 2.1 mV a period in the wrong sense against a step of
-+14.8 mV (design review, section 9, IN-1 to IN-5). With the gate and en_amp
-rising at 10 ns, the output steps 14.75 mV a period at tt, but its common
-mode rises from 1.245 V to 1.355 V over four periods, because every
-bootstrapped switch draws 15 to 18 fC a cycle from its A terminal (IN-3). A
-copy with plain switches on the floating nodes and its charges started by
-hand stepped 14.78 mV every period with the common mode within 0.95 V. No
-transient bench of integrator1 is built yet.
+stay open. Two transmission gates hold each output at vcm and cmfb at
+cmbias while en_amp is low.
 
-The benches of the switch and of integrator1 built so far cost the wall times
-below, with `signoff sim signoff/integrator1.toml BENCH --schematic` on
-2 cores (taskset).
+11 Transient benches
+====================
+
+The settle bench (benches/settle.sp) runs twelve periods of 1.2 us, in each
+of which ph2 lasts 1 us, once at each extreme of dV (input at vdd/2 +/- 50 mV,
+references at vdd/2 -/+ 20 mV). The input and the references swing 0.423 V
+about their common modes, so that one period moves the output by 0.5 V. After
+four periods with no step, the steps run +, -, -, +, +, -, -, + with chop
+set so that the steps of periods 6, 8, 10 and 12 leave +0.5 V or -0.5 V just
+as the chopper flips, falling and rising in each chopper state. error_pct
+is the largest distance from the value at the end of the 1 us ph2, from
+40 ns to 90 ns after ph2 rises, over the step, and cm_error_mv the signed
+largest output common mode against vcm 90 ns after ph2 rises from period 5
+on. The deck runs at reltol 1e-5. Its operating point is solved with every
+clocked switch open and en_amp low, and rst clears Ci in the first ph1. An
+earlier start in ph1 with rst high left the boost charges of the closed
+switches to the operating point, and the figures then changed with the
+tolerance (design review, section 11, TB-1).
+
+`make transient` on df8a1c7 gave the figures below. The row settling is
+met at tt, ff_hot_high, fs_hot_high, tt_hot_high and sf_hot_high and missed
+at the other 16 corners, and cm_error is missed at every corner. At tt the
+same deck at reltol 1e-6 gave 0.03815 % and -29.28 mV against 0.03829 % and
+-29.19 mV, within 0.4 % (DR-11).
+
+==============  ==============  ==============
+corner          error_pct (%)   cm_error_mv
+==============  ==============  ==============
+tt              0.03829         -29.2
+tt_cold_low     0.3958          104.2
+tt_cold_high    0.1293          494.1
+tt_hot_low      0.7445          306.2
+tt_hot_high     0.07628         102.1
+ss_cold_low     26.6            121.2
+ss_cold_high    0.1237          566.6
+ss_hot_low      0.1119          418.7
+ss_hot_high     0.1012          186.6
+ff_cold_low     0.1225          139.5
+ff_cold_high    0.1083          239.1
+ff_hot_low      0.1325          201.8
+ff_hot_high     0.06254         62.7
+sf_cold_low     0.2878          60.2
+sf_cold_high    0.1325          462.7
+sf_hot_low      0.1545          270.9
+sf_hot_high     0.07658         95.0
+fs_cold_low     0.1208          267.3
+fs_cold_high    0.1174          565.1
+fs_hot_low      0.286           298.5
+fs_hot_high     0.06965         79.1
+==============  ==============  ==============
+
+The step errors follow the common mode. Where the output common mode runs
+100 to 570 mV above vcm, the steps of one run differ from each other and
+shrink from period 6 to period 12, and at ss_cold_low the first measured step
+is still 25 % off, so the settle figure there is set by the start of the
+run rather than by the step. The common mode itself is the open fault of the
+schematic (design review, section 11, TB-3).
+
+The powerup bench (benches/powerup.sp) runs a reference of 40 periods from
+the operating point (en_amp low, ph1 and rst high) and a power-up run of 20
+periods from every node at 0 V, en_bias rising at 0 and en_amp 195 ns later,
+with rst high in every ph1, chop toggling every period and the input at
+zero. vibra_tiles.benches.powerup strobes the outputs, cmfb, ibias, vsum,
+cmbias and every bias gate of the ota at the end of each ph2 and takes the
+charge per period. settle_periods is the first period from which every
+strobe stays within 1 mV of the reference's last value for the same chopper
+state and the charge within 1 %, and it reads 21 when the run ends unsettled.
+The reference must itself hold within 0.5 mV and 1 % over its last ten
+periods, or the bench gives no figure. On a8de003 at tt the reference
+passed and the power-up run did not settle within 20 periods (settle_periods
+= 21): cmfb, the outputs, vcn and the folding gates were still 2 to 13 mV off
+in period 20, decaying by about 0.95 a period (design review, section 11,
+TB-4).
+
+Both benches take several minutes a corner, so they sit in
+signoff/integrator1_transient.toml, which only `make transient` runs through
+signoff sim, and the rows settling, power_up and cm_error stay on the pending
+list. That configuration loads the kit in ngspice's own mode, because the
+HSPICE-compatible mode that signoff/integrator1.toml uses loads integrator1
+in about 2 s against 27 s but made its transients about a third slower.
+The costs are listed below, each run on one core.
+
+=============  ==============================  ============  ====================
+bench          corners                         per corner    21 corners, 2 cores
+=============  ==============================  ============  ====================
+settle         21                              224 to 468 s  about 58 min
+powerup        21                              about 540 s   about 95 min
+=============  ==============================  ============  ====================
+
+The benches of the switch and of integrator1 that signoff/integrator1.toml
+runs cost the wall times below, with `signoff sim signoff/integrator1.toml BENCH --schematic -j 2` on
+2 cores (taskset) on df8a1c7.
 
 =============  ==============================  ========
 bench          corners                         wall (s)
 =============  ==============================  ========
-paths          21                              25.2
-switch_stress  10 (the 1.98 V corners)         26.8
-powerdown      1 (tt, the row's corner)        3.7
+paths          21                              26.6
+switch_stress  10 (the 1.98 V corners)         25.2
+powerdown      1 (tt, the row's corner)        2.7
 =============  ==============================  ========

@@ -16,8 +16,9 @@ rendered as a schematic (`cells/ota.spice`, from `design/integrator1/sizes.toml`
 see the ota sizing study in `doc/study`), and its benches (dcgain, loopgain,
 noise, supply and offset) judge it at the 21 locked corners through
 `signoff/integrator1.toml` (results in `doc/ota_benches.rst`). integrator1
-itself is not built yet, and `signoff/pending` lists each of its cells,
-benches, rows and views.
+is drawn as a schematic (`cells/integrator1.spice`, see the integrator1 design
+description in `doc/integrator1.rst`) with no layout yet, and `signoff/pending`
+lists each of its cells, benches, rows and views that is not built or not met.
 
 ## Commands
 
@@ -35,6 +36,7 @@ benches, rows and views.
 | `make check-centroid` | the centroid check on every matched cell (pair, mirror, capacitor array) |
 | `make check-ring` | the ring check on every guard-ring cell: closed rings around the guarded box, each tied to its port by metal |
 | `make check-capratio` | the extracted Ci/Cs of the reference capacitor array against 10/3 |
+| `make transient` | the settle and powerup benches of integrator1 at 21 corners through `signoff sim` on `signoff/integrator1_transient.toml`, outside CI (about an hour on 4 cores) |
 | `make mc500` | 500 mismatch samples of pair_mc and mirror_mc, outside CI, into `doc/mc500.rst` |
 
 Both `make` and `make test` work on a fresh clone: the first run makes a
@@ -101,6 +103,11 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, the one list of what is unmet.
 Its rows of the project's own keys (`release1:KIND:NAME`, such as
 `release1:view:lef`) list what release 1 has not built or not met yet.
+`signoff/integrator1_transient.toml` holds the settle and powerup benches of
+integrator1, whose transients take several minutes a corner. They would not
+fit the CI budget at 21 corners, so only `make transient` runs them, through
+`signoff sim`, and the rows settling and power_up stay in `signoff/pending`
+with the figures of that run.
 
 laygo2 imports pyyaml but does not declare it, so `pyproject.toml` pins pyyaml
 itself. laygo2's own GDS export is not used, and `vibra_tiles/gds.py` writes
