@@ -71,11 +71,14 @@ Cload_n  outn     0   0.15p
 
 Xdut vdd 0 ibias vcm refp refn inp inn outp outn ph1 ph1d ph2 ph2d chop dac rst en_bias en_amp integrator1
 
+* flip_error_pct is the output's distance at the end of ph1 from the value that
+* the last ph2 left, over 0.5 V, in each period whose chopper flipped;
 * each step's error is the largest distance from its value at the end
 * of the 1 us ph2, from 40 ns to 90 ns after ph2 rises, over the step's size;
 * the common-mode error is read 90 ns after ph2 rises from period 5 on
 .control
 set worst = 0
+set flip_worst = 0
 set cm_worst = 0
 set stray = 0
 foreach side -1 1
@@ -110,6 +113,17 @@ foreach side -1 1
         set worst = $&pct
       end
     end
+
+    * the chopper flips the ota's outputs before ph1, and the output must be
+    * back at the last ph2's value by the end of ph1
+    let t_held = ($k - 2) * 1.2e-6 + 20e-9 + 1099e-9
+    let t_ph1 = ($k - 1) * 1.2e-6 + 20e-9 + 89e-9
+    meas tran held find vd at=$&t_held
+    meas tran flipped find vd at=$&t_ph1
+    let flip = abs(flipped - held) / 0.5 * 100
+    if flip > $flip_worst
+      set flip_worst = $&flip
+    end
   end
 
   * output common mode
@@ -124,6 +138,7 @@ end
 if $stray = 0
   echo "error_pct = $worst"
 end
+echo "flip_error_pct = $flip_worst"
 echo "cm_error_mv = $cm_worst"
 .endc
 

@@ -1041,9 +1041,13 @@ description, section 11). The findings are listed below.
    * - TB-5
      - medium
      - DR-9 asks the settle bench to read the output also at the end of ph1,
-       after the chopper flips it; the bench reads the steps in ph2 only.
-     - Not mended.
-     - release1:bench:settle_ph1.
+       after the chopper flips it; the first bench read the steps in ph2
+       only.
+     - The deck prints flip_error_pct, the distance at the end of ph1 from
+       the value that the last ph2 left, over 0.5 V, with no row of its own.
+     - Stand-in tests (a held output reads 0, an output 1 mV off in ph1 reads
+       0.2 % in either chopper state); not run at 21 corners yet
+       (release1:bench:settle_ph1).
    * - TB-6
      - low
      - The deck sets no largest time step, so the reading 40 ns into ph2 is

@@ -338,7 +338,9 @@ as the chopper flips, falling and rising in each chopper state. error_pct
 is the largest distance from the value at the end of the 1 us ph2, from
 40 ns to 90 ns after ph2 rises, over the step, and cm_error_mv the signed
 largest output common mode against vcm 90 ns after ph2 rises from period 5
-on. The deck runs at reltol 1e-5. Its operating point is solved with every
+on. flip_error_pct is the output's distance at the end of ph1 from the value
+that the last ph2 left, over 0.5 V, in the four periods whose chopper flips
+(DR-9), printed with no row. The deck runs at reltol 1e-5. Its operating point is solved with every
 clocked switch open and en_amp low, and rst clears Ci in the first ph1. An
 earlier start in ph1 with rst high left the boost charges of the closed
 switches to the operating point, and the figures then changed with the

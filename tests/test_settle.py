@@ -35,7 +35,7 @@ def either(node, low, high):
     return f"({low} + ({high} - ({low})) * v({node}))"
 
 
-def stand_in(tau_ns=5.0, cm_mv=0.0, gain=GAIN):
+def stand_in(tau_ns=5.0, cm_mv=0.0, gain=GAIN, flip_mv=0.0):
     return f"""\
 .subckt integrator1 vdd vss ibias vcm refp refn inp inn outp outn ph1 ph1d ph2 ph2d chop dac rst en_bias en_amp
 .model sample sw vt=0.9   vh=0 ron=1 roff=1e12
@@ -76,8 +76,9 @@ Sreset   vd       vss  rst vss sample
 Cvd      vd       vss  1n
 
 * outputs
-Boutp    outp     vss  v = v(vcm) + v(vd) / 2 + {cm_mv} * 1e-3
-Boutn    outn     vss  v = v(vcm) - v(vd) / 2 + {cm_mv} * 1e-3
+Bflip    flip     vss  v = v(ph1) > v(vdd) / 2 ? {flip_mv} * 1e-3 : 0
+Boutp    outp     vss  v = v(vcm) + (v(vd) + v(flip)) / 2 + {cm_mv} * 1e-3
+Boutn    outn     vss  v = v(vcm) - (v(vd) + v(flip)) / 2 + {cm_mv} * 1e-3
 .ends integrator1
 """
 
@@ -138,3 +139,18 @@ def test_missing_or_garbled_stand_in_fails(tmp_path, part):
 def test_cm_error_takes_the_signed_worst(tmp_path, low, high, worst):
     found, _ = run_settle(tmp_path, stand_in(cm_mv=either("high_cm", low, high)))
     assert found["cm_error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# flip_error_pct
+# ---------------------------------------------------------------------------
+def test_flip_error_of_a_held_output(tmp_path):
+    found, _ = run_settle(tmp_path, stand_in())
+    assert found["flip_error_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+# an output 1 mV off through ph1 is 0.2 % of the step; the worse chopper state rules
+@pytest.mark.parametrize("low, high", [(1.0, 1.5), (1.5, 1.0)])
+def test_flip_error_takes_the_worst(tmp_path, low, high):
+    found, _ = run_settle(tmp_path, stand_in(flip_mv=either("chopped", low, high)))
+    assert found["flip_error_pct"] == pytest.approx(0.3, rel=0.01)
