@@ -1055,3 +1055,30 @@ description, section 11). The findings are listed below.
        2.5 ns steps there the figure read 2 to 3 % high.
      - None: on integrator1 the reltol 1e-6 run agrees within 0.4 %.
      - tests/test_settle.py (stand-in within 2 % of the closed form).
+
+12 Review items and their benches
+=================================
+
+The items of the plan's review that the integrator1 benches answer are listed
+below with the bench that now covers each and where it stands.
+
+=====  ====================================================  ==================================================
+item   bench                                                 standing
+=====  ====================================================  ==================================================
+SW-1   powerup, from every node and boost capacitor at 0 V   built; runs by `make transient`; the cmfb hold is a
+                                                             transmission gate
+SW-2   paths, every switch from 0.1 V to 1.3 V at 21         met by the plain switch (0.268 to 0.706 and 0.401
+       corners                                               to 1.058 kOhm); the referenced switch is not run
+                                                             (release1:bench:paths_ref)
+SW-3   switch_stress at the ten 1.98 V corners               missed, 2.07 to 2.14 V; the stress bench of
+                                                             integrator1 is not built (release1:bench:stress)
+SW-4   leak, chop_dead_ns at switch conduction               not built (release1:bench:leak)
+DR-2   settle and powerup (rst in the first ph1, or in       built; the reset residue waits for reset_cm
+       every ph1)                                            (release1:bench:reset_cm)
+DR-4   powerup, clocks running, rst asserted, charge per     built, strobed at the end of ph2; tests settle at
+       period                                                10 and 11 periods; missed at tt (TB-4)
+DR-5   powerdown with the reference current off              16.17 nA at tt on df8a1c7 against 50 nA
+DR-9   settle, both chopper states with the output at 0.5 V  built; flip_error_pct reads the end of ph1, not
+       before the flip                                       run at 21 corners yet
+DR-11  settle at reltol 1e-5 against 1e-6                    0.03829 against 0.03815 % at tt (0.4 %)
+=====  ====================================================  ==================================================
