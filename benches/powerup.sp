@@ -4,6 +4,11 @@ Power-up of integrator1 from every node at 0 V against a settled reference
 * ---------------------------------------------------------------------------
 .options num_threads=1 reltol=1e-4 bypass=1
 
+* ngspice's default true gmin stepping ended at a false operating point at
+* ss_cold_high (ibias at 0.3 mV, logic at mid-rail); spice3 gmin stepping
+* followed by source stepping finds the true one
+.options gminsteps=100
+
 * period of 200 ns with ph1 from 0 to 90 ns and ph2 from 100 to 190 ns. Chop
 * changes 5 ns before every ph1, so the chopper runs at half the clock rate.
 .param period    = 200n

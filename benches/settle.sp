@@ -4,6 +4,11 @@ Settling of integrator1 after 0.5 V steps in both chopper states
 * ---------------------------------------------------------------------------
 .options num_threads=1 reltol=1e-5 bypass=1
 
+* ngspice's default true gmin stepping ended at a false operating point at
+* ss_cold_high (ibias at 0.3 mV, logic at mid-rail); spice3 gmin stepping
+* followed by source stepping finds the true one
+.options gminsteps=100
+
 * period of 1.2 us with ph1 from 0 to 90 ns and ph2 from 100 ns to 1.1 us, so
 * every ph2 settles for 1 us; chop, dac and the input change 5 ns before ph1;
 * the first period starts at t0
@@ -84,6 +89,14 @@ set stray = 0
 foreach side -1 1
   alterparam side = $side
   reset
+
+  * the bias must be up at the operating point, or the run tests power-up
+  op
+  let bias_v = v(ibias)
+  if bias_v < 0.3
+    echo "side $side: the operating point has ibias at $&bias_v V"
+    set stray = 1
+  end
   tran 5n 14.42u
   let vd = v(outp) - v(outn)
   let cm_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1000

@@ -42,7 +42,7 @@ def stand_in(tau_ns=5.0, cm_mv=0.0, gain=GAIN, flip_mv=0.0):
 .model hold   sw vt=-0.02 vh=0 ron=1 roff=1e12
 .model track  sw vt=0.05  vh=0 ron=1m roff=1e12
 .model clear  sw vt=-0.05 vh=0 ron=1 roff=1e12
-Rbias    ibias    vss  100k
+Rbias    ibias    vss  300k
 
 * input sampled on ph1d
 Binput   input    vss  v = v(inp) - v(inn)
@@ -154,3 +154,10 @@ def test_flip_error_of_a_held_output(tmp_path):
 def test_flip_error_takes_the_worst(tmp_path, low, high):
     found, _ = run_settle(tmp_path, stand_in(flip_mv=either("chopped", low, high)))
     assert found["flip_error_pct"] == pytest.approx(0.3, rel=0.01)
+
+
+# a bias that is not up at the operating point leaves error_pct unprinted
+def test_error_needs_the_bias_up(tmp_path):
+    found, output = run_settle(tmp_path, stand_in().replace("ibias    vss  300k", "ibias    vss  100k"))
+    assert "error_pct" not in found
+    assert "the operating point has ibias at 0.2 V" in output

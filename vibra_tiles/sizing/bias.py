@@ -19,11 +19,12 @@ GATE_HOLD = (8.0, 8.0)
 NCAS_DROP = (0.42, 4.0)
 PCAS_DROP = (1.0, 2.0)
 VSUM_DIODE = (1.0, 4.0)
-# vsum takes back the summing nodes and the returning top plates in each ph1;
-# with one finger at the unit current the summing nodes took more than 14
-# periods to come down to it after power-up, so its diode and sink are four
-# fingers
-VSUM_FINGERS = 4
+# vsum alone sets the common-mode charge of the summing nodes, in each ph1
+# through the top plates, and sinks no more than its bias; with one finger the
+# summing nodes took more than 14 periods to come down to it after power-up,
+# and with four the error still decayed by 0.84 a period, so its diode, sink
+# and supply switch are eight fingers
+VSUM_FINGERS = 8
 
 
 def size(targets, finger_w):

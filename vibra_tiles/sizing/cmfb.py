@@ -8,6 +8,11 @@ from vibra_tiles.sizing.devices import Device, SizingError
 
 # the cmfb node carries both loads' gates; its sense capacitors must dominate
 SENSE_OVER_GATE = 1.5
+# A larger reference pair speeds the cmfb, which decays by only 0.74 a
+# period in integrator1 because about 130 fF of load gates share each
+# correction, but it loads the outputs in ph2: twice the sense pair missed the
+# sizing's step at ff_hot_low (0.173 %) and the same as the sense pair left
+# 0.093 % there, so the pair stays at half
 REFERENCE_SHARE = 0.5
 START_ERROR_MV = 50.0
 SETTLED_MV = 1.0
