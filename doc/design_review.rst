@@ -834,7 +834,8 @@ IN-3 in the second, and IN-4 in part.
        reset connects, and the top plates lift it to 0.689 V at the start
        of ph1.
      - Mended in part in ebb7dfe and 216d152: vsum is four fingers of its
-       replica (3 uA more), and each summing node is held at vss while
+       replica (3 uA more, eight fingers in the third schematic, TB-4), and
+       each summing node is held at vss while
        en_amp is low, so that the reset lifts it to vsum through the pfet
        diode, which sources readily. The output holds had lifted the
        floating summing nodes to 0.9 V through Ci at power-up, and the
@@ -1006,9 +1007,9 @@ description, section 11). The findings are listed below.
      - high
      - integrator1 costs about 15 to 20 s a 200 ns period at reltol 1e-5 on one
        core, so the settle bench takes 224 to 468 s a corner and about
-       58 min at 21 corners on 2 cores, and the powerup bench about 9 min a
-       corner. Both rows together would take about 2.5 hours of the 60 minute
-       CI budget. ngspice's HSPICE-compatible mode loads the kit's device
+       58 min at 21 corners on 2 cores, and the powerup bench 290 to 500 s a
+       corner and about 65 min. Both rows together would take about two
+       hours against the 60 minute CI budget. ngspice's HSPICE-compatible mode loads the kit's device
        subcircuits about ten times faster but made the transients about a
        third slower, and the option bypass=1 cut the transient time by about
        40 % with the same figures to 0.1 mV.
@@ -1025,19 +1026,84 @@ description, section 11). The findings are listed below.
        cmfb sits at 1.23 to 1.32 V, and the summing node starts 0.26 V above
        vsum at the end of the first ph2 and comes down to 0.04 V above it by
        period 12. The steps then settle to 0.10 to 0.74 % at 40 ns, and at
-       ss_cold_low the first measured step is still 25 % off.
-     - Not mended.
-     - Settle bench at 21 corners; integrator1:spec:settling,
-       release1:row:cm_error.
+       ss_cold_low the first measured step is still 25 % off. A helper traced
+       it at ss_cold_high on copies. The deck's operating point there was
+       false (ngspice's true gmin stepping left ibias at 0.3 mV and the logic
+       at mid-rail), so the first ph2 began with the folding gates near 0.3 V
+       against 0.696 V: the folding sinks carried nothing, the boost fired in
+       both halves (151 uA peak) and the output common mode rose by 490 mV
+       within 30 ns. It then stays: in ph2 the AC-coupled folding gates
+       (30 fingers following 0.91 of an input step) hold the ota's own common
+       mode against the cmfb's four load fingers, cmfb runs out of range
+       (1.23 V against cmbias at 0.805 V, the loads under 20 nA), and only ph1
+       pulls the common mode back, about 52 mV a ph1, while each ph2 adds a
+       packet of Cs/Ci times the summing node's offset. With the bias settled
+       for 2 us first the kick still came, because the ota inputs float to
+       0.88 V while en_amp is low and drop to the held summing nodes when it
+       rises. Removing the boost, an ideal ibias or folding gates held at
+       ibias each removed the latch; an ideal tail did not.
+     - The transient decks find their operating point by spice3 gmin and
+       source stepping, and the settle deck withholds error_pct when ibias is
+       not up (f1f814b). Not mended in the circuit. On copies, folding gates
+       refreshed from their own bias branch (5 uA more) removed the latch
+       (526 mV to -66 mV at ss_cold_high, the step residue 0.141 % to
+       0.030 %) but made the start at tt worse; adding the summing-node holds
+       tied to vsum gave 36 mV at ss_cold_high and -107 mV in the first
+       periods at tt. Still to try: stopping en_amp's kick to the bias, and a
+       cmfb with authority in ph2, such as trimming the folding gates'
+       refresh level.
+       With spice3 gmin and source stepping and vsum at eight fingers
+       (f1f814b) the settle bench met the row at 14 of the 15 corners that
+       gave a figure (0.028 to 0.061 %); ss_cold_high was among the void
+       runs, and fs_hot_high read 13.65 % with the common mode 920 mV off in
+       one run (TB-7).
+     - Settle bench at 21 corners; the helper's decks at ss_cold_high and tt;
+       integrator1:spec:settling, release1:row:cm_error.
    * - TB-4
      - high
      - In the powerup bench at tt on a8de003 the power-up run did not settle
        within 20 periods, and the reference run itself moved cmfb by
        0.47 mV over its last 10 of 40 periods: cmfb, the outputs, vcn and the
        folding gates decay by about 0.95 a period in both runs, while the
-       sized cmfb alone should take 0.65.
-     - Not mended.
-     - Powerup bench; integrator1:spec:power_up.
+       sized cmfb alone should take 0.65. On df8a1c7 the bench gave 12 to 21
+       periods at 9 corners and no figure at 12, where the reference's cmfb
+       still moved 0.50 to 2.34 mV. A helper traced it on copies at tt. The
+       common-mode charge of each summing node, with Ci, the top plate and
+       the ota input, is set by vsum alone, through the top plates in ph1,
+       and vsum's diode (21 uS at four fingers) sinks no more than its
+       bias, so the error decays by 0.84 a period. Its step between ph1 and
+       ph2 reaches gate_a, and the refresh carries it into ibias (6.0 mV
+       high at the end of ph1 in period 10 of the reference run) and cmfb
+       (18.6 mV low). With an ideal vsum in the testbench, cmfb still decays
+       by 0.74 a period, because about 130 fF of load gates share each
+       correction, and en_amp's turn-on leaves it 78 mV off. The same decay
+       at reltol 1e-5 without bypass (0.745 against 0.740) rules out the
+       options.
+     - A reference pair of 128 fF a side in place of 34 fF gave power-up at
+       period 12 and a settled reference, and with an ideal vsum on top
+       period 9; holding the summing nodes at vsum instead of vss while
+       en_amp is low was worse. A reference pair of twice the sense pair
+       (133 fF) missed the sizing's step at ff_hot_low (0.173 %) and
+       sf_hot_low (0.107 %), because the pair loads each output in ph2, and
+       one equal to it left 0.093 % there against 0.051 %, so the pair stays
+       at half and the cmfb's decay is not mended. The third schematic takes
+       vsum at eight fingers (4 uA more).
+     - Powerup bench at 21 corners; the helper's decks at tt;
+       integrator1:spec:power_up.
+   * - TB-7
+     - high
+     - integrator1's operating point is not robust. With spice3 gmin and
+       source stepping it failed with an ngspice error at 5 of 21 corners of
+       the settle bench (tt_hot_low, ss_cold_high, ss_hot_low, ss_hot_high,
+       ff_hot_low) and at 4 of the powerup bench, and at sf_hot_low and
+       fs_hot_high one side's run started from a state whose common mode ran
+       off (steps of 1.3 V, 920 mV of common-mode error). The default true
+       gmin stepping converged everywhere but to a false point at
+       ss_cold_high.
+     - Not mended. A start that needs no operating point, every node at 0 V
+       with the bias given time before en_amp and the clocks, as in the
+       powerup bench's cold run, is the next step.
+     - make transient on f1f814b; release1:bench:start.
    * - TB-5
      - medium
      - DR-9 asks the settle bench to read the output also at the end of ph1,
@@ -1046,8 +1112,8 @@ description, section 11). The findings are listed below.
      - The deck prints flip_error_pct, the distance at the end of ph1 from
        the value that the last ph2 left, over 0.5 V, with no row of its own.
      - Stand-in tests (a held output reads 0, an output 1 mV off in ph1 reads
-       0.2 % in either chopper state); not run at 21 corners yet
-       (release1:bench:settle_ph1).
+       0.2 % in either chopper state); 0.009 to 0.078 % on f1f814b where the
+       run converged and started right.
    * - TB-6
      - low
      - The deck sets no largest time step, so the reading 40 ns into ph2 is
@@ -1066,7 +1132,7 @@ below with the bench that now covers each and where it stands.
 item   bench                                                 standing
 =====  ====================================================  ==================================================
 SW-1   powerup, from every node and boost capacitor at 0 V   built; runs by `make transient`; the cmfb hold is a
-                                                             transmission gate
+                                                             transmission gate; 13 to 21 periods (TB-4)
 SW-2   paths, every switch from 0.1 V to 1.3 V at 21         met by the plain switch (0.268 to 0.706 and 0.401
        corners                                               to 1.058 kOhm); the referenced switch is not run
                                                              (release1:bench:paths_ref)
@@ -1076,9 +1142,9 @@ SW-4   leak, chop_dead_ns at switch conduction               not built (release1
 DR-2   settle and powerup (rst in the first ph1, or in       built; the reset residue waits for reset_cm
        every ph1)                                            (release1:bench:reset_cm)
 DR-4   powerup, clocks running, rst asserted, charge per     built, strobed at the end of ph2; tests settle at
-       period                                                10 and 11 periods; missed at tt (TB-4)
+       period                                                10 and 11 periods; missed (TB-4)
 DR-5   powerdown with the reference current off              16.17 nA at tt on df8a1c7 against 50 nA
-DR-9   settle, both chopper states with the output at 0.5 V  built; flip_error_pct reads the end of ph1, not
-       before the flip                                       run at 21 corners yet
+DR-9   settle, both chopper states with the output at 0.5 V  built; flip_error_pct reads the end of ph1, 0.009
+       before the flip                                       to 0.078 % on f1f814b
 DR-11  settle at reltol 1e-5 against 1e-6                    0.03829 against 0.03815 % at tt (0.4 %)
 =====  ====================================================  ==================================================

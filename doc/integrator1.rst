@@ -189,9 +189,9 @@ alone, and en_amp switches only the ota's own branches, through the tail gate
 and the gates of both cascodes. While en_bias is low, vsum is clamped to vss
 and its diode's supply is switched off, so the summing nodes rest at vss and
 come up with vsum. The bias-first state (en_bias high, en_amp
-low) draws 10.34 to 11.18 uA over 21 corners with vsum at four fingers
-(`signoff run signoff/integrator1.toml` on df8a1c7, supply bench,
-idd_bias_ua), 7.28 to 7.87 uA before, and with every enable low the ota
+low) draws 14.42 to 15.62 uA over 21 corners with vsum at eight fingers
+(`signoff run signoff/integrator1.toml` on f1f814b, supply bench,
+idd_bias_ua), 7.28 to 7.87 uA with one, and with every enable low the ota
 draws 0.11 nA at tt and up to 34.4 nA at 125 C (idd_off_na, on the earlier
 sizing). The sizing
 checks in all three states that no net leaves the rails and that no device
@@ -207,8 +207,8 @@ last 10 of 40 periods (section 11).
 The powerdown bench (benches/powerdown.sp) holds every enable, clock and
 logic input low with the reference current off, and prints the vdd current.
 On the first schematic it gave 16.99 nA at tt against the 50 nA of the
-power_down row, and on the second (df8a1c7, `signoff run
-signoff/integrator1.toml`) 16.17 nA. The bootstrapped switches leak about
+power_down row, on the second (df8a1c7, `signoff run
+signoff/integrator1.toml`) 16.17 nA and on the third (f1f814b) 16.35 nA. The bootstrapped switches leak about
 0.5 nA each through their clock inverters, and a second simulation that
 adds each kind of switch, run alone, and the ota agrees within the tests'
 factor of sqrt(2). At ff,
@@ -315,8 +315,11 @@ instead of pulling ibias down at the first ph1. Each summing node is held at
 vss by an nfet (0.42/0.5 um) while en_amp is low, because the output holds
 lift the floating summing plates through Ci to about 0.9 V at power-up, and
 vsum sinks only its bias current while its pfet diode sources readily. vsum
-itself is four fingers of its replica (4 uA, 3 uA more than before), so
-that the reset brings the summing nodes to it within the first ph1s.
+itself is eight fingers of its replica (8 uA, 7 uA more than the first
+schematic's), because it alone sets the common-mode charge of the summing
+nodes, through the top plates in each ph1; at four fingers that charge's
+error still decayed by only 0.84 a period (design review, section 11,
+TB-4).
 
 The chop phases come from two cross-coupled NOR gates, each fed back through
 four inverters of L 0.5 um, so that straight and cross never overlap, and
@@ -346,44 +349,49 @@ earlier start in ph1 with rst high left the boost charges of the closed
 switches to the operating point, and the figures then changed with the
 tolerance (design review, section 11, TB-1).
 
-`make transient` on df8a1c7 gave the figures below. The row settling is
-met at tt, ff_hot_high, fs_hot_high, tt_hot_high and sf_hot_high and missed
-at the other 16 corners, and cm_error is missed at every corner. At tt the
-same deck at reltol 1e-6 gave 0.03815 % and -29.28 mV against 0.03829 % and
--29.19 mV, within 0.4 % (DR-11).
+The first `make transient`, on df8a1c7, met the row settling at 5 corners
+only (0.038 % at tt, 0.10 to 26.6 % at 16 corners) with the output common
+mode 60 to 567 mV above vcm, and most of that came from false operating
+points: ngspice's default true gmin stepping ended at ss_cold_high with
+ibias at 0.3 mV and the logic at mid-rail (design review, section 11, TB-3).
+The decks now ask for spice3 gmin stepping and source stepping, and the
+settle deck withholds error_pct when ibias is not up at the operating point.
+`make transient` on f1f814b gave the figures below. Where the run is void,
+the operating point failed with an ngspice error, which voids the run, and
+at sf_hot_low one side's steps were not 0.5 V, so error_pct was withheld
+(TB-7). Of the 15 runs with a figure, 14 meet the row with 0.028 to 0.061 %,
+and fs_hot_high reads 13.65 % with the common mode 920 mV off in one side's
+run. At tt the same deck at reltol 1e-6 gave 0.03815 % and -29.28 mV against
+0.03829 % and -29.19 mV at 1e-5 on df8a1c7, within 0.4 % (DR-11).
 
-==============  ==============  ==============
-corner          error_pct (%)   cm_error_mv
-==============  ==============  ==============
-tt              0.03829         -29.2
-tt_cold_low     0.3958          104.2
-tt_cold_high    0.1293          494.1
-tt_hot_low      0.7445          306.2
-tt_hot_high     0.07628         102.1
-ss_cold_low     26.6            121.2
-ss_cold_high    0.1237          566.6
-ss_hot_low      0.1119          418.7
-ss_hot_high     0.1012          186.6
-ff_cold_low     0.1225          139.5
-ff_cold_high    0.1083          239.1
-ff_hot_low      0.1325          201.8
-ff_hot_high     0.06254         62.7
-sf_cold_low     0.2878          60.2
-sf_cold_high    0.1325          462.7
-sf_hot_low      0.1545          270.9
-sf_hot_high     0.07658         95.0
-fs_cold_low     0.1208          267.3
-fs_cold_high    0.1174          565.1
-fs_hot_low      0.286           298.5
-fs_hot_high     0.06965         79.1
-==============  ==============  ==============
+==============  ==============  ==============  ================
+corner          error_pct (%)   cm_error_mv     flip_error_pct
+==============  ==============  ==============  ================
+tt              0.03798         -26.2           0.02256
+tt_cold_low     0.03271         -23.5           0.03178
+tt_cold_high    0.0289          43.7            0.0122
+tt_hot_low      void            void            void
+tt_hot_high     0.04849         -45.9           0.02426
+ss_cold_low     0.03094         -73.2           0.06048
+ss_cold_high    void            void            void
+ss_hot_low      void            void            void
+ss_hot_high     void            void            void
+ff_cold_low     0.03285         21.0            0.03816
+ff_cold_high    0.0302          61.5            0.0126
+ff_hot_low      void            void            void
+ff_hot_high     0.05529         50.9            0.05548
+sf_cold_low     0.03523         17.8            0.03956
+sf_cold_high    0.0296          50.4            0.00896
+sf_hot_low      withheld        -96.2           230.1
+sf_hot_high     0.05326         40.3            0.03046
+fs_cold_low     0.03036         -116.1          0.07788
+fs_cold_high    0.0291          72.8            0.01726
+fs_hot_low      0.06076         -57.7           0.0727
+fs_hot_high     13.65           920.4           6.573
+==============  ==============  ==============  ================
 
-The step errors follow the common mode. Where the output common mode runs
-100 to 570 mV above vcm, the steps of one run differ from each other and
-shrink from period 6 to period 12, and at ss_cold_low the first measured step
-is still 25 % off, so the settle figure there is set by the start of the
-run rather than by the step. The common mode itself is the open fault of the
-schematic (design review, section 11, TB-3).
+cm_error is missed at every corner with a figure except sf_cold_low
+(17.8 mV), by 21 to 116 mV where the common mode came up right.
 
 The powerup bench (benches/powerup.sp) runs a reference of 40 periods from
 the operating point (en_amp low, ph1 and rst high) and a power-up run of 20
@@ -398,8 +406,39 @@ The reference must itself hold within 0.5 mV and 1 % over its last ten
 periods, or the bench gives no figure. On a8de003 at tt the reference
 passed and the power-up run did not settle within 20 periods (settle_periods
 = 21): cmfb, the outputs, vcn and the folding gates were still 2 to 13 mV off
-in period 20, decaying by about 0.95 a period (design review, section 11,
-TB-4).
+in period 20, decaying by about 0.95 a period. `make transient` on df8a1c7
+gave 12 to 21 periods at 9 corners and no figure at the other 12, where the
+reference's cmfb still moved 0.50 to 2.34 mV over its last ten periods. On
+f1f814b, with vsum at eight fingers and the operating point found as above,
+it gave the figures below (design review, section 11, TB-4 and TB-7). The
+power-up tail is the cmfb, which decays by about 0.74 a period because some
+130 fF of load gates share each correction.
+
+==============  ================  ==============================================
+corner          settle_periods    last to settle, or why no figure
+==============  ================  ==============================================
+tt              none              reference: cmfb moves 0.565 mV
+tt_cold_low     none              reference: cmfb moves 0.539 mV
+tt_cold_high    14                cmfb
+tt_hot_low      void              operating point failed
+tt_hot_high     none              reference: outp moves 37.4 mV
+ss_cold_low     21                cmfb 6.47 mV off, charge 2.34 % off
+ss_cold_high    none              reference: outp moves 2.11 mV
+ss_hot_low      21                cmfb 2.68 mV off
+ss_hot_high     void              operating point failed
+ff_cold_low     none              reference: outp moves 0.546 mV
+ff_cold_high    none              reference: cmfb moves 0.562 mV
+ff_hot_low      16                cmfb
+ff_hot_high     21                cmfb 2.31 mV off
+sf_cold_low     21                cmfb 4.23 mV off, charge 1.41 % off
+sf_cold_high    none              reference: cmfb moves 0.73 mV
+sf_hot_low      void              operating point failed
+sf_hot_high     void              operating point failed
+fs_cold_low     none              reference: cmfb moves 0.545 mV
+fs_cold_high    13                cmfb
+fs_hot_low      none              reference: outp moves 4.07 mV
+fs_hot_high     21                cmfb 2.77 mV off
+==============  ================  ==============================================
 
 Both benches take several minutes a corner, so they sit in
 signoff/integrator1_transient.toml, which only `make transient` runs through
@@ -407,13 +446,15 @@ signoff sim, and the rows settling, power_up and cm_error stay on the pending
 list. That configuration loads the kit in ngspice's own mode, because the
 HSPICE-compatible mode that signoff/integrator1.toml uses loads integrator1
 in about 2 s against 27 s but made its transients about a third slower.
-The costs are listed below, each run on one core.
+The costs are listed below, each run on one core of the same machine while
+other runs shared it (df8a1c7; on f1f814b the runs that converged took 103
+to 1581 s for settle and 74 to 358 s for powerup, whose voided runs end early).
 
 =============  ==============================  ============  ====================
 bench          corners                         per corner    21 corners, 2 cores
 =============  ==============================  ============  ====================
 settle         21                              224 to 468 s  about 58 min
-powerup        21                              about 540 s   about 95 min
+powerup        21                              290 to 500 s  about 65 min
 =============  ==============================  ============  ====================
 
 The benches of the switch and of integrator1 that signoff/integrator1.toml

@@ -198,20 +198,20 @@ row            figure              limit               worst          status
 =============  ==================  ==================  =============  =====================
 dc_gain        dcgain.gain_min_db  at least 60 dB      69.69 dB       met on the schematic
 noise          noise.vin_nv        at most 25 nV/rtHz  15.15 nV/rtHz  met on the schematic
-current        supply.idd_ua       at most 50 uA       44.63 uA       met on the schematic
+current        supply.idd_ua       at most 50 uA       49.03 uA       met on the schematic
 noise_total    noise.vin_total_nv  at most 25 nV/rtHz  34.71 nV/rtHz  missed (stretch)
 phase_margin   loopgain.pm_deg     at least 60 deg     78.74 deg      met (stretch)
 =============  ==================  ==================  =============  =====================
 
-The current row's figure is that of df8a1c7, where vsum's replica, sink
-and supply switch became four fingers (3 uA more, integrator1 design
-description, section 10). `signoff run signoff/integrator1.toml` on df8a1c7
-gives 43.09 to 44.63 uA for idd_ua (clocked, ff_hot_high the most), 40.25 to
-41.52 uA enabled and 10.34 to 11.18 uA with en_bias alone. The figures of
-the rows dc_gain, noise, noise_total and phase_margin moved by at most
-0.01 % at any corner, and the 40-sample ota_offset moved because its draws
-follow the order of the devices. The table above keeps the supply figures
-of e6662ce.
+The current row's figure is that of f1f814b, where vsum's replica, sink
+and supply switch became eight fingers (7 uA more than before, integrator1
+design description, section 10). `signoff run signoff/integrator1.toml` on
+f1f814b gives 47.20 to 49.03 uA for idd_ua (clocked, ff_hot_high the most),
+44.33 to 45.94 uA enabled and 14.42 to 15.62 uA with en_bias alone; on
+df8a1c7, with four fingers, it gave 43.09 to 44.63 uA. The figures of the
+rows dc_gain, noise, noise_total and phase_margin moved by at most 0.02 % at
+any corner, and the 40-sample ota_offset moved because its draws follow the
+order of the devices. The table above keeps the supply figures of e6662ce.
 
 The worst corners are ff_hot_low for dc_gain, noise and noise_total,
 ff_hot_high for current and fs_cold_high for phase_margin. The refresh adds
