@@ -306,8 +306,9 @@ the first schematic (design review, section 9, IN-3). The referenced switch
 vsum or cmbias instead. R lies within the summing node's dV and kick of A,
 so VGS stays within about 0.1 V of VDD. The cmfb switches (cm) are
 referenced too and 0.42 um wide, because they only move the 34 fF reference
-charge and the channel charge of a 4 um switch, left on cmfb at each opening,
-had shifted the output common mode by about 10 mV a period.
+charge and the channel charge of 4 um switches, left on cmfb at each
+opening, had moved the sense capacitors' voltage by about 9 mV a period at
+tt.
 
 Three mends serve the start. The ota's refresh input is driven by ph1 or
 not en_amp, so that the folding gates charge to the bias while en_amp is low

@@ -23,8 +23,8 @@ SIDES = (("p", "n", "inp", "refp", "refn", "ota_outn", "ota_outp"),
 LOGIC = {"n_w": 0.42, "p_w": 0.84, "wide_w": 1.68, "l": 0.15, "slow_l": 0.5, "delay_stages": 4}
 HOLD = {"n_w": 1.0, "p_w": 2.0}
 # The cmfb switches only move the reference capacitors' charge, so they are
-# narrow. The channel charge of a 4 um switch left on the cmfb node moved the
-# output common mode by about 10 mV a period.
+# narrow. The channel charge of 4 um switches left on the cmfb node moved the
+# sense capacitors' voltage by about 9 mV a period at tt.
 CM_SWITCH_W = 0.42
 MIM_STEP_UM = 0.5
 MIM_MAX_UM = 30.0
