@@ -1054,7 +1054,7 @@ description, section 11). The findings are listed below.
        refresh level.
        With spice3 gmin and source stepping and vsum at eight fingers
        (f1f814b) the settle bench met the row at 14 of the 15 corners that
-       gave a figure (0.028 to 0.061 %); ss_cold_high was among the void
+       gave a figure (0.029 to 0.061 %); ss_cold_high was among the void
        runs, and fs_hot_high read 13.65 % with the common mode 920 mV off in
        one run (TB-7).
      - Settle bench at 21 corners; the helper's decks at ss_cold_high and tt;

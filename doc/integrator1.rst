@@ -360,7 +360,7 @@ settle deck withholds error_pct when ibias is not up at the operating point.
 `make transient` on f1f814b gave the figures below. Where the run is void,
 the operating point failed with an ngspice error, which voids the run, and
 at sf_hot_low one side's steps were not 0.5 V, so error_pct was withheld
-(TB-7). Of the 15 runs with a figure, 14 meet the row with 0.028 to 0.061 %,
+(TB-7). Of the 15 runs with a figure, 14 meet the row with 0.029 to 0.061 %,
 and fs_hot_high reads 13.65 % with the common mode 920 mV off in one side's
 run. At tt the same deck at reltol 1e-6 gave 0.03815 % and -29.28 mV against
 0.03829 % and -29.19 mV at 1e-5 on df8a1c7, within 0.4 % (DR-11).
