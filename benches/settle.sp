@@ -42,11 +42,11 @@ Vrst     rst      0   pwl(0 0 {t0} 0 {t0 + edge} {vdd} {t0 + 90n} {vdd} {t0 + 90
 Ven_bias en_bias  0   {vdd}
 Ven_amp  en_amp   0   pwl(0 0 10n 0 {10n + edge} {vdd})
 
-* sign of the input, dac and chop over twelve periods: four with no step,
+* sign of the input, dac and chop over sixteen periods: four with no step,
 * then steps of +, -, -, +, +, -, -, + with chop 1, 0, 0, 1, 0, 1, 1, 0, so
 * that the steps of periods 6, 8, 10 and 12 leave +0.5 V or -0.5 V just as
 * the chopper flips (falling in state 0, rising in 1, falling in 1, rising
-* in 0)
+* in 0), then four with no step, the dac back at 0, and chop toggling
 Vsign    sign     0   pwl(0 1
 + {4*period + change} 1  {4*period + change + edge} -1
 + {6*period + change} -1 {6*period + change + edge} 1
@@ -57,7 +57,8 @@ Vdac     dac      0   pwl(0 0
 + {4*period + change} {vdd} {4*period + change + edge} 0
 + {6*period + change} 0     {6*period + change + edge} {vdd}
 + {8*period + change} {vdd} {8*period + change + edge} 0
-+ {10*period + change} 0    {10*period + change + edge} {vdd})
++ {10*period + change} 0    {10*period + change + edge} {vdd}
++ {11*period + change} {vdd} {11*period + change + edge} 0)
 Vchop    chop     0   pwl(0 0
 + {0*period + change} 0     {0*period + change + edge} {vdd}
 + {1*period + change} {vdd} {1*period + change + edge} 0
@@ -66,7 +67,11 @@ Vchop    chop     0   pwl(0 0
 + {6*period + change} 0     {6*period + change + edge} {vdd}
 + {7*period + change} {vdd} {7*period + change + edge} 0
 + {8*period + change} 0     {8*period + change + edge} {vdd}
-+ {10*period + change} {vdd} {10*period + change + edge} 0)
++ {10*period + change} {vdd} {10*period + change + edge} 0
++ {12*period + change} 0     {12*period + change + edge} {vdd}
++ {13*period + change} {vdd} {13*period + change + edge} 0
++ {14*period + change} 0     {14*period + change + edge} {vdd}
++ {15*period + change} {vdd} {15*period + change + edge} 0)
 Binp     inp      0   v = {cm_in} + v(sign) * {swing}
 Binn     inn      0   v = {cm_in} - v(sign) * {swing}
 
@@ -85,6 +90,8 @@ Xdut vdd 0 ibias vcm refp refn inp inn outp outn ph1 ph1d ph2 ph2d chop dac rst 
 set worst = 0
 set flip_worst = 0
 set cm_worst = 0
+set cm_gate = 0
+set cm_cmbias = 0
 set stray = 0
 foreach side -1 1
   alterparam side = $side
@@ -97,9 +104,11 @@ foreach side -1 1
     echo "side $side: the operating point has ibias at $&bias_v V"
     set stray = 1
   end
-  tran 5n 14.42u
+  tran 5n 19.22u
   let vd = v(outp) - v(outn)
   let cm_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1000
+  let gate_mv = ((v(xdut.xota.gate_a) + v(xdut.xota.gate_b)) / 2 - v(xdut.cmbias)) * 1000
+  let cmbias_mv = v(xdut.cmbias) * 1000
 
   * steps
   foreach k 6 8 10 12
@@ -139,12 +148,16 @@ foreach side -1 1
     end
   end
 
-  * output common mode
-  foreach k 5 6 7 8 9 10 11 12
+  * output common mode, once the start is over
+  foreach k 11 12 13 14 15 16
     let strobe = ($k - 1) * 1.2e-6 + 20e-9 + 190e-9
     meas tran cm find cm_mv at=$&strobe
+    meas tran gate find gate_mv at=$&strobe
+    meas tran level find cmbias_mv at=$&strobe
     if abs(cm) > abs($cm_worst)
       set cm_worst = $&cm
+      set cm_gate = $&gate
+      set cm_cmbias = $&level
     end
   end
 end
@@ -153,6 +166,8 @@ if $stray = 0
 end
 echo "flip_error_pct = $flip_worst"
 echo "cm_error_mv = $cm_worst"
+echo "cm_gate_mv = $cm_gate"
+echo "cm_cmbias_mv = $cm_cmbias"
 .endc
 
 .end

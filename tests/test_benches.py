@@ -696,7 +696,7 @@ def test_powerdown_against_its_parts(tmp_path):
     with open(os.path.join(cells, "integrator1.spice")) as handle:
         text = handle.read()
     counts = {cell: len(re.findall(rf"^X\S+ .* {cell}$", text, re.M))
-              for cell in ("bootswitch", "bootswitch_ref", "bootswitch_cm")}
+              for cell in ("bootswitch", "bootswitch_cm")}
     switches = 0.0
     for cell, count in counts.items():
         ports = "a z ck" if cell == "bootswitch" else "a z a ck"
@@ -709,5 +709,7 @@ def test_powerdown_against_its_parts(tmp_path):
             "Rbias ibias 0 1g\nRp outp 0 1g\nRn outn 0 1g\nRc cmfb 0 1g\n"
             ".control\nop\nlet ota_na = -i(Vdd) * 1e9\nprint ota_na\n.endc\n.end\n")
     amplifier = spice.values(spice.run(deck, str(tmp_path), "ota"))["ota_na"]
-    assert sum(counts.values()) == 30
+    # sampling, reference, output reset, output chopper and cmfb switches; the
+    # summing-node switches are plain nfets with their drains at vss while disabled
+    assert sum(counts.values()) == 20
     assert _within(whole["idd_na"], switches + amplifier)

@@ -10,7 +10,7 @@ from vibra_tiles.checks.capratio import mim_ff
 from vibra_tiles.netlist import integrator1
 from vibra_tiles.sizing import ota
 
-OWN = {"ota", "bootswitch", "bootswitch_ref", "bootswitch_cm", "i1_inv", "i1_slow", "i1_nand2", "i1_nor2", "i1_tgate"}
+OWN = {"ota", "bootswitch", "bootswitch_cm", "i1_inv", "i1_slow", "i1_nand2", "i1_nor2", "i1_tgate"}
 DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
 
 
@@ -65,12 +65,18 @@ def test_missing_or_garbled_sizes_fail(tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
-def test_floating_nodes_lift_their_switches_from_a_driven_level(text):
-    """Summing-node and cmfb switches take their boost charge from vsum or cmbias."""
-    floating = {"sum_p", "sum_n", "cmfb"}
+def test_summing_switches_are_plain_nfets_and_cmfb_lifts_from_cmbias(text):
+    """Summing-node switches are nfets with a logic gate; the cmfb switches lift from vsum."""
+    summing = {"sum_p", "sum_n", "top_p", "top_n", "ota_inp", "ota_inn"}
+    gates = {"ph1", "ph2", "rst", "straight", "cross"}
+    found = 0
     for line in text.splitlines():
-        if line.startswith("XS"):
-            words = line.split()
-            if words[1] in floating:
-                assert words[-1] in ("bootswitch_ref", "bootswitch_cm"), line
-                assert words[3] in ("vsum", "cmbias"), line
+        words = line.split()
+        if line.startswith("XM") and words[1] in summing and words[2] in gates:
+            assert words[4] == "vss" and words[5] == "sky130_fd_pr__nfet_01v8", line
+            found += 1
+        if line.startswith("XS") and words[1] in summing | {"cmfb"}:
+            assert words[1] == "cmfb" and words[-1] == "bootswitch_cm" and words[3] == "vsum", line
+    # top plate, transfer and two input choppers a side, and the summing reset
+    assert found == 9
+

@@ -35,14 +35,24 @@ def either(node, low, high):
     return f"({low} + ({high} - ({low})) * v({node}))"
 
 
-def stand_in(tau_ns=5.0, cm_mv=0.0, gain=GAIN, flip_mv=0.0):
+def stand_in(tau_ns=5.0, cm_mv=0.0, gain=GAIN, flip_mv=0.0, gate_mv=0.0):
     return f"""\
+.subckt ota_probe vss level offset
+Bgate_a  gate_a   vss  v = v(level) + v(offset)
+Bgate_b  gate_b   vss  v = v(level) + v(offset)
+.ends ota_probe
+
 .subckt integrator1 vdd vss ibias vcm refp refn inp inn outp outn ph1 ph1d ph2 ph2d chop dac rst en_bias en_amp
 .model sample sw vt=0.9   vh=0 ron=1 roff=1e12
 .model hold   sw vt=-0.02 vh=0 ron=1 roff=1e12
 .model track  sw vt=0.05  vh=0 ron=1m roff=1e12
 .model clear  sw vt=-0.05 vh=0 ron=1 roff=1e12
 Rbias    ibias    vss  300k
+
+* folding level and gates, strobed with the common mode
+Vcmbias  cmbias   vss  0.63
+Boffset  offset   vss  v = {gate_mv} * 1e-3
+Xota     vss      cmbias offset ota_probe
 
 * input sampled on ph1d
 Binput   input    vss  v = v(inp) - v(inn)
@@ -139,6 +149,15 @@ def test_missing_or_garbled_stand_in_fails(tmp_path, part):
 def test_cm_error_takes_the_signed_worst(tmp_path, low, high, worst):
     found, _ = run_settle(tmp_path, stand_in(cm_mv=either("high_cm", low, high)))
     assert found["cm_error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+# the gates and cmbias are those of the worst side's strobe
+@pytest.mark.parametrize("low, high, gate", [(15, -25, -2.0), (-25, 15, -1.0)])
+def test_cm_error_carries_its_gates_and_level(tmp_path, low, high, gate):
+    found, _ = run_settle(tmp_path, stand_in(cm_mv=either("high_cm", low, high),
+                                             gate_mv=either("high_cm", -1.0, -2.0)))
+    assert found["cm_gate_mv"] == pytest.approx(gate, abs=0.01)
+    assert found["cm_cmbias_mv"] == pytest.approx(630.0, abs=0.01)
 
 
 # ---------------------------------------------------------------------------

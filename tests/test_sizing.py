@@ -114,7 +114,8 @@ def test_garbled_targets_fail(tmp_path):
 # ---------------------------------------------------------------------------
 def _devices():
     return {name: Device("pfet" if name.startswith(("tail", "input", "load", "pcas", "pbias_diode",
-                                                    "ncas_source", "vsum_diode", "cm_diode")) else "nfet",
+                                                    "ncas_source", "vsum_source", "cm_source", "cm_input"))
+                         else "nfet",
                          2.0, 0.5, 1, name) for name in ota.SATURATED}
 
 
@@ -235,40 +236,44 @@ def test_netlist_nets_of_the_ota(tmp_path):
 # ---------------------------------------------------------------------------
 def _refresh_point(gds, cgg=2e-15, gm=40e-6):
     devices = {"refresh_a": Device("nfet", 1.0, 0.15, 2, "refresh"),
-               "ref": Device("nfet", 2.0, 0.5, 2, "reference"),
+               "cm_diode": Device("nfet", 2.0, 0.5, 2, "cmbias diode"),
                "fold_a": Device("nfet", 2.0, 0.5, 10, "fold"),
-               "couple_a": Device("mim", 10.0, 10.0, 1, "couple")}
+               "couple_a": Device("mim", 10.0, 10.0, 1, "couple"),
+               "hold_cmbias": Device("mim", 30.0, 30.0, 1, "cmbias hold")}
     point = {f"{ota._probe('refresh_a', devices['refresh_a']).lower()}[gds]": gds,
-             f"{ota._probe('ref', devices['ref']).lower()}[gm]": gm,
+             f"{ota._probe('cm_diode', devices['cm_diode']).lower()}[gm]": gm,
              f"{ota._probe('fold_a', devices['fold_a']).lower()}[cgg]": cgg}
     return point, devices
 
 
 def test_refresh_against_hand_calculation():
-    # two switch fingers of 10 uS make 50 kOhm, two reference fingers of
-    # 40 uS make 12.5 kOhm, shared by both gates; each gate is ten fingers of
-    # 2 fF and the 10 x 10 um unit
+    # two switch fingers of 10 uS make 50 kOhm; each gate is ten fingers of
+    # 2 fF and the 10 x 10 um unit, and shares its charge with the 30 x 30 um
+    # hold of cmbias, which the other gate also loads; the hold recovers
+    # through two diode fingers of 40 uS
     point, devices = _refresh_point(10e-6)
-    resistance, tau = ota.refresh_tau(point, devices)
+    resistance, tau, level = ota.refresh_tau(point, devices)
     assert resistance == pytest.approx(50e3)
     gate = 20e-15 + mim_ff(10.0, 10.0) * 1e-15
-    assert tau == pytest.approx((50e3 + 2 * 12.5e3) * gate)
-    assert 180e-15 < gate < 260e-15
+    hold = mim_ff(30.0, 30.0) * 1e-15
+    assert 180e-15 < gate < 260e-15 and 1.5e-12 < hold < 2.2e-12
+    assert tau == pytest.approx(50e3 * gate * (hold + gate) / (hold + 2 * gate))
+    assert level == pytest.approx(2 * gate / 80e-6)
 
 
 @pytest.mark.parametrize("tau,slow", [(89.9e-9, []), (90.1e-9, ["c"])])
 def test_refresh_just_past_the_aim(tau, slow):
-    (corner, (_, worst)), past = ota.worst_refresh({"c": (10e3, tau)}, 90e-9)
+    (corner, (_, worst, _)), past = ota.worst_refresh({"c": (10e3, tau, 100e-9)}, 90e-9)
     assert corner == "c" and worst == tau
     assert past == slow
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_refresh_picks_the_slowest_corner_in_either_order(order):
-    found = [("first", (30e3, 40e-9)), ("second", (20e3, 50e-9))]
+    found = [("first", (30e3, 40e-9, 90e-9)), ("second", (20e3, 50e-9, 80e-9))]
     if order:
         found.reverse()
-    (corner, (_, worst)), _ = ota.worst_refresh(dict(found), 90e-9)
+    (corner, (_, worst, _)), _ = ota.worst_refresh(dict(found), 90e-9)
     assert corner == "second" and worst == 50e-9
 
 
@@ -340,7 +345,7 @@ def test_step_of_a_single_pole_stand_in(tmp_path):
         f"Bn mid outn i = -{gm}*(v(inp)-v(inn))/2 - 1e-4*(v(cmfb)-v(cmbias))\n"
         "Rp outp mid 1e12\nRn outn mid 1e12\n.ends ota\n")
     corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
-    deck = ota._step_deck(str(stand_in), corner, targets, 98.29).replace(
+    deck = ota._step_deck(str(stand_in), corner, targets, 98.29, 0.75).replace(
         spice.header("ota step, tt", "tt", 27), "ota step of a stand-in\n.options num_threads=1\n")
     found = ota.parse_step(spice.run(deck, str(tmp_path), "step"), 0.5)
 
@@ -395,6 +400,56 @@ def test_cmfb_capacitors():
     assert result["decay_per_period"] ** result["periods_to_1mv"] <= 1 / 50
     with pytest.raises(SizingError):
         cmfb.size(0.0)
+    with pytest.raises(SizingError):
+        cmfb.decays(0.0, 40.0, 50.0)
+
+
+def _cmfb_alone(sense, reference, gate, held):
+    """A transient of the switched-capacitor cmfb alone, ideal switches, started off its fixed point.
+
+    held names the node that the deck drives: "out" holds the outputs 20 mV
+    above vcm and lets cmfb move; "cmfb" holds cmfb and lets the outputs,
+    each on its sense capacitor alone, move.
+    """
+    lines = ["* cmfb alone", ".options num_threads=1 reltol=1e-6",
+             "Vph1 ph1 0 pulse(0 1.8 10n 0.2n 0.2n 89.6n 200n)",
+             "Vph2 ph2 0 pulse(0 1.8 110n 0.2n 0.2n 89.6n 200n)",
+             "Vcm vcm 0 0.9", "Vbias cmbias 0 0.6",
+             ".model switch sw vt=0.9 vh=0.05 ron=100 roff=1e12"]
+    if held == "out":
+        lines += ["Voutp outp 0 0.92", "Voutn outn 0 0.92", f"Cg cmfb 0 {gate}f", ".ic v(cmfb)=0.67"]
+        probe, final = "cmfb", 0.62
+    else:
+        lines += ["Vcmfb cmfb 0 0.62", ".ic v(outp)=0.97 v(outn)=0.97"]
+        probe, final = "outp", 0.92
+    for side in ("p", "n"):
+        lines += [f"Csense_{side} out{side} cmfb {sense}f", f"Cref_{side} high_{side} low_{side} {reference}f",
+                  f"S1{side} high_{side} vcm ph1 0 switch", f"S2{side} low_{side} cmbias ph1 0 switch",
+                  f"S3{side} high_{side} out{side} ph2 0 switch", f"S4{side} low_{side} cmfb ph2 0 switch"]
+    lines += [".control", "tran 0.2n 1.2u uic"]
+    for period in (1, 5):
+        lines += [f"meas tran e{period} find v({probe}) at={period * 200 - 1}n",
+                  f"let error{period} = e{period} - {final}", f"print error{period}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("held", ["out", "cmfb"])
+def test_cmfb_recursion_against_a_transient_of_the_cmfb_alone(tmp_path, held):
+    # a second simulation of the recursion on the sized capacitors: the error
+    # left after each period, over periods 1 to 5, within 10 % of cmfb.decays
+    # (the first period's error holds the uncharged reference capacitors)
+    import tomllib
+
+    with open(ota.SIZES, "rb") as handle:
+        sized = tomllib.load(handle)["cmfb"]
+    sense, reference, gate = sized["sense_ff"], sized["reference_ff"], sized["gate_ff"]
+    moving, holding = cmfb.decays(sense, reference, gate)
+    found = spice.values(spice.run(_cmfb_alone(sense, reference, gate, held), str(tmp_path), held))
+    decay = (found["error5"] / found["error1"]) ** 0.25
+    assert decay == pytest.approx(moving if held == "out" else holding, rel=0.10)
+    # the two recursions differ by more than the tolerance on these capacitors
+    assert abs(moving - holding) > 0.1 * holding
 
 
 # ---------------------------------------------------------------------------

@@ -14,7 +14,9 @@ KELVIN = 300.15
 GAMMA = 2.0 / 3.0
 
 # ibias-gated nfets, each mirroring the reference diode
-SINKS = ("pbias_sink", "pcas_sink", "vsum_sink", "cm_sink")
+SINKS = ("pbias_sink", "pcas_sink", "vsum_sink")
+# vbp-gated pfets, each mirroring the pmos bias diode
+SOURCES = ("ncas_source", "vsum_source", "cm_source")
 
 
 class HandError(RuntimeError):
@@ -50,18 +52,19 @@ def bias_ua(sizes, targets):
     reference = _get(targets, "supply", "ibias_ua")
     per_aspect = reference / _aspect(sizes, "ref")
     sinks = {name: per_aspect * _aspect(sizes, name) for name in SINKS}
-    # the nmos cascode source mirrors the pmos bias diode's current
-    sinks["ncas_source"] = (sinks["pbias_sink"] * _aspect(sizes, "ncas_source")
-                            / _aspect(sizes, "pbias_diode"))
+    # the cascode, vsum and cmbias sources mirror the pmos bias diode's current
+    for name in SOURCES:
+        sinks[name] = sinks["pbias_sink"] * _aspect(sizes, name) / _aspect(sizes, "pbias_diode")
     terms = {"reference": reference, **sinks}
     return sum(terms.values()), terms
 
 
 def supply_ua(sizes, targets):
-    """The bias branches and twice the folding sources."""
+    """The bias branches and the folding sources of both halves, driven and on cmfb."""
     bias, terms = bias_ua(sizes, targets)
     per_aspect = _get(targets, "supply", "ibias_ua") / _aspect(sizes, "ref")
-    folding = per_aspect * (_aspect(sizes, "fold_a") + _aspect(sizes, "fold_b"))
+    folding = per_aspect * sum(_aspect(sizes, f"{name}_{side}") for name in ("fold", "fold_cm")
+                               for side in "ab")
     return bias + folding, {**terms, "folding": folding}
 
 
@@ -70,7 +73,7 @@ def gain_db(sizes):
     def point(name, quantity):
         return _get(sizes, "table_check", name, f"direct_{quantity}")
 
-    fold = _get(sizes, "device", "fold_a", "fingers")
+    fold = _get(sizes, "device", "fold_a", "fingers") + _get(sizes, "device", "fold_cm_a", "fingers")
     pair = _get(sizes, "device", "input_a", "fingers")
     load_fingers = _get(sizes, "device", "load_a", "fingers")
     nmos = (point("ncas_a", "gm") / point("ncas_a", "gds")
@@ -83,9 +86,10 @@ def gain_db(sizes):
 
 
 def noise_nv(sizes):
-    """4kT gamma gm of the input, folding and load devices of both halves, over gm_eff."""
+    """4kT gamma gm of the input, folding (driven and on cmfb) and load devices of both halves, over gm_eff."""
     load_gm = _get(sizes, "device", "load_a", "fingers") * _get(sizes, "table_check", "load_a", "direct_gm")
-    gm_sum = (_get(sizes, "predicted", "gm_input_us") + _get(sizes, "predicted", "gm_fold_us")) * 1e-6 + load_gm
+    gm_sum = (_get(sizes, "predicted", "gm_input_us") + _get(sizes, "predicted", "gm_fold_us")
+              + _get(sizes, "predicted", "gm_cmfb_us")) * 1e-6 + load_gm
     gm_eff = _get(sizes, "predicted", "gm_eff_us") * 1e-6
     density = math.sqrt(2 * 4 * BOLTZMANN * KELVIN * GAMMA * gm_sum) / gm_eff
     return density * 1e9, {"gm_sum_us": gm_sum * 1e6, "gm_eff_us": gm_eff * 1e6, "gamma": GAMMA}
@@ -114,6 +118,24 @@ def refresh_nv(sizes):
     density = ratio * sigma * math.sqrt(4 * tau)
     return density * 1e9, {"gate_uv": sigma * 1e6, "gate_pf": gate * 1e12, "ratio": ratio,
                            "tau_ns": tau * 1e9}
+
+
+def cm_error_mv(sizes, gate_mv, cmbias_mv):
+    """Output common mode that the switched-capacitor cmfb leaves at tt.
+
+    The cmfb maps the level that its folding fingers need, less cmbias, one
+    to one onto the output. That level is the sizing's static one, raised by
+    what the driven fingers lose when their gates sit gate_mv under cmbias
+    and cmbias sits under its operating point.
+    """
+    driven = _get(sizes, "device", "fold_a", "fingers")
+    common = _get(sizes, "device", "fold_cm_a", "fingers")
+    static = _get(sizes, "corner", "tt", "cmbias_error_mv")
+    level = _get(sizes, "corner", "tt", "refresh_switch_min_v") * 1e3
+    drop = cmbias_mv - level
+    ratio = driven / common
+    value = static - (1 + ratio) * drop - ratio * gate_mv
+    return value, {"static_mv": static, "cmbias_drop_mv": drop, "gate_mv": gate_mv, "ratio": ratio}
 
 
 def values(sizes_path=ota.SIZES, targets_path=ota.TARGETS):

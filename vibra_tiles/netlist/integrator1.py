@@ -22,6 +22,10 @@ SIDES = (("p", "n", "inp", "refp", "refn", "ota_outn", "ota_outp"),
 
 LOGIC = {"n_w": 0.42, "p_w": 0.84, "wide_w": 1.68, "l": 0.15, "slow_l": 0.5, "delay_stages": 4}
 HOLD = {"n_w": 1.0, "p_w": 2.0}
+# The summing-node switches pass vsum - 70 mV to vsum + 70 mV and the kick,
+# well under the 0.45 V of the level rule, so they are plain nfets with their
+# gates at the rails; widths in um
+SUMMING = {"top": 2.0, "transfer": 4.0, "reset": 1.0, "chop": 4.0}
 # The cmfb switches only move the reference capacitors' charge, so they are
 # narrow. The channel charge of 4 um switches left on the cmfb node moved the
 # sense capacitors' voltage by about 9 mV a period at tt.
@@ -72,13 +76,11 @@ def netlist(sizes_path=ota.SIZES, ota_path=ota.NETLIST):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise NetlistError(str(error)) from error
     switch = BootSwitch("bootswitch").schematic()
-    referenced = BootSwitch("bootswitch_ref", referenced=True).schematic()
     common_mode = BootSwitch("bootswitch_cm", switch_w=CM_SWITCH_W, referenced=True).schematic()
     template = render.environment().get_template("integrator1.spice.j2")
     return template.render(ports=PORTS, sides=SIDES, caps=capacitors(sizes), logic=LOGIC, hold=HOLD,
-                           models=render.MODELS, ota=_subckt(amplifier, ota_path),
+                           summing=SUMMING, models=render.MODELS, ota=_subckt(amplifier, ota_path),
                            bootswitch=_subckt(switch, "bootswitch"),
-                           bootswitch_ref=_subckt(referenced, "bootswitch_ref"),
                            bootswitch_cm=_subckt(common_mode, "bootswitch_cm"))
 
 

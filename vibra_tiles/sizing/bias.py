@@ -14,17 +14,20 @@ GATE_HOLD = (8.0, 8.0)
 
 # The cascode and vsum levels come from narrow long devices, whose sizes were
 # chosen against the 21-corner headroom check. ncas_drop sets the folding
-# nodes near 0.2 V, pcas_drop the load drains about 0.25 V under vdd, and
-# vsum_diode sits 0.2 to 0.3 V above one input finger's VSG.
+# nodes near 0.2 V and pcas_drop the load drains about 0.25 V under vdd.
 NCAS_DROP = (0.42, 4.0)
 PCAS_DROP = (1.0, 2.0)
-VSUM_DIODE = (1.0, 4.0)
-# vsum alone sets the common-mode charge of the summing nodes, in each ph1
-# through the top plates, and sinks no more than its bias; with one finger the
-# summing nodes took more than 14 periods to come down to it after power-up,
-# and with four the error still decayed by 0.84 a period, so its diode, sink
-# and supply switch are eight fingers
-VSUM_FINGERS = 8
+# The vsum level is one bias finger's current through a long triode device
+# whose gate rides a diode above it, 0.16 to 0.28 V over 21 corners; it rises
+# with temperature, where the tail's VSG falls. A follower matched to the
+# diode drives vsum, because the level alone sources only what its triode
+# device gives up, and the top plates took vsum 30 mV down for ten periods
+# after rst at dV of +70 mV.
+VSUM_DROP = (0.42, 4.0)
+# The held levels serve switched loads. vsum gives the top plates their
+# common-mode charge in each ph1 (about 77 fC at dV of 70 mV), and cmbias
+# refreshes the coupled folding gates and precharges the cmfb reference pair.
+LEVEL_HOLD = (30.0, 30.0)
 
 
 def size(targets, finger_w):
@@ -47,19 +50,26 @@ def size(targets, finger_w):
         "pcas_sink":    Device("nfet", wn, ln, 1, "pmos cascode bias sink"),
         "pcas_diode":   Device("pfet", wp, choices["l_pcas"], 1, "pmos cascode gate diode, vcp"),
         "pcas_drop":    Device("pfet", *PCAS_DROP, 1, "load-drain replica, triode"),
-        "vsum_diode":   Device("pfet", *VSUM_DIODE, VSUM_FINGERS, "input replica, vsum"),
-        "vsum_sink":    Device("nfet", wn, ln, VSUM_FINGERS, "vsum sink"),
-        "cm_diode":     Device("pfet", wp, lp, 1, "cmfb level, cmbias"),
-        "cm_sink":      Device("nfet", wn, ln, 1, "cmfb level sink"),
+        "vsum_source":  Device("pfet", wp, lp, 1, "vsum level source"),
+        "vsum_diode":   Device("nfet", wn, ln, 1, "vsum level diode"),
+        "vsum_drop":    Device("nfet", *VSUM_DROP, 1, "vsum level, triode"),
+        "vsum_follower": Device("nfet", wn, ln, 1, "vsum follower, matched to the diode"),
+        "vsum_sink":    Device("nfet", wn, ln, 1, "vsum follower sink"),
+        # one folding finger's level at one tail finger's current, through
+        # replicas of the input finger and the nmos cascode, so that the tail,
+        # loads and folding sources share one ratio at every corner
+        "cm_source":    Device("pfet", wp, lp, 1, "cmbias replica source"),
+        "cm_input":     Device("pfet", wp, choices["l_input"], 1, "input replica, gate at vsum"),
+        "cm_cascode":   Device("nfet", wn, choices["l_ncas"], 1, "nmos cascode replica"),
+        "cm_diode":     Device("nfet", wn, ln, 1, "folding level, cmbias"),
     }
-    for name, kind in (("bias", "p"), ("bias", "n"), ("amp", "p"), ("amp", "n")):
+    for name, kind in (("bias", "p"), ("bias", "n"), ("amp", "p"), ("amp", "n"), ("refresh", "p"),
+                       ("refresh", "n")):
         model = "pfet" if kind == "p" else "nfet"
         devices[f"inv_{name}_{kind}"] = Device(model, *LOGIC[model], 1, f"{name} inverter")
-    # vsum would float to vdd - |VGS| while disabled and drag the summing
-    # nodes, and with them the coupled folding gates, 0.4 V below vss when the
-    # bias comes back, so its diode is switched off and vsum clamped to vss
-    devices["vsum_switch"] = Device("pfet", *LOGIC["pfet"], VSUM_FINGERS, "vsum diode supply, on with en_bias")
     devices.update({
+        "hold_vsum":      Device("mim", *LEVEL_HOLD, 1, "vsum to vss"),
+        "hold_cmbias":    Device("mim", *LEVEL_HOLD, 1, "cmbias to vss"),
         "hold_ncas_drop": Device("mim", *DROP_HOLD, 1, "ncas_drop to vss"),
         "hold_pcas_drop": Device("mim", *DROP_HOLD, 1, "pcas_drop to vdd"),
         "hold_vcn":       Device("mim", *GATE_HOLD, 1, "vcn to vss"),
@@ -70,6 +80,7 @@ def size(targets, finger_w):
                              ("clamp_vcn", "nfet", "vcn to vss while en_bias is low"),
                              ("clamp_vcp", "pfet", "vcp to vdd while en_bias is low"),
                              ("clamp_vsum", "nfet", "vsum to vss while en_bias is low"),
+                             ("clamp_cmbias", "nfet", "cmbias to vss while en_bias is low"),
                              ("clamp_vbt", "pfet", "tail gate to vdd while en_amp is low"),
                              ("pass_vbt_n", "nfet", "vbp to the tail gate"),
                              ("pass_vbt_p", "pfet", "vbp to the tail gate"),

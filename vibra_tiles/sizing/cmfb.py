@@ -6,14 +6,12 @@ import math
 from vibra_tiles.checks.capratio import mim_ff
 from vibra_tiles.sizing.devices import Device, SizingError
 
-# the cmfb node carries both loads' gates; its sense capacitors must dominate
+# the cmfb node carries the common-mode folding gates of both halves; its
+# sense capacitors must dominate them
 SENSE_OVER_GATE = 1.5
-# A larger reference pair speeds the cmfb, which decays by only 0.74 a
-# period in integrator1 because about 130 fF of load gates share each
-# correction, but it loads the outputs in ph2: twice the sense pair missed the
-# sizing's step at ff_hot_low (0.173 %) and the same as the sense pair left
-# 0.093 % there, so the pair stays at half
-REFERENCE_SHARE = 0.5
+# The reference pair is at least the sense pair, so that a period removes at
+# least half of an error once cmfb holds.
+REFERENCE_SHARE = 1.0
 START_ERROR_MV = 50.0
 SETTLED_MV = 1.0
 MIM_STEP_UM = 0.5
@@ -37,18 +35,38 @@ def size(gate_ff):
     sense = mim_ff(sense_side, sense_side)
     reference_side = mim_side(REFERENCE_SHARE * sense)
     reference = mim_ff(reference_side, reference_side)
-    # each period the reference pair shares charge with the sense pair
-    decay = 2 * sense / (2 * sense + 2 * reference + gate_ff)
-    periods = math.ceil(math.log(SETTLED_MV / START_ERROR_MV) / math.log(decay))
+    moving, holding = decays(sense, reference, gate_ff)
+    periods = math.ceil(math.log(SETTLED_MV / START_ERROR_MV) / math.log(moving))
     attenuation = 2 * sense / (2 * sense + gate_ff)
+    # in ph2 the reference pair joins the sense pair between the outputs and cmfb
+    coupling = 2 * (sense + reference) / (2 * (sense + reference) + gate_ff)
     return {
         "devices": {"cm_sense": Device("mim", sense_side, sense_side, 1, "output to cmfb, each side"),
                     "cm_reference": Device("mim", reference_side, reference_side, 1,
                                            "vcm and cmbias, swapped in each period, each side")},
         "sense_ff": sense,
         "reference_ff": reference,
+        "gate_ff": gate_ff,
         "load_ff": sense + reference,
         "attenuation": attenuation,
-        "decay_per_period": decay,
+        "coupling": coupling,
+        "decay_per_period": moving,
+        "decay_holding": holding,
         "periods_to_1mv": periods,
     }
+
+
+def decays(sense, reference, gate):
+    """Error left after one period, with the outputs held and with cmfb held.
+
+    With the outputs held, the charge that the reference pair brings in ph2
+    is shared by both sense capacitors, both reference capacitors and the
+    gates on cmfb, while the error sits on the sense capacitors and the gates.
+    With cmfb held by the amplifier's own loop, each reference capacitor
+    shares the error with its sense capacitor alone.
+    """
+    if min(sense, reference) <= 0 or gate < 0:
+        raise SizingError(f"cmfb capacitors {sense}, {reference} and gates {gate} fF")
+    moving = (2 * sense + gate) / (2 * sense + 2 * reference + gate)
+    holding = sense / (sense + reference)
+    return moving, holding

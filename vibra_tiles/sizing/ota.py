@@ -25,20 +25,21 @@ SIDES = ({"name": "a", "input": "inp", "fold": "fold_a", "gate": "gate_a", "outp
           "load": "load_a", "boost": "boost_a"},
          {"name": "b", "input": "inn", "fold": "fold_b", "gate": "gate_b", "output": "outp",
           "load": "load_b", "boost": "boost_b"})
-SIDED = ("input", "fold", "couple", "refresh", "clamp_fold", "ncas", "load", "pcas",
+SIDED = ("input", "fold", "couple", "refresh", "refresh_dummy", "fold_cm", "clamp_fold", "ncas", "load", "pcas",
          "sense", "sense_mirror", "boost_diode", "boost", "bleed")
 # devices that must stay saturated at every corner and condition
-SATURATED = ("tail", "input_a", "input_b", "fold_a", "fold_b", "ncas_a", "ncas_b", "load_a",
-             "load_b", "pcas_a", "pcas_b", "ref", "ref_cascode", "pbias_sink", "pbias_diode",
-             "ncas_source", "ncas_diode", "pcas_sink", "pcas_diode", "vsum_sink", "vsum_diode",
-             "cm_sink", "cm_diode")
+SATURATED = ("tail", "input_a", "input_b", "fold_a", "fold_b", "fold_cm_a", "fold_cm_b", "ncas_a",
+             "ncas_b", "load_a", "load_b", "pcas_a", "pcas_b", "ref", "ref_cascode", "pbias_sink",
+             "pbias_diode", "ncas_source", "ncas_diode", "pcas_sink", "pcas_diode", "vsum_source",
+             "vsum_diode", "vsum_follower", "vsum_sink", "cm_source", "cm_input", "cm_cascode", "cm_diode")
 # devices whose table point is checked against a direct operating point
 CHECKED = ("input_a", "fold_a", "tail", "load_a", "ncas_a", "pcas_a")
 # nmos alone, because the refresh level lies below |Vtp|. Each finger injects
 # charge onto the folding gate when ph1 falls, which lowers the folding current
 # through ph2 (four fingers left 0.072 % at ff_hot_low where one left 0.050 %),
 # so two fingers are kept, under the reference diode's 1/gm at every corner
-# but fs_cold_low.
+# but fs_cold_low. A finger of the same size with source and drain on the
+# gate, on while ph1 is low, takes back the half of that charge.
 REFRESH_W, REFRESH_L, REFRESH_FINGERS = 1.0, 0.15, 2
 BLEED_W, BLEED_L = 1.0, 1.0
 NOISE_HZ = 1e5
@@ -50,8 +51,8 @@ SECTIONS = {
     "gain": ("least_db",),
     "caps": ("cs_pf", "ci_pf", "cp_pf", "load_pf", "path_kohm"),
     "levels": ("vcm", "dv_v", "out_diff_v", "headroom_v", "rail_margin_v", "stress_v"),
-    "choices": ("input_gmid", "coupling", "cascode_ua", "boost_ratio", "l_input", "l_fold", "l_ncas",
-                "l_pcas", "l_pmos", "l_boost"),
+    "choices": ("input_gmid", "coupling", "cascode_ua", "cmfb_fingers", "boost_ratio", "l_input",
+                "l_fold", "l_ncas", "l_pcas", "l_pmos", "l_boost"),
 }
 
 
@@ -77,8 +78,9 @@ def load_targets(path=TARGETS):
                 raise SizingError(f"{path}: [{section}] {key} = {value} must be positive")
     if not 0 < data["choices"]["coupling"] < 1:
         raise SizingError(f"{path}: coupling must lie between 0 and 1")
-    if data["choices"]["boost_ratio"] != int(data["choices"]["boost_ratio"]):
-        raise SizingError(f"{path}: boost_ratio must be a whole number of fingers")
+    for key in ("boost_ratio", "cmfb_fingers"):
+        if data["choices"][key] != int(data["choices"][key]):
+            raise SizingError(f"{path}: {key} must be a whole number of fingers")
     return data
 
 
@@ -113,21 +115,26 @@ def settle(p):
 # ---------------------------------------------------------------------------
 # sizing from the tables
 # ---------------------------------------------------------------------------
-def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
+def size(targets, tables, fold_fingers=None):
     supply, choices, caps = targets["supply"], targets["choices"], targets["caps"]
     unit = supply["unit_ua"] * 1e-6
     finger_w = {kind: table.w for kind, table in tables.items()}
     devices, bias_ua = bias.size(targets, finger_w)
     nfet, pfet = tables["nfet"], tables["pfet"]
 
-    # folding sources carry the budget left by the bias
+    # folding sources carry the budget left by the bias; the cmfb drives a
+    # fixed share of them and the input drives the rest through the coupling
+    # capacitors. Every folding finger sits at cmbias, one tail finger's
+    # current, so the tail and load fingers balance them finger for finger.
     if fold_fingers is None:
         fold_fingers = int((supply["current_ua"] - bias_ua) / 2 / supply["unit_ua"])
     cascode = int(round(choices["cascode_ua"] / supply["unit_ua"]))
-    # a tail finger carries more than the unit when its mirror sink sits at a larger VDS
-    tail = round(2 * (fold_fingers - cascode) * supply["unit_ua"] / (tail_finger_ua or supply["unit_ua"]))
-    if tail < 2:
-        raise SizingError(f"{supply['current_ua']} uA leaves no tail current")
+    common = int(choices["cmfb_fingers"])
+    driven = fold_fingers - common
+    tail = 2 * (fold_fingers - cascode)
+    if driven < 1 or tail < 2:
+        raise SizingError(f"{supply['current_ua']} uA leaves {fold_fingers} folding fingers, "
+                          f"too few for {common} cmfb fingers and {cascode} load fingers")
     fold_vds = 0.25
     vbn = nfet.vgs_for(choices["l_fold"], unit, fold_vds)
     fold = nfet.lookup(choices["l_fold"], vbn, fold_vds)
@@ -148,25 +155,28 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
     vsg_input = pfet.vgs_for(choices["l_input"], per_input, 0.6)
     pair = pfet.lookup(choices["l_input"], vsg_input, 0.6)
 
-    # coupling capacitor against the folding gates
-    gate_ff = fold_fingers * fold["cgg"] * 1e15
+    # coupling capacitor against the driven folding gates
+    gate_ff = driven * fold["cgg"] * 1e15
     couple_ff = choices["coupling"] / (1 - choices["coupling"]) * gate_ff
     side = cmfb.mim_side(couple_ff)
     coupling = mim_ff(side, side) / (mim_ff(side, side) + gate_ff)
 
-    # loads and the cmfb that drives their gates
+    # loads on the tail's gate, and the cmfb on its share of the folding sources
     vsg_load = pfet.vgs_for(choices["l_pmos"], unit, 0.3)
     load = pfet.lookup(choices["l_pmos"], vsg_load, 0.3)
-    cm = cmfb.size(2 * cascode * load["cgg"] * 1e15)
+    cm = cmfb.size(2 * common * fold["cgg"] * 1e15)
 
     sided = {
         "input": Device("pfet", pfet.w, choices["l_input"], input_fingers, "input pair, body at tail"),
-        "fold": Device("nfet", nfet.w, choices["l_fold"], fold_fingers, "folding source, driven"),
+        "fold": Device("nfet", nfet.w, choices["l_fold"], driven, "folding source, driven"),
         "couple": Device("mim", side, side, 1, "input to folding gate"),
-        "refresh": Device("nfet", REFRESH_W, REFRESH_L, REFRESH_FINGERS, "folding gate to vbn in ph1"),
+        "refresh": Device("nfet", REFRESH_W, REFRESH_L, REFRESH_FINGERS, "folding gate to cmbias in ph1"),
+        "refresh_dummy": Device("nfet", REFRESH_W, REFRESH_L, REFRESH_FINGERS // 2,
+                                "refresh charge return, on while ph1 is low"),
+        "fold_cm": Device("nfet", nfet.w, choices["l_fold"], common, "folding source, cmfb gate"),
         "clamp_fold": Device("nfet", bias.CLAMP_W, bias.CLAMP_L, 1, "folding node to vss while en_amp is low"),
         "ncas": Device("nfet", nfet.w, choices["l_ncas"], 1, "nmos cascode"),
-        "load": Device("pfet", pfet.w, choices["l_pmos"], cascode, "pmos load, cmfb gate"),
+        "load": Device("pfet", pfet.w, choices["l_pmos"], cascode, "pmos load, tail gate"),
         "pcas": Device("pfet", pfet.w, choices["l_pcas"], cascode, "pmos cascode"),
         "sense": Device("nfet", nfet.w, choices["l_fold"], 1, "slew sense diode"),
         "sense_mirror": Device("nfet", nfet.w, choices["l_fold"], 1, "slew sense mirror"),
@@ -176,7 +186,7 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
     }
     devices["tail"] = Device("pfet", pfet.w, choices["l_pmos"], tail, "tail")
 
-    gm_eff = fold_fingers * fold["gm"] * coupling + input_fingers * pair["gm"]
+    gm_eff = driven * fold["gm"] * coupling + input_fingers * pair["gm"]
     cin = input_fingers * pair["cgg"] + mim_ff(side, side) * 1e-15 * gate_ff / (mim_ff(side, side) + gate_ff)
     bleed_current = unit * (BLEED_W / BLEED_L) / (pfet.w / choices["l_pmos"])
     physics = {"cs": caps["cs_pf"] * 1e-12, "ci": caps["ci_pf"] * 1e-12,
@@ -207,7 +217,8 @@ def size(targets, tables, fold_fingers=None, tail_finger_ua=None):
     predicted = {
         "vbn_v": vbn, "vsg_input_v": vsg_input,
         "gm_input_us": input_fingers * pair["gm"] * 1e6,
-        "gm_fold_us": fold_fingers * fold["gm"] * 1e6,
+        "gm_fold_us": driven * fold["gm"] * 1e6,
+        "gm_cmfb_us": common * fold["gm"] * 1e6,
         "gm_eff_us": gm_eff * 1e6,
         "input_gmid": pair["gm"] / pair["id"],
         "coupling": coupling,
@@ -397,7 +408,8 @@ def gain_db(point, devices):
         return abs(device_value(point, name, devices, quantity)) * devices[name].fingers
 
     gm = value("input_a", "gm")
-    below = (value("input_a", "gds") + value("fold_a", "gds") + value("sense_a", "gds")) * \
+    below = (value("input_a", "gds") + value("fold_a", "gds") + value("fold_cm_a", "gds")
+             + value("sense_a", "gds")) * \
         value("ncas_a", "gds") / (value("ncas_a", "gm") + value("ncas_a", "gmbs") + value("ncas_a", "gds"))
     above = value("load_a", "gds") * value("pcas_a", "gds") / \
         (value("pcas_a", "gm") + value("pcas_a", "gmbs") + value("pcas_a", "gds"))
@@ -422,20 +434,24 @@ def corner_settle(point, devices, design):
 
 
 def refresh_tau(point, devices):
-    """Resistance of one refresh switch in ph1 and the common-mode time constant of the folding gates.
+    """Resistance of one refresh switch in ph1 and the time constant of a folding gate's refresh.
 
-    Both gates draw their charge through their switches from ibias, whose
-    impedance is that of the reference diode, so a common-mode error sees the
-    switch plus twice the diode's 1/gm.
+    Each gate shares its charge through its switch with the hold capacitor of
+    cmbias, so the switch sees the gate in series with that capacitor less
+    the other gate's share. The hold's own level recovers through the
+    replica diode far more slowly, which the returned level time constant
+    gives: what the two gates leave on cmbias in one ph1, over the diode's gm.
     """
     def value(name, quantity):
         return abs(device_value(point, name, devices, quantity)) * devices[name].fingers
 
-    conductance, reference = value("refresh_a", "gds"), value("ref", "gm")
-    if conductance <= 0 or reference <= 0:
-        raise SizingError("the refresh switch or the reference diode does not conduct")
+    conductance, level = value("refresh_a", "gds"), value("cm_diode", "gm")
+    if conductance <= 0 or level <= 0:
+        raise SizingError("the refresh switch or the cmbias diode does not conduct")
     gate = value("fold_a", "cgg") + mim_ff(devices["couple_a"].w, devices["couple_a"].l) * 1e-15
-    return 1 / conductance, (1 / conductance + 2 / reference) * gate
+    hold = mim_ff(devices["hold_cmbias"].w, devices["hold_cmbias"].l) * 1e-15
+    series = gate * (hold + gate) / (hold + 2 * gate)
+    return 1 / conductance, series / conductance, 2 * gate / level
 
 
 def worst_refresh(refreshes, limit):
@@ -443,7 +459,7 @@ def worst_refresh(refreshes, limit):
     if not refreshes:
         raise SizingError("no refresh to judge")
     worst = max(refreshes.items(), key=lambda item: item[1][1])
-    return worst, sorted(corner for corner, (_, tau) in refreshes.items() if tau > limit)
+    return worst, sorted(corner for corner, (_, tau, _) in refreshes.items() if tau > limit)
 
 
 # ---------------------------------------------------------------------------
@@ -552,11 +568,14 @@ PH2_START_NS = 100.0
 PH2_END_NS = 1100.0
 
 
-def _step_deck(netlist_path, corner, targets, cmfb_load_ff, options="reltol=1e-5 vntol=1e-7 abstol=1e-13"):
+def _step_deck(netlist_path, corner, targets, cmfb_load_ff, cmfb_coupling,
+               options="reltol=1e-5 vntol=1e-7 abstol=1e-13"):
     """Reset in ph1, then a step of the given size in a 1 us ph2, in both signs.
 
     The switches are ideal, half the path limit each, and the common mode is
-    held by an ideal servo on cmfb: a study network, never a signed-off block.
+    held by an ideal servo on cmfb that moves by the switched-capacitor
+    cmfb's ph2 coupling from the output common mode: a study network, never
+    a signed-off block.
     """
     caps, settling, vdd = targets["caps"], targets["settling"], corner["vdd"]
     half = settling["step_v"] / 2 * caps["ci_pf"] / caps["cs_pf"]
@@ -578,7 +597,7 @@ def _step_deck(netlist_path, corner, targets, cmfb_load_ff, options="reltol=1e-5
              f"Vinn vinn 0 {vcm + half / 2:.6f}",
              f"Vrfn vrfn 0 {vcm - half / 2:.6f}",
              "Xota " + " ".join(PORTS).replace("vss", "0") + " ota",
-             f"Bcm cmfb 0 v=v(cmbias)+2*((v(outp)+v(outn))/2-{vcm})",
+             f"Bcm cmfb 0 v=v(cmbias)+{cmfb_coupling:.6f}*((v(outp)+v(outn))/2-{vcm})",
              f".model switch sw vt={vdd / 2} vh=0.05 ron={caps['path_kohm'] / 2}k roff=1e13"]
     for side, summing, output, sample, reference in (("a", "inp", "outn", "vinp", "vrfp"),
                                                      ("b", "inn", "outp", "vinn", "vrfn")):
@@ -625,11 +644,11 @@ def parse_step(output, step_v):
     return result
 
 
-def step_check(netlist_path, targets, cmfb_load_ff, corners, workdir=WORK, jobs=2):
+def step_check(netlist_path, targets, cmfb_load_ff, cmfb_coupling, corners, workdir=WORK, jobs=2):
     step_v = targets["settling"]["step_v"]
 
     def one(corner):
-        output = spice.run(_step_deck(netlist_path, corner, targets, cmfb_load_ff), workdir,
+        output = spice.run(_step_deck(netlist_path, corner, targets, cmfb_load_ff, cmfb_coupling), workdir,
                            f"step_{corner['name']}")
         return corner["name"], parse_step(output, step_v)
 
@@ -748,7 +767,7 @@ def write_sizes(path, targets, design, devices, checks, points, least, short, ga
     for corner, by_point in points.items():
         nominal = by_point["nominal"]
         vsum = [point["v(vsum)"] for point in by_point.values()]
-        vbn = [point["v(ibias)"] for point in by_point.values()]
+        vbn = [point["v(cmbias)"] for point in by_point.values()]
         _table(lines, f"corner.{corner}", {
             "idd_ua": nominal["idd"] * 1e6,
             "cmbias_error_mv": (nominal["v(cmfb)"] - nominal["v(cmbias)"]) * 1e3,
@@ -768,6 +787,7 @@ def write_sizes(path, targets, design, devices, checks, points, least, short, ga
             "refresh_switch_max_v": max(vbn),
             "refresh_kohm": refreshes[corner][0] / 1e3,
             "refresh_tau_ns": refreshes[corner][1] * 1e9,
+            "cmbias_tau_ns": refreshes[corner][2] * 1e9,
             "output_switch_min_v": levels["vcm"] - levels["out_diff_v"] / 2,
             "output_switch_max_v": levels["vcm"] + levels["out_diff_v"] / 2})
     with open(path, "w") as handle:
@@ -786,20 +806,14 @@ def run(targets_path=TARGETS, sizes_path=SIZES, netlist_path=NETLIST, table_dir=
 
     # the largest folding current whose measured supply stays within the aim
     design = size(targets, tables)
-    fingers = design["devices"]["fold_a"].fingers
-    tail_finger_ua = None
+    fingers = design["devices"]["fold_a"].fingers + design["devices"]["fold_cm_a"].fingers
     while True:
         write_netlist(design["devices"], netlist_path)
         nominal = corner_points(netlist_path, targets, design["devices"], typical, workdir, 1)["tt"]["nominal"]
-        measured = abs(device_value(nominal, "tail", design["devices"], "id")) * 1e6
-        if tail_finger_ua is None:
-            tail_finger_ua = measured
-            design = size(targets, tables, fingers, tail_finger_ua)
-            continue
-        if nominal["idd"] * 1e6 <= targets["supply"]["current_ua"] or fingers <= 2:
+        if nominal["idd"] * 1e6 <= targets["supply"]["current_ua"]:
             break
         fingers -= 1
-        design = size(targets, tables, fingers, tail_finger_ua)
+        design = size(targets, tables, fingers)
 
     devices = design["devices"]
     points, states, terminals = corner_runs(netlist_path, targets, devices, every, workdir, jobs)
@@ -811,7 +825,8 @@ def run(targets_path=TARGETS, sizes_path=SIZES, netlist_path=NETLIST, table_dir=
     levels = targets["levels"]
     outside, across, rail_failures = rails(states, terminals, {corner["name"]: corner["vdd"] for corner in every},
                                            levels["rail_margin_v"], levels["stress_v"])
-    steps = step_check(netlist_path, targets, design["cmfb"]["load_ff"], every, workdir, jobs)
+    steps = step_check(netlist_path, targets, design["cmfb"]["load_ff"], design["cmfb"]["coupling"],
+                       every, workdir, jobs)
     checks = table_check(design, tables, devices, workdir)
     write_sizes(sizes_path, targets, design, devices, checks, points, least, short, gains, settles, states,
                 (outside, across), steps, refreshes)
@@ -858,7 +873,7 @@ def main(argv=None):
     print(f"step error {step['error_pct']:.4f} % at {step_corner} (rising {step['rising']:.4f} %, "
           f"falling {step['falling']:.4f} %)")
     refresh_limit = targets["settling"]["refresh_ns"] * 1e-9
-    (refresh_corner, (_, refresh)), slow = worst_refresh(result["refreshes"], refresh_limit)
+    (refresh_corner, (_, refresh, _)), slow = worst_refresh(result["refreshes"], refresh_limit)
     print(f"longest common-mode refresh time constant {refresh * 1e9:.2f} ns at {refresh_corner}")
     outside, across = result["outside"], result["across"]
     print(f"furthest outside the rails {outside[0] * 1e3:.1f} mV: {outside[1]} at {outside[2]}, {outside[3]}")
