@@ -1148,3 +1148,139 @@ DR-9   settle, both chopper states with the output at 0.5 V  built; flip_error_p
        before the flip                                       to 0.078 % on f1f814b
 DR-11  settle at reltol 1e-5 against 1e-6                    0.03829 against 0.03815 % at tt (0.4 %)
 =====  ====================================================  ==================================================
+
+13 Common modes of integrator1 in normal operation
+==================================================
+
+The third schematic did not hold its output common mode in normal operation
+(rst only in the first ph1 of a conversion). Its causes (IR-1 to IR-3) were
+mended on 3dda3c1 (integrator1 design description, sections 1, 3 and 10), and
+the items and the runs that cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - IR-1
+     - The output common mode sat 80 to 199 mV off at tt in normal operation
+       at dV of -70 mV, because the cmfb drove loads that carried 3 of 15 uA
+       a side while the coupled folding gates sat 6 to 10 mV off their
+       refresh level.
+     - Four of sixteen folding fingers a side take cmfb, and the loads take
+       the tail's gate. The coupled gates refresh to cmbias, the level of one
+       folding finger at one tail finger's current, which is also the cmfb's
+       reference. A dummy finger returns the refresh switch's charge, and the
+       cmfb switches lift their gates from vsum.
+     - Settle bench at 21 corners, cm_error from period 11 (make transient
+       on 3dda3c1, integrator1 design description, section 11); hand check
+       of cm_error at tt in tests/test_benches.py.
+   * - IR-2
+     - The summing common mode walked 6 to 7 mV a period, and the settle
+       bench read cm_error from period 5 while it still moved.
+     - vsum is a driven level from a 2 uA generator with a follower. The
+       summing reset shorts the two summing plates, so later conversions keep
+       vsum + dV. The settle bench reads cm_error from period 11, after the
+       ten periods that the power_up row gives the start.
+     - Settle bench at 21 corners; study runs w1 to w4 (integrator1 design
+       description, section 11). The powerup bench still asserts rst in
+       every ph1 (next repair).
+   * - IR-3
+     - cmfb.py predicted a decay of 0.48 a period where the recursion is
+       0.77.
+     - cmfb.py takes (2S + Cg)/(2S + 2R + Cg) while cmfb moves and S/(S + R)
+       while it holds, with R equal to S (34.4 fF, Cg 37.3 fF), so 0.606 and
+       0.5.
+     - tests/test_sizing.py runs the cmfb alone with ideal switches and reads
+       0.6065 and 0.5000 a period, within 10 % of both.
+
+A fresh review of the first new netlist (the plan of 3dda3c1 with the summing
+nodes held at vss while en_amp was low, the summing reset to vsum and the cmfb
+switches lifting from cmbias) ran short decks at a 200 ns period and the
+ota's operating point at 21 corners. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - CR-1
+     - high
+     - Steady output common mode +34.2 and +31.7 mV at tt at a 200 ns period
+       (+46.5 mV at fs_hot_high), +0.7 mV with the eight cmfb switches
+       ideal. The lift charge of the switches on cmbias and cmfb pulled
+       cmbias down, and the cmfb made up four times that.
+     - The switches on cmbias and cmfb lift from vsum (3dda3c1).
+     - The review's 200 ns deck at tt on 3dda3c1: 20.1 and 5.5 mV at period
+       11, 6.9 and 5.3 mV at period 25 (dV of -70 and +70 mV).
+   * - CR-2
+     - high
+     - After rst the output common mode is -80 mV at period 1 and inside
+       20 mV only from period 7 or 8 at tt, dV of +70 mV, at a 200 ns period,
+       because each period's move of the summing common mode reaches the
+       output about three times through the gates.
+     - Not mended. The summing reset keeps vsum + dV after the first
+       conversion, and cm_error is read once the start is over.
+     - release1:bench:cm_start lists the start.
+   * - CR-3
+     - high
+     - The summing plates were held at vss while en_amp was low, so the first
+       rst took vsum down to 142 mV at tt, and the summing nodes started the
+       conversion about 110 mV low.
+     - The summing nodes and the Cs top plates are held at vsum while en_amp
+       is low, and the summing reset no longer touches vsum (3dda3c1).
+     - Study run w4 at tt: the summing common mode reads 158 and 159 mV in
+       period 1 against vsum at 226 mV from period 2 on, and vsum itself is
+       kicked to 329 to 365 mV in period 1, so the start still disturbs both
+       (release1:bench:cm_start).
+   * - CR-4
+     - high
+     - While en_amp is low the ota inputs and outputs, the Cs bottom plates
+       and the Cref plates have no DC path. At ss_cold_low gmin and source
+       stepping fail and ngspice falls back to a transient operating point,
+       and at ff_hot_high one side's operating point aborts.
+     - Not mended here (the next repair, IR-4).
+     - release1:bench:start; the settle bench's void runs on 3dda3c1.
+   * - CR-5
+     - high
+     - Mismatch alone: 16 samples of the ota at tt with a testbench servo give
+       a static cmfb need of -58.1 to +34.1 mV (sigma 24.4 mV), 6 beyond
+       20 mV, because one replica finger sets cmbias for twelve driven
+       fingers and four correct it.
+     - Not mended; a replica of several longer fingers and a larger share of
+       the folding current on cmfb are the mends.
+     - release1:mismatch:cm_error.
+   * - CR-6
+     - low
+     - The plan gave the cmfb capacitors as 43.2 fF; a 4 x 4 um MiM is
+       34.4 fF, so the decay is 0.606 a period.
+     - The design description takes its figures from sizes.toml.
+     - tests/test_sizing.py (recursion).
+   * - CR-7
+     - medium
+     - cmbias takes 2.4 to 2.9 us after en_bias to come within 1 mV, its
+       1 uA source charging the hold and both gates, and vsum 0.66 to
+       0.98 us; the plan names no wait from en_bias to en_amp.
+     - Not mended (the next repair, start from 0 V).
+     - release1:bench:start.
+   * - CR-8
+     - high
+     - integrator1 as a whole, with every switch driver, draws 50.5 to
+       50.8 uA at tt, 47.1 to 47.5 uA at ss_cold_low and 58.8 uA at
+       fs_hot_high, over the 50 uA of the current row.
+     - Not mended (the next repair, the switches' drivers, IR-8).
+     - integrator1:spec:current.
+   * - CR-9
+     - low
+     - The ota inputs reach -0.107 V at tt and the top plates -0.31 V, below
+       the -0.21 V taken when the lower bound of vsum was set; the charge
+       lost at the hot corners was not measured.
+     - Not mended.
+     - release1:bench:leak.

@@ -8,16 +8,17 @@ the changes below. They follow the second review of the plan, whose cases were
 checked with the study decks in benches/study (integrator1 review cases,
 measured figures), and the design review of these changes (vibra-tiles review,
 section 3). The bootstrapped switch is built as a schematic (section 4), and
-a first schematic of integrator1 is drafted (section 10) but does not work
-yet, so every rule here stands as a row of signoff/pending until its bench
-passes.
+the fourth schematic of integrator1 (section 10) holds its common modes in
+normal operation once the start is over, but its start, its switches' drivers
+and its layout are not done, so every rule here stands as a row of
+signoff/pending until its bench passes.
 
 1 Ports and common modes
 ========================
 
-The ota cell gains one output, vsum, the summing-node common-mode reference
-made by the replica of the input pair. The replica and its buffer sit inside
-ota, so the supply bench counts their current. The ota ports are listed below.
+The ota cell gains two outputs, vsum, the summing-node common-mode level, and
+cmbias, the folding level. Their generators sit inside ota, so the supply
+bench counts their current. The ota ports are listed below.
 
 ==============  =========================================================
 port            function
@@ -27,20 +28,39 @@ ibias           reference current input
 inp, inn        summing nodes (OTA inputs)
 outp, outn      differential output
 cmfb            common-mode control from the switched-capacitor CMFB
-vsum            summing-node common-mode reference (replica output)
-cmbias          nominal gate level of the loads, the cmfb's reference
+vsum            summing-node common-mode level
+cmbias          folding level, the refresh level and the cmfb's reference
 ph1             refresh clock of the coupled folding-source gates
 en_bias,        enables, bias first
 en_amp
 ==============  =========================================================
 
-The folding sources are driven from the summing nodes through coupling
-capacitors, and their gates are returned to the bias level by switches while
-ph1 is high, so the ota takes ph1. The refresh switches are NMOS alone,
-because the refresh level (0.53 to 0.71 V over 21 corners) lies below
-\|Vtp\|. The switched-capacitor CMFB in integrator1
-needs the loads' nominal gate level as its reference, which the ota gives on
-cmbias.
+vsum is one bias finger's current (1 uA from vbp) through an nfet diode and a
+long triode nfet (0.42/4 um) whose gate rides the diode. A follower matched
+to the diode drives vsum from vdd against a 1 uA sink, with a 30 x 30 um MiM
+to vss, so the generator draws 2 uA. vsum lies between 0.176 and 0.299 V over
+21 corners (make sizes on 3dda3c1). It rises with temperature, where the
+tail's VSG falls. Without the follower, the top plates pulled the level
+30 mV down for ten periods after rst at dV of +70 mV, because the triode
+device alone gives up little current.
+
+Each half has twelve folding fingers driven from its summing node through a
+coupling capacitor and four on cmfb. The pmos loads take the tail's gate,
+so the tail, the loads and every folding finger share one ratio. cmbias is
+the gate level of one folding finger at one tail finger's current, made by a
+1 uA branch of replicas (pfet source at vbp, an input finger with its gate at
+vsum, the nmos cascode and a diode) and held on a 30 x 30 um MiM. The coupled
+gates are returned to cmbias by nmos switches while ph1 is high, so the ota
+takes ph1, and the switched-capacitor CMFB takes cmbias as its reference. The
+refresh switches are NMOS alone, because cmbias (0.53 to 0.72 V over 21
+corners) lies below \|Vtp\|. A dummy finger on each gate, on while ph1 is
+low, takes back the switch's channel charge.
+
+The CMFB maps the level that its fingers need, less cmbias, one to one onto
+the output common mode. A gate offset of the twelve driven fingers needs
+three times that offset on the four cmfb fingers, so cmbias and the refreshed
+gates must stay within a few millivolts of each other. The static error at
+the sizing's operating points is 0.14 to 1.37 mV over 21 corners.
 
 The integrator1 port table of the architecture is kept. Its analog inputs carry
 the common-mode conditions below.
@@ -59,8 +79,12 @@ against vsum and then takes the reference. dV spans +/- 70 mV over the ranges
 above. The sizing headroom check at 21 corners therefore takes the summing node
 at vsum + 70 mV and vsum - 70 mV, and the ota benches (dcgain, loopgain,
 noise, supply) tie their input common mode to vsum + 70 mV and vsum - 70 mV in
-turn. The settle and modulator64 benches run at both extremes of dV after the
-common mode has settled.
+turn. The summing common mode walks to vsum + dV by (Ci + Cp)/(Ci + Cp + Cs),
+about 0.82 a period, and each period's move shifts the coupled gates before
+the next refresh. The settle bench runs at both extremes of dV in normal
+operation and reads cm_error from period 11, because the power_up row gives
+the start ten periods. By then the walk has about 14 % of dV left and moves the
+gates by under 2 mV a period.
 
 2 Clocks
 ========
@@ -72,17 +96,24 @@ The chop phase toggles in the gap before ph1.
 3 Reset
 =======
 
-While rst is asserted, the output plate of each Ci is held at vcm and its
-summing plate at vsum. Ci then starts every conversion with the charge of the
-operating point. A switch across Ci is not used, because it would pull the
-summing node to the output common mode and put the tail node above the supply
-(\|VGS\| of 1.179 V at ss, -40 C, 1.62 V).
+While rst is asserted, the output plate of each Ci is held at vcm and the two
+summing plates are shorted by an nfet (1/0.15 um). Ci then starts every
+conversion with no differential charge, and the summing nodes keep the common
+mode that the last conversion left, vsum + dV. The architecture resets them
+to vsum instead, which restarts the walk to vsum + dV in every conversion,
+and in the study runs of section 11 that walk moved the output common mode
+by 20 to 40 mV in the periods after rst. A switch across Ci is not used,
+because it would pull the summing node to the output common mode and put the
+tail node above the supply (\|VGS\| of 1.179 V at ss, -40 C, 1.62 V). While
+en_amp is low, the summing nodes and the Cs top plates are held at vsum, so
+the first conversion after power-up starts its walk from vsum.
 
 The bench reset_cm runs 16 periods after rst falls at all 21 corners and at
 both extremes of dV. It prints the differential residue left on Ci after the
 reset (out_diff_residue_uv), which the model takes as its reset residue, and
 the summing-node and output common-mode errors at period 16 against their
-settled values vsum + dV and vcm (sum_cm_err_mv, out_cm_err_mv). The
+settled values vsum + dV and vcm (sum_cm_err_mv, out_cm_err_mv) in the first
+conversion after power-up. The
 common-mode errors must lie within 2 mV.
 
 4 Switches
@@ -91,7 +122,10 @@ common-mode errors must lie within 2 mV.
 Every clocked switch that passes a level between about 0.45 V and
 vdd - 0.45 V at any corner is a bootstrapped NMOS switch, the cell bootswitch
 (vibra_tiles.primitives.bootswitch). It covers the input, reference,
-output-chopper, output-plate reset, CMFB and summing-node switches. A
+output-chopper, output-plate reset and CMFB switches. The summing-node
+switches (top plate, transfer, summing reset and input chopper) pass vsum -
+70 mV to vsum + 70 mV and the kick, 0.1 to 0.45 V, so they are plain nfets
+with their gates at the clock levels. A
 transmission gate of standard devices (nfet 4/0.15, pfet 16/0.15) reaches
 174 kOhm at 0.88 V at ss, -40 C, 1.62 V. The low-threshold gate of the same
 widths would stay under 2.08 kOhm, but nfet_01v8_lvt and pfet_01v8_lvt are not
@@ -186,14 +220,12 @@ dcgain curve, so that a leakage that depends on the level shows as distortion.
 
 The reference branch and every bias level of the ota conduct on en_bias
 alone, and en_amp switches only the ota's own branches, through the tail gate
-and the gates of both cascodes. While en_bias is low, vsum is clamped to vss
-and its diode's supply is switched off, so the summing nodes rest at vss and
-come up with vsum. The bias-first state (en_bias high, en_amp
-low) draws 14.42 to 15.62 uA over 21 corners with vsum at eight fingers
-(`signoff run signoff/integrator1.toml` on f1f814b, supply bench,
-idd_bias_ua), 7.28 to 7.87 uA with one, and with every enable low the ota
-draws 0.11 nA at tt and up to 34.4 nA at 125 C (idd_off_na, on the earlier
-sizing). The sizing
+and the gates of both cascodes. While en_bias is low, vsum and cmbias are
+clamped to vss, and while en_amp is low the summing nodes and the Cs top
+plates are held at vsum. The bias-first state (en_bias high, en_amp low)
+draws 8.30 to 9.16 uA over 21 corners, and with every enable low the ota
+draws 0.41 nA at tt and up to 224 nA at 125 C (make sizes on 3dda3c1,
+idd_bias_ua and idd_off_na). The sizing
 checks in all three states that no net leaves the rails and that no device
 sees more than 1.98 V (ota sizing study, section 2).
 
@@ -272,55 +304,51 @@ inverters at 2.08 to 2.10 V.
 ============
 
 cells/integrator1.spice is written by `make netlist`
-(vibra_tiles.netlist.integrator1) from sizes.toml, cells/ota.spice and the switch's parameters.
-It holds the ota, three kinds of bootstrapped switch, five logic cells and
-integrator1 with the ports of the architecture. Cs is one MiM of 16.5 um a
-side (554 fF), Ci two of 21.5 um (1875 fF), and the cmfb's sense and
-reference capacitors 5.5 um (64 fF) and 4 um (34 fF). The switches of each
+(vibra_tiles.netlist.integrator1) from sizes.toml, cells/ota.spice and the
+switch's parameters. It holds the ota, two kinds of bootstrapped switch, five
+logic cells and integrator1 with the ports of the architecture. Cs is one
+MiM of 16.5 um a side (554 fF), Ci two of 21.5 um (1875 fF), and the cmfb's
+sense and reference capacitors one of 4 um each (34 fF). The switches of each
 side are listed below. R is the level from which a referenced switch lifts
 its gate.
 
 =================  ================  ============  ============  ================  =====
 switch             A (level side)    Z             R             on while          kind
 =================  ================  ============  ============  ================  =====
-Ssample            inp or inn        Cs bottom                   ph1d              plain
-Stop               vsum              Cs top                      ph1               plain
-Sref_pos           refp or refn      Cs bottom                   ph2d, not dac     plain
-Sref_neg           refn or refp      Cs bottom                   ph2d and dac      plain
-Stransfer          summing node      Cs top        vsum          ph2               ref
-Sreset_sum         vsum              summing node                rst               plain
-Sreset_out         vcm               output                      rst               plain
-Schop_in, _x       summing node      ota input     vsum          straight, cross   ref
-Schop_out, _x      ota output        output                      straight, cross   plain
-Scm_vcm, Scm_bias  vcm, cmbias       Cref plates   vcm, cmbias   ph1               cm
-Scm_out, Scm_fb    output, cmfb      Cref plates   output,       ph2               cm
-                                                   cmbias
+Ssample            inp or inn        Cs bottom                   ph1d              boot
+Mtop               vsum              Cs top                      ph1               nfet 2
+Sref_pos           refp or refn      Cs bottom                   ph2d, not dac     boot
+Sref_neg           refn or refp      Cs bottom                   ph2d and dac      boot
+Mtransfer          summing node      Cs top                      ph2               nfet 4
+Mreset_sum         sum_p             sum_n                       rst               nfet 1
+Sreset_out         vcm               output                      rst               boot
+Mchop_in, _x       summing node      ota input                   straight, cross   nfet 4
+Schop_out, _x      ota output        output                      straight, cross   boot
+Scm_vcm            vcm               Cref plate    vcm           ph1               cm
+Scm_bias           cmbias            Cref plate    vsum          ph1               cm
+Scm_out            output            Cref plate    output        ph2               cm
+Scm_fb             cmfb              Cref plate    vsum          ph2               cm
 =================  ================  ============  ============  ================  =====
 
-A plain switch ties its boost capacitor's bottom plate and its well to A
-while it is on, so each cycle draws the charge that lifts the gate, 15 to
-18 fC, from A. That is harmless where A is driven, but on the summing nodes
-and on cmfb, which only capacitors hold, it pumped the common modes away in
-the first schematic (design review, section 9, IN-3). The referenced switch
-(ref) ties both to R, a driven copy of the level, so the charge comes from
-vsum or cmbias instead. R lies within the summing node's dV and kick of A,
-so VGS stays within about 0.1 V of VDD. The cmfb switches (cm) are
-referenced too and 0.42 um wide, because they only move the 34 fF reference
-charge and the channel charge of 4 um switches, left on cmfb at each
-opening, had moved the sense capacitors' voltage by about 9 mV a period at
-tt.
+The nfets are 0.15 um long, with the width in um given in the table, and
+Mreset_sum is one device across both sides. A plain bootstrapped switch
+(boot) ties its boost capacitor's bottom plate and its well to A while it is
+on, so each cycle draws the charge that lifts the gate, 15 to 18 fC, from A.
+That is harmless where A is driven. The cmfb switches (cm) are referenced
+and 0.42 um wide. They take that charge, about 8 fC a cycle, from R, a
+driven level within a few hundred millivolts of A, because cmfb is held only
+by capacitors. The switches on cmbias and cmfb lift from vsum rather than
+cmbias, because the four lifts pulled cmbias about 5 mV under its level at
+tt, and the cmfb needed four times that to make up the folding current (study
+runs w3 and w4 of section 11). Their gates then sit about 1.4 V above the
+channel instead of 1.8 V.
 
-Three mends serve the start. The ota's refresh input is driven by ph1 or
-not en_amp, so that the folding gates charge to the bias while en_amp is low
-instead of pulling ibias down at the first ph1. Each summing node is held at
-vss by an nfet (0.42/0.5 um) while en_amp is low, because the output holds
-lift the floating summing plates through Ci to about 0.9 V at power-up, and
-vsum sinks only its bias current while its pfet diode sources readily. vsum
-itself is eight fingers of its replica (8 uA, 7 uA more than the first
-schematic's), because it alone sets the common-mode charge of the summing
-nodes, through the top plates in each ph1; at four fingers that charge's
-error still decayed by only 0.84 a period (design review, section 11,
-TB-4).
+The ota's refresh input is driven by ph1 or not en_amp, so that the folding
+gates charge to cmbias while en_amp is low instead of loading it at the first
+ph1. The summing nodes and the Cs top plates are held at vsum by nfets
+(0.42/0.5 um) while en_amp is low, because the output holds lift the floating
+summing plates through Ci at power-up. Held at vss instead, they started the
+first conversion about 115 mV under vsum at tt (study run w1).
 
 The chop phases come from two cross-coupled NOR gates, each fed back through
 four inverters of L 0.5 um, so that straight and cross never overlap, and
@@ -332,23 +360,27 @@ cmbias while en_amp is low.
 11 Transient benches
 ====================
 
-The settle bench (benches/settle.sp) runs twelve periods of 1.2 us, in each
+The settle bench (benches/settle.sp) runs sixteen periods of 1.2 us, in each
 of which ph2 lasts 1 us, once at each extreme of dV (input at vdd/2 +/- 50 mV,
-references at vdd/2 -/+ 20 mV). The input and the references swing 0.423 V
-about their common modes, so that one period moves the output by 0.5 V. After
-four periods with no step, the steps run +, -, -, +, +, -, -, + with chop
-set so that the steps of periods 6, 8, 10 and 12 leave +0.5 V or -0.5 V just
-as the chopper flips, falling and rising in each chopper state. error_pct
-is the largest distance from the value at the end of the 1 us ph2, from
-40 ns to 90 ns after ph2 rises, over the step, and cm_error_mv the signed
-largest output common mode against vcm 90 ns after ph2 rises from period 5
-on. flip_error_pct is the output's distance at the end of ph1 from the value
+references at vdd/2 -/+ 20 mV), in normal operation with rst only in the
+first ph1. The input and the references swing 0.423 V about their common
+modes, so that one period moves the output by 0.5 V. After four periods with
+no step, the steps run +, -, -, +, +, -, -, + with chop set so that the steps
+of periods 6, 8, 10 and 12 leave +0.5 V or -0.5 V just as the chopper flips,
+falling and rising in each chopper state, and four periods with no step and
+chop toggling follow. error_pct is the largest distance from the value at the
+end of the 1 us ph2, from 40 ns to 90 ns after ph2 rises, over the step.
+cm_error_mv is the signed largest output common mode against vcm 90 ns after
+ph2 rises in periods 11 to 16, once the ten periods that the power_up row
+gives the start are over (section 1), and the deck prints the coupled gates'
+offset from cmbias and cmbias at that strobe (cm_gate_mv, cm_cmbias_mv).
+flip_error_pct is the output's distance at the end of ph1 from the value
 that the last ph2 left, over 0.5 V, in the four periods whose chopper flips
-(DR-9), printed with no row. The deck runs at reltol 1e-5. Its operating point is solved with every
-clocked switch open and en_amp low, and rst clears Ci in the first ph1. An
-earlier start in ph1 with rst high left the boost charges of the closed
-switches to the operating point, and the figures then changed with the
-tolerance (design review, section 11, TB-1).
+(DR-9), printed with no row. The deck runs at reltol 1e-5. Its operating
+point is solved with every clocked switch open and en_amp low, and rst clears
+Ci in the first ph1. An earlier start in ph1 with rst high left the boost
+charges of the closed switches to the operating point, and the figures then
+changed with the tolerance (design review, section 11, TB-1).
 
 The first `make transient`, on df8a1c7, met the row settling at 5 corners
 only (0.038 % at tt, 0.10 to 26.6 % at 16 corners) with the output common

@@ -17,8 +17,8 @@ Each deck instantiates the ota by name, takes {vdd} from the corner, feeds the
 2 uA reference current from its own source at vdd and runs one thread. The
 switched-capacitor CMFB has no DC operating point, so every deck closes the
 common mode with a testbench servo of gain 10 on the cmfb port. It holds the
-output common mode within 3 mV of 0.9 V, because cmbias lies at most 21.4 mV
-from the gate level that the loads need (sizes.toml). The differential output is held by a
+output common mode within 3 mV of 0.9 V, because cmbias lies within 1.4 mV
+of the level that the cmfb fingers need (sizes.toml). The differential output is held by a
 servo on the differential input through an RC of 1e9 s, which is open at
 every analysis frequency. The benches are listed below.
 
@@ -339,8 +339,7 @@ The DC states are checked by the sizing. The edges between them are run by
 ota sits in the charge-transfer network with ideal switches, reset in every
 ph1, with ph1 and ph2 running. en_bias rises at 200 ns, en_amp rises at
 1000 ns and falls at 2000 ns, and en_bias falls at 2600 ns, each in 0.5 ns.
-vsum reaches the plates through an ideal buffer in the testbench, because
-the ota has no buffer yet (release1:sizing:vsum_buffer). The study prints the
+The plates take vsum from the ota's own follower. The study prints the
 largest voltage between two terminals of any device and the furthest
 excursion of any net past a rail, after the first 5 ns. Its figures on 2aa37d4's
 netlist are listed below.

@@ -391,9 +391,11 @@ def supply_run(tmp_path_factory):
 
 def test_supply_against_hand(supply_run, hand_values):
     found = supply_run
-    assert found["idd_enabled_ua"] == pytest.approx(hand_values["supply.idd_enabled_ua"][0], rel=0.05)
     # the sinks sit at a larger VDS than the cascoded reference and carry up to
-    # 8 % more each, which the folding sources hide in the enabled figure
+    # 12 % more each; the pmos bias diode passes that to the tail and every
+    # vbp source (1.10 to 1.12 uA a finger at tt), and the folding sources
+    # take what the tail and loads give
+    assert found["idd_enabled_ua"] == pytest.approx(hand_values["supply.idd_enabled_ua"][0], rel=0.10)
     assert found["idd_bias_ua"] == pytest.approx(hand_values["supply.idd_bias_ua"][0], rel=0.10)
     assert found["idd_ua"] == max(found["idd_enabled_ua"], found["idd_bias_ua"], found["idd_clocked_ua"])
     # every enable low with the reference off leaves leakage alone
@@ -451,6 +453,25 @@ def test_supply_needs_the_clocked_steps(tmp_path):
 ])
 def test_band_edges(measured, expected, inside):
     assert _within(measured, expected) is inside
+
+
+def test_cm_error_against_hand():
+    # the settle bench's figures at tt against the cmfb's static error, the
+    # gate offset and the drop of cmbias, each taken three or four times
+    path = os.path.join(ROOT, "tests", "cases", "settle_tt_3dda3c1.txt")
+    with open(path) as handle:
+        found = spice.values(handle.read())
+    sizes, _ = hand.load()
+    value, terms = hand.cm_error_mv(sizes, found["cm_gate_mv"], found["cm_cmbias_mv"])
+    assert terms["ratio"] == 3.0
+    assert value == pytest.approx(found["cm_error_mv"], rel=0.20)
+
+
+def test_cm_error_hand_needs_its_sizes(tmp_path):
+    sizes, _ = hand.load()
+    del sizes["device"]["fold_cm_a"]
+    with pytest.raises(hand.HandError, match="fold_cm_a"):
+        hand.cm_error_mv(sizes, -4.0, 630.0)
 
 
 def test_hand_values_need_their_sizes(tmp_path):

@@ -39,19 +39,16 @@ def deck(netlist_path, corner, targets, nets, data_path, edge_ns=0.5):
     for side, summing, output in (("a", "inp", "outn"), ("b", "inn", "outp")):
         lines += [f"Cs_{side} top_{side} bottom_{side} {caps['cs_pf']}p",
                   f"S1{side} bottom_{side} vcm ph1 0 switch",
-                  f"S2{side} top_{side} summing_level ph1 0 switch",
+                  f"S2{side} top_{side} vsum ph1 0 switch",
                   f"S3{side} bottom_{side} vcm ph2 0 switch",
                   f"S4{side} top_{side} {summing} ph2 0 switch",
                   f"Ci_{side} {output} {summing} {caps['ci_pf']}p",
                   f"Cp_{side} {summing} 0 {caps['cp_pf']}p",
                   f"Cl_{side} {output} 0 {caps['load_pf']}p",
-                  f"Sr{side} {summing} summing_level ph1 0 switch",
+                  f"Sr{side} {summing} vsum ph1 0 switch",
                   f"So{side} {output} vcm ph1 0 switch"]
     nodes = [ota._node(net) for net in nets]
-    # vsum reaches the plates through an ideal buffer, the plan's buffer that
-    # the ota does not have yet, so that the summing nodes sit where they should
-    lines += ["Evsum summing_level 0 vsum 0 1",
-              f"Bcm cmfb 0 v=v(cmbias)+2*v(en_amp)/{vdd}*((v(outp)+v(outn))/2-{vcm})",
+    lines += [f"Bcm cmfb 0 v=v(cmbias)+2*v(en_amp)/{vdd}*((v(outp)+v(outn))/2-{vcm})",
               "Xota " + " ".join(ota.PORTS).replace("vss", "0") + " ota",
               ".control",
               f"tran 0.05n {END_NS}n 0 0.1n",

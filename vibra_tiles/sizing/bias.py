@@ -5,10 +5,11 @@ from vibra_tiles.sizing.devices import Device, SizingError
 
 LOGIC = {"nfet": (0.42, 0.15), "pfet": (1.0, 0.15)}
 CLAMP_W, CLAMP_L = 0.42, 0.15
-# Capacitors on the replica drops and the cascode gate levels. Without them
-# vcn rose at more than 1 V/ns when en_bias rose, and the channel charge of
-# ncas_diode and ncas_drop pumped the small ncas_drop node to 2.8 V at the
-# 1.98 V corners.
+# Capacitors on the replica drops and the gate levels, the cascodes' and
+# vsum's. Without them vcn rose at more than 1 V/ns when en_bias rose, and the
+# channel charge of ncas_diode and ncas_drop pumped the small ncas_drop node
+# to 2.8 V at the 1.98 V corners; vsum_level went 0.45 to 1.39 V past a rail
+# in the same way.
 DROP_HOLD = (5.0, 5.0)
 GATE_HOLD = (8.0, 8.0)
 
@@ -69,6 +70,8 @@ def size(targets, finger_w):
         devices[f"inv_{name}_{kind}"] = Device(model, *LOGIC[model], 1, f"{name} inverter")
     devices.update({
         "hold_vsum":      Device("mim", *LEVEL_HOLD, 1, "vsum to vss"),
+        "hold_vsum_level": Device("mim", *DROP_HOLD, 1, "vsum_level to vss"),
+        "hold_vsum_gate": Device("mim", *GATE_HOLD, 1, "vsum_gate to vss"),
         "hold_cmbias":    Device("mim", *LEVEL_HOLD, 1, "cmbias to vss"),
         "hold_ncas_drop": Device("mim", *DROP_HOLD, 1, "ncas_drop to vss"),
         "hold_pcas_drop": Device("mim", *DROP_HOLD, 1, "pcas_drop to vdd"),
