@@ -38,7 +38,10 @@ en_amp
 vsum is one bias finger's current (1 uA from vbp) through an nfet diode and a
 long triode nfet (0.42/4 um) whose gate rides the diode. A follower matched
 to the diode drives vsum from vdd against a 1 uA sink, with a 30 x 30 um MiM
-to vss, so the generator draws 2 uA. vsum lies between 0.176 and 0.299 V over
+to vss, so the generator draws 2 uA. The level and gate nodes of the
+generator carry small MiMs (5 x 5 and 8 x 8 um), because without them the
+level went up to 1.39 V past a rail when en_bias rose (ota benches,
+section 8). vsum lies between 0.176 and 0.299 V over
 21 corners (make sizes on 3dda3c1). It rises with temperature, where the
 tail's VSG falls. Without the follower, the top plates pulled the level
 30 mV down for ten periods after rst at dV of +70 mV, because the triode

@@ -341,42 +341,48 @@ ph1, with ph1 and ph2 running. en_bias rises at 200 ns, en_amp rises at
 1000 ns and falls at 2000 ns, and en_bias falls at 2600 ns, each in 0.5 ns.
 The plates take vsum from the ota's own follower. The study prints the
 largest voltage between two terminals of any device and the furthest
-excursion of any net past a rail, after the first 5 ns. Its figures on 2aa37d4's
+excursion of any net past a rail, after the first 5 ns. Its figures on 13763a8's
 netlist are listed below.
 
 =============  ==========================================  ==================================
 corner         largest terminal voltage                    furthest past a rail
 =============  ==========================================  ==================================
-tt             1.850 V  sense_mirror_b_f0 at 2600.6 ns     271.0 mV  ref_drain at 2613.3 ns
-tt_cold_low    1.656 V  inv_bias_n_f0 at 200.2 ns          294.1 mV  ref_drain at 2622.9 ns
-tt_cold_high   2.031 V  sense_mirror_b_f0 at 2600.6 ns     333.2 mV  ref_drain at 2608.8 ns
-tt_hot_low     1.670 V  sense_mirror_b_f0 at 2600.7 ns     178.7 mV  ref_drain at 2613.5 ns
-tt_hot_high    2.054 V  refresh_b_f1 at 2609.4 ns          238.2 mV  ref_drain at 2607.1 ns
-ss_cold_low    1.665 V  inv_bias_n_f0 at 200.2 ns          282.3 mV  ref_drain at 2631.6 ns
-ss_cold_high   2.033 V  sense_mirror_b_f0 at 2600.6 ns     324.9 mV  ref_drain at 2610.6 ns
-ss_hot_low     1.672 V  sense_mirror_b_f0 at 2600.7 ns     167.2 mV  ref_drain at 2619.5 ns
-ss_hot_high    2.056 V  sense_mirror_b_f0 at 2600.6 ns     225.0 mV  ref_drain at 2608.9 ns
-ff_cold_low    1.653 V  sense_mirror_b_f0 at 2600.6 ns     299.1 mV  ref_drain at 2617.9 ns
-ff_cold_high   2.030 V  sense_mirror_b_f0 at 2600.5 ns     337.8 mV  ref_drain at 2607.5 ns
-ff_hot_low     1.669 V  sense_mirror_b_f0 at 2600.6 ns     184.6 mV  ref_drain at 2610.3 ns
-ff_hot_high    2.062 V  refresh_b_f1 at 2608.4 ns          245.5 mV  ref_drain at 2605.7 ns
-sf_cold_low    1.667 V  pass_vbt_p_f0 at 1000.4 ns         288.9 mV  ref_drain at 2620.9 ns
-sf_cold_high   2.035 V  pass_vbt_p_f0 at 1000.4 ns         329.0 mV  ref_drain at 2608.4 ns
-sf_hot_low     1.664 V  sense_mirror_b_f0 at 2600.6 ns     166.8 mV  ref_drain at 2611.5 ns
-sf_hot_high    2.048 V  refresh_b_f1 at 2609.1 ns          230.5 mV  ref_drain at 2606.1 ns
-fs_cold_low    1.659 V  pass_vbt_p_f0 at 1000.5 ns         287.1 mV  ref_drain at 2627.5 ns
-fs_cold_high   2.036 V  sense_mirror_b_f0 at 2600.6 ns     322.7 mV  ref_drain at 2609.8 ns
-fs_hot_low     1.676 V  sense_mirror_b_f0 at 2600.7 ns     183.5 mV  ref_drain at 2616.3 ns
-fs_hot_high    2.061 V  refresh_b_f1 at 2609.8 ns          239.0 mV  ref_drain at 2608.3 ns
+tt             1.832 V  inv_refresh_p_f0 at 400.4 ns       483.9 mV  load_b at 2012.5 ns
+tt_cold_low    1.657 V  inv_refresh_p_f0 at 400.4 ns       436.0 mV  load_b at 2008.3 ns
+tt_cold_high   2.018 V  pass_vbt_p_f0 at 1000.4 ns         451.5 mV  load_b at 2005.4 ns
+tt_hot_low     1.732 V  cm_source_f0 at 211.3 ns           374.2 mV  load_b at 2014.8 ns
+tt_hot_high    2.082 V  cm_source_f0 at 211.3 ns           385.2 mV  load_b at 2011.8 ns
+ss_cold_low    1.666 V  refresh_dummy_b_f0 at 2800.2 ns    426.3 mV  load_b at 2010.5 ns
+ss_cold_high   2.022 V  inv_refresh_p_f0 at 400.4 ns       445.0 mV  load_b at 2006.4 ns
+ss_hot_low     1.716 V  cm_source_f0 at 211.6 ns           371.3 mV  load_b at 2018.7 ns
+ss_hot_high    2.066 V  cm_source_f0 at 211.6 ns           384.1 mV  load_b at 2014.4 ns
+ff_cold_low    1.652 V  inv_refresh_p_f0 at 200.4 ns       445.2 mV  load_b at 2006.6 ns
+ff_cold_high   1.999 V  inv_refresh_p_f0 at 2600.3 ns      458.0 mV  load_b at 2004.6 ns
+ff_hot_low     1.748 V  cm_source_f0 at 211.2 ns           375.9 mV  load_b at 2012.0 ns
+ff_hot_high    2.097 V  cm_source_f0 at 211.2 ns           385.6 mV  load_b at 2009.8 ns
+sf_cold_low    1.654 V  refresh_dummy_b_f0 at 2800.2 ns    421.2 mV  load_b at 2012.0 ns
+sf_cold_high   2.022 V  inv_refresh_p_f0 at 400.3 ns       443.4 mV  load_b at 2006.8 ns
+sf_hot_low     1.684 V  cm_source_f0 at 211.1 ns           388.3 mV  load_b at 2019.4 ns
+sf_hot_high    2.034 V  cm_source_f0 at 211.1 ns           402.1 mV  load_b at 2014.8 ns
+fs_cold_low    1.658 V  inv_refresh_p_f0 at 2800.5 ns      444.3 mV  load_b at 2006.6 ns
+fs_cold_high   2.017 V  inv_refresh_p_f0 at 1200.4 ns      456.2 mV  load_b at 2004.7 ns
+fs_hot_low     1.777 V  cm_source_f0 at 211.7 ns           355.5 mV  load_b at 2012.2 ns
+fs_hot_high    2.127 V  cm_source_f0 at 211.6 ns           365.3 mV  load_b at 2009.9 ns
 =============  ==========================================  ==================================
 
-At the 1.62 V and 1.8 V corners no device sees more than 1.85 V. At the
-1.98 V corners the worst devices see 2.030 to 2.062 V at the enable edges,
-against the 1.98 V of the plan: sense_mirror_b just after en_bias falls,
-the refresh switches about 9 ns later and pass_vbt_p when en_amp rises.
-ref_drain is kicked 167 to 338 mV below vss when en_bias falls, as far as
-its junction lets it. These stay in signoff/pending as
-release1:sizing:enable_edges for the stress bench of integrator1.
+At the 1.62 V and 1.8 V corners no device sees more than 1.84 V. At the
+1.98 V corners the worst devices see 2.00 to 2.13 V at the enable edges and
+at ph1's edges, against the 1.98 V of the plan: cm_source when en_bias rises
+at the hot corners, the pfet of the refresh inverter at the edges of ph1, and
+pass_vbt_p when en_amp rises. The load drains rise 0.36 to 0.48 V above vdd
+when en_amp falls, because the loads take the tail's gate, which its clamp
+pulls to vdd while the pmos cascodes are already off. On 2aa37d4's netlist,
+with the loads on cmfb, the worst were 2.030 to 2.062 V and ref_drain was
+kicked 167 to 338 mV below vss when en_bias fell. Before vsum's level and
+gate nodes had their capacitors (3dda3c1), vsum_level went up to 1.39 V past a rail
+when en_bias rose and vsum_drop saw up to 3.17 V. These stay in
+signoff/pending as release1:sizing:enable_edges for the stress bench of
+integrator1.
 
 The refresh also disturbs its own bias when ph1 falls. `make study-kick`
 (vibra_tiles.benches.kick, outside CI) runs the supply bench's clocked

@@ -8,7 +8,7 @@ CLAMP_W, CLAMP_L = 0.42, 0.15
 # Capacitors on the replica drops and the gate levels, the cascodes' and
 # vsum's. Without them vcn rose at more than 1 V/ns when en_bias rose, and the
 # channel charge of ncas_diode and ncas_drop pumped the small ncas_drop node
-# to 2.8 V at the 1.98 V corners; vsum_level went 0.45 to 1.39 V past a rail
+# to 2.8 V at the 1.98 V corners; vsum_level went up to 1.39 V past a rail
 # in the same way.
 DROP_HOLD = (5.0, 5.0)
 GATE_HOLD = (8.0, 8.0)
