@@ -103,9 +103,12 @@ While rst is asserted, the output plate of each Ci is held at vcm and the two
 summing plates are shorted by an nfet (1/0.15 um). Ci then starts every
 conversion with no differential charge, and the summing nodes keep the common
 mode that the last conversion left, vsum + dV. The architecture resets them
-to vsum instead, which restarts the walk to vsum + dV in every conversion,
-and in the study runs of section 11 that walk moved the output common mode
-by 20 to 40 mV in the periods after rst. A switch across Ci is not used,
+to vsum instead, which would restart in every conversion the walk to
+vsum + dV that the first conversion after power-up goes through. In that
+conversion the output common mode is 124 to 152 mV off in period 1 at tt
+and inside 20 mV from period 5 or 8 on, the amplifier's start and the walk
+together (study run w4, section 11). No bench runs a second conversion yet,
+so the gain is argued, not measured (release1:bench:cm_start). A switch across Ci is not used,
 because it would pull the summing node to the output common mode and put the
 tail node above the supply (\|VGS\| of 1.179 V at ss, -40 C, 1.62 V). While
 en_amp is low, the summing nodes and the Cs top plates are held at vsum, so
@@ -385,6 +388,30 @@ Ci in the first ph1. An earlier start in ph1 with rst high left the boost
 charges of the closed switches to the operating point, and the figures then
 changed with the tolerance (design review, section 11, TB-1).
 
+The common-mode design was found with study runs of the settle deck's circuit
+that strobe, in each period, the output and summing common modes, cmfb
+against cmbias, the coupled gates against cmbias, vsum and cmbias. They ran
+on uncommitted steps towards 3dda3c1, whose netlist is that of w4, and their
+output common mode at period 12 is listed below for tt (dV of -70 and
++70 mV).
+
+=====  ====================================================================  ==============  ==============
+run    netlist                                                               output mV       cmbias mV
+=====  ====================================================================  ==============  ==============
+v4     cmfb on four folding fingers, vsum from the level alone, no dummy     24.8 and 14.4   627.0 and 627.8
+w1     vsum follower and refresh dummy added                                 21.7 and 14.4   627.1 and 627.9
+w2     summing nodes and top plates held at vsum while en_amp is low         32.9 and 23.8   626.1 and 626.9
+w3     summing reset across the two summing plates                           29.6 and 23.2   626.4 and 627.0
+w4     switches on cmbias and cmfb lift from vsum                            15.0 and 8.7    630.9 and 631.5
+=====  ====================================================================  ==============  ==============
+
+cmbias sits at 631.9 mV at tt at the sizing's operating point. The lifts of
+the cmfb switches drew it about 5 mV lower, and each millivolt of that needs
+four on cmfb, which w4 removed. The runs used 1.2 us periods. At the real
+200 ns period the review's deck gave 20.1 and 5.5 mV at period 11 and 6.9
+and 5.3 mV at period 25 on w4's netlist, so the settle bench's longer
+periods read the common mode a little low (release1:bench:cm_period).
+
 The first `make transient`, on df8a1c7, met the row settling at 5 corners
 only (0.038 % at tt, 0.10 to 26.6 % at 16 corners) with the output common
 mode 60 to 567 mV above vcm, and most of that came from false operating
@@ -392,42 +419,27 @@ points: ngspice's default true gmin stepping ended at ss_cold_high with
 ibias at 0.3 mV and the logic at mid-rail (design review, section 11, TB-3).
 The decks now ask for spice3 gmin stepping and source stepping, and the
 settle deck withholds error_pct when ibias is not up at the operating point.
-`make transient` on f1f814b gave the figures below. Where the run is void,
-the operating point failed with an ngspice error, which voids the run, and
-at sf_hot_low one side's steps were not 0.5 V, so error_pct was withheld
-(TB-7). Of the 15 runs with a figure, 14 meet the row with 0.029 to 0.061 %,
-and fs_hot_high reads 13.65 % with the common mode 920 mV off in one side's
-run. At tt the same deck at reltol 1e-6 gave 0.03815 % and -29.28 mV against
-0.03829 % and -29.19 mV at 1e-5 on df8a1c7, within 0.4 % (DR-11).
+`make transient` on f1f814b met the row settling at 14 corners with 0.029 to
+0.061 % and missed cm_error at every corner with a figure but one (17.8 to
+116 mV off, 920 mV at fs_hot_high). On 13763a8 it gave the figures below, with
+the cost of each corner's run (both sides, one core, while up to six other
+runs and the CI shared the machine). A run is void where a side's steps
+were not 0.5 V, so that error_pct is withheld, or where ngspice did not end
+within the bench's time-out. At most corners spice3 gmin and source stepping
+failed and ngspice fell back to a transient operating point (TOP_MARK), which
+is where the slow and void runs lie (review CR-4, release1:bench:start).
 
-==============  ==============  ==============  ================
-corner          error_pct (%)   cm_error_mv     flip_error_pct
-==============  ==============  ==============  ================
-tt              0.03798         -26.2           0.02256
-tt_cold_low     0.03271         -23.5           0.03178
-tt_cold_high    0.0289          43.7            0.0122
-tt_hot_low      void            void            void
-tt_hot_high     0.04849         -45.9           0.02426
-ss_cold_low     0.03094         -73.2           0.06048
-ss_cold_high    void            void            void
-ss_hot_low      void            void            void
-ss_hot_high     void            void            void
-ff_cold_low     0.03285         21.0            0.03816
-ff_cold_high    0.0302          61.5            0.0126
-ff_hot_low      void            void            void
-ff_hot_high     0.05529         50.9            0.05548
-sf_cold_low     0.03523         17.8            0.03956
-sf_cold_high    0.0296          50.4            0.00896
-sf_hot_low      withheld        -96.2           230.1
-sf_hot_high     0.05326         40.3            0.03046
-fs_cold_low     0.03036         -116.1          0.07788
-fs_cold_high    0.0291          72.8            0.01726
-fs_hot_low      0.06076         -57.7           0.0727
-fs_hot_high     13.65           920.4           6.573
-==============  ==============  ==============  ================
+TABLE_MARK
 
-cm_error is missed at every corner with a figure except sf_cold_low
-(17.8 mV), by 21 to 116 mV where the common mode came up right.
+The rows settling and cm_error are met at the corners where the start went
+right and ended within ten periods. The settling misses at sf_hot_low,
+sf_hot_high and fs_cold_low fall as the common mode comes in: at fs_cold_low
+the residue runs from 0.152 % in period 6 to 0.092 % in period 12 on one
+side. cm_error follows the coupled gates' offset, three times over, as the
+hand value of section 1 says. At tt the bench gives 16.67 mV with the gates
+4.10 mV under cmbias and cmbias 1.01 mV under its operating point, and the
+hand value from sizes.toml is 1.00 + 4 x 1.01 + 3 x 4.10 = 17.3 mV
+(tests/test_benches.py, tests/cases/settle_tt_13763a8.txt).
 
 The powerup bench (benches/powerup.sp) runs a reference of 40 periods from
 the operating point (en_amp low, ph1 and rst high) and a power-up run of 20

@@ -10,6 +10,32 @@ itself stands in signoff/pending. Every figure below comes from that command
 on e6662ce, on the schematic cells/ota.spice rendered from
 design/integrator1/sizes.toml, which is unchanged since 2aa37d4.
 
+The ota of fcc412e (cmfb on four folding fingers a side, the vsum generator
+and the cmbias replica, integrator1 design description, section 1) gives
+the row figures below, from the same command in a clean clone of fcc412e.
+The tables of sections 2 to 5 keep the figures of e6662ce and were not
+regenerated.
+
+=============  ==================  ==================  ===============================  =====================
+row            figure              limit               worst, and range over 21         status
+=============  ==================  ==================  ===============================  =====================
+dc_gain        dcgain.gain_min_db  at least 60 dB      69.96 dB at ff_hot_low           met on the schematic
+                                                       (69.96 to 73.76)
+noise          noise.vin_nv        at most 25 nV/rtHz  16.09 nV/rtHz at ff_hot_low      met on the schematic
+                                                       (9.32 to 16.09)
+current        supply.idd_ua       at most 50 uA       48.73 uA at ff_hot_high          met on the schematic
+                                                       (44.65 to 48.73, clocked)
+noise_total    noise.vin_total_nv  at most 25 nV/rtHz  39.89 nV/rtHz at ff_hot_high     missed (stretch)
+                                                       (32.17 to 39.89)
+phase_margin   loopgain.pm_deg     at least 60 deg     79.33 deg at ss_cold_low         met (stretch)
+power_down     powerdown.idd_na    at most 50 nA       11.36 nA at tt                   met (stretch)
+=============  ==================  ==================  ===============================  =====================
+
+The supply bench gives 41.62 to 45.59 uA enabled, 8.30 to 9.12 uA with
+en_bias alone and 0.06 to 207 nA with every enable low. noise_total rises
+from 34.71 to 39.89 nV/rtHz, because the four folding fingers on cmfb add
+their flicker noise without adding gm.
+
 1 Benches
 =========
 
@@ -244,7 +270,7 @@ Each kind of figure was compared at tt with a value worked by hand from
 sizes.toml (`python -m vibra_tiles.benches.hand` on e6662ce, bench figures
 from the signoff run of section 4).
 The tests hold every bench figure within a factor of sqrt(2) of its hand
-value, the enabled supply within 5 % and the bias-only supply within 10 %,
+value and both supply figures within 10 %,
 so an error of a factor of 2 either way fails. The comparison is listed
 below.
 
@@ -426,4 +452,7 @@ so the sampled charge can carry part of the kick. The switches of this
 network are ideal and open at mid-swing of ph1, later than the refresh, so
 the study does not show how much is sampled. The row
 release1:sizing:ph1_kick holds these figures for the sample and reset_cm
-benches of integrator1, or for the vsum buffer to mend.
+benches of integrator1, or for the vsum buffer to mend. On 13763a8 the
+refresh takes cmbias and vsum has its follower, and the same study finds
+ibias and vsum moved by under 0.05 mV at every corner. It does not watch
+cmbias, which now takes the refresh's charge.

@@ -458,7 +458,7 @@ def test_band_edges(measured, expected, inside):
 def test_cm_error_against_hand():
     # the settle bench's figures at tt against the cmfb's static error, the
     # gate offset and the drop of cmbias, each taken three or four times
-    path = os.path.join(ROOT, "tests", "cases", "settle_tt_3dda3c1.txt")
+    path = os.path.join(ROOT, "tests", "cases", "settle_tt_13763a8.txt")
     with open(path) as handle:
         found = spice.values(handle.read())
     sizes, _ = hand.load()
