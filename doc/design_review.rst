@@ -1176,8 +1176,10 @@ the items and the runs that cover them are listed below.
        reference. A dummy finger returns the refresh switch's charge, and the
        cmfb switches lift their gates from vsum.
      - Settle bench at 21 corners, cm_error from period 11 (make transient
-       on 3dda3c1, integrator1 design description, section 11); hand check
-       of cm_error at tt in tests/test_benches.py.
+       on 13763a8, integrator1 design description, section 11): within
+       20 mV at 8 corners, 20.3 to 87.1 mV at 5, a side started wrong at 3
+       and 5 runs void (release1:row:cm_error); hand check of cm_error at tt,
+       17.3 against 16.7 mV, in tests/test_benches.py.
    * - IR-2
      - The summing common mode walked 6 to 7 mV a period, and the settle
        bench read cm_error from period 5 while it still moved.

@@ -8,9 +8,10 @@ the changes below. They follow the second review of the plan, whose cases were
 checked with the study decks in benches/study (integrator1 review cases,
 measured figures), and the design review of these changes (vibra-tiles review,
 section 3). The bootstrapped switch is built as a schematic (section 4), and
-the fourth schematic of integrator1 (section 10) holds its common modes in
-normal operation once the start is over, but its start, its switches' drivers
-and its layout are not done, so every rule here stands as a row of
+the fourth schematic of integrator1 (section 10) holds its output common
+mode within 20 mV in normal operation at 8 corners once the start is over
+(section 11), but its start, its switches' drivers and its layout are not
+done, so every rule here stands as a row of
 signoff/pending until its bench passes.
 
 1 Ports and common modes
@@ -426,10 +427,41 @@ the cost of each corner's run (both sides, one core, while up to six other
 runs and the CI shared the machine). A run is void where a side's steps
 were not 0.5 V, so that error_pct is withheld, or where ngspice did not end
 within the bench's time-out. At most corners spice3 gmin and source stepping
-failed and ngspice fell back to a transient operating point (TOP_MARK), which
+failed and ngspice fell back to a transient operating point at 17 corners, which
 is where the slow and void runs lie (review CR-4, release1:bench:start).
 
-TABLE_MARK
+==============  ==============  ==============  ==============  ==========  ==========================================
+corner          error_pct (%)   cm_error_mv     cm_gate_mv      cost (s)    note
+==============  ==============  ==============  ==============  ==========  ==========================================
+tt              0.0626          16.7            -4.1            178         
+tt_cold_low     0.0544          13.7            -3.2            187         
+tt_cold_high    0.0524          29.3            -9.2            200         
+tt_hot_low      none            125.5           -385.5          609         void, steps not 0.5 V on side -1
+tt_hot_high     none            -879.2          -20.7           400         void, steps not 0.5 V on side +1
+ss_cold_low     0.0491          -54.0           7.4             200         
+ss_cold_high    0.0530          17.9            -4.6            208         
+ss_hot_low      none            none            none            3138        void, side -1's operating point failed
+ss_hot_high     none            none            none            > 3600      void, time-out at 60 min after side -1's operating point failed
+ff_cold_low     0.0699          12.6            -2.9            201         
+ff_cold_high    0.0510          15.3            -3.9            195         
+ff_hot_low      none            none            none            3355        void, the bias check's op failed
+ff_hot_high     none            none            none            > 3600      void, time-out at 60 min in the operating point
+sf_cold_low     0.0600          14.3            -3.0            219         
+sf_cold_high    0.0478          16.9            -4.2            230         
+sf_hot_low      0.1333          20.3            -4.7            252         settling missed
+sf_hot_high     0.1348          87.1            -40.0           297         settling missed
+fs_cold_low     0.1521          25.2            -7.7            320         settling missed
+fs_cold_high    0.0501          15.8            -4.1            375         
+fs_hot_low      none            none            none            > 3600      void, time-out at 60 min, steps not 0.5 V on side -1
+fs_hot_high     none            215.8           -357.5          342         void, steps not 0.5 V
+==============  ==============  ==============  ==============  ==========  ==========================================
+
+At ss_hot_low the side at +70 mV alone gave 0.0676 % and at ff_hot_low the
+transient went on past the failed bias check to 0.0721 % and 18.8 mV, but
+neither counts, because an ngspice error voids the run. The hot corners whose
+operating point fell back to a transient took 50 to over 60 minutes, against
+3 to 6 minutes where the start went right, so the settle time-out is now
+60 minutes.
 
 The rows settling and cm_error are met at the corners where the start went
 right and ended within ten periods. The settling misses at sf_hot_low,
@@ -497,6 +529,9 @@ in about 2 s against 27 s but made its transients about a third slower.
 The costs are listed below, each run on one core of the same machine while
 other runs shared it (df8a1c7; on f1f814b the runs that converged took 103
 to 1581 s for settle and 74 to 358 s for powerup, whose voided runs end early).
+On 13763a8 the sixteen-period settle bench took 178 to 609 s a corner where
+it ended, and 50 to over 60 minutes at the hot corners whose operating point
+fell back to a transient, so 21 corners need about 1 h 50 min on 7 cores.
 
 =============  ==============================  ============  ====================
 bench          corners                         per corner    21 corners, 2 cores
