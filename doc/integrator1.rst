@@ -131,8 +131,11 @@ vdd - 0.45 V at any corner is a bootstrapped NMOS switch, the cell bootswitch
 (vibra_tiles.primitives.bootswitch). It covers the input, reference,
 output-chopper, output-plate reset and CMFB switches. The summing-node
 switches (top plate, transfer, summing reset and input chopper) pass vsum -
-70 mV to vsum + 70 mV and the kick, 0.1 to 0.45 V, so they are plain nfets
-with their gates at the clock levels. A
+70 mV to vsum + 70 mV, 0.11 to 0.37 V over 21 corners, so they are plain
+nfets with their gates at the clock levels. The kick at the start of ph2
+lifts the summing node about 0.3 V more for a few nanoseconds, above the
+level rule's 0.45 V at the hot corners, and no bench has judged the
+transfer nfet's resistance there (release1:bench:paths_ref). A
 transmission gate of standard devices (nfet 4/0.15, pfet 16/0.15) reaches
 174 kOhm at 0.88 V at ss, -40 C, 1.62 V. The low-threshold gate of the same
 widths would stay under 2.08 kOhm, but nfet_01v8_lvt and pfet_01v8_lvt are not

@@ -51,11 +51,11 @@ def bias_ua(sizes, targets):
     """Reference and its mirrored branches, the current with en_bias alone."""
     reference = _get(targets, "supply", "ibias_ua")
     per_aspect = reference / _aspect(sizes, "ref")
-    sinks = {name: per_aspect * _aspect(sizes, name) for name in SINKS}
+    branches = {name: per_aspect * _aspect(sizes, name) for name in SINKS}
     # the cascode, vsum and cmbias sources mirror the pmos bias diode's current
     for name in SOURCES:
-        sinks[name] = sinks["pbias_sink"] * _aspect(sizes, name) / _aspect(sizes, "pbias_diode")
-    terms = {"reference": reference, **sinks}
+        branches[name] = branches["pbias_sink"] * _aspect(sizes, name) / _aspect(sizes, "pbias_diode")
+    terms = {"reference": reference, **branches}
     return sum(terms.values()), terms
 
 

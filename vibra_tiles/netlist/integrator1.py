@@ -22,9 +22,10 @@ SIDES = (("p", "n", "inp", "refp", "refn", "ota_outn", "ota_outp"),
 
 LOGIC = {"n_w": 0.42, "p_w": 0.84, "wide_w": 1.68, "l": 0.15, "slow_l": 0.5, "delay_stages": 4}
 HOLD = {"n_w": 1.0, "p_w": 2.0}
-# The summing-node switches pass vsum - 70 mV to vsum + 70 mV and the kick,
-# well under the 0.45 V of the level rule, so they are plain nfets with their
-# gates at the rails; widths in um
+# The summing-node switches pass vsum - 70 mV to vsum + 70 mV, 0.11 to 0.37 V
+# over 21 corners, under the 0.45 V of the level rule, so they are plain nfets
+# with their gates at the rails. The kick at the start of ph2 lifts the
+# summing node about 0.3 V more for a few ns. Widths in um.
 SUMMING = {"top": 2.0, "transfer": 4.0, "reset": 1.0, "chop": 4.0}
 # The cmfb switches only move the reference capacitors' charge, so they are
 # narrow. The channel charge of 4 um switches left on the cmfb node moved the

@@ -19,7 +19,7 @@ GATE_HOLD = (8.0, 8.0)
 NCAS_DROP = (0.42, 4.0)
 PCAS_DROP = (1.0, 2.0)
 # The vsum level is one bias finger's current through a long triode device
-# whose gate rides a diode above it, 0.16 to 0.28 V over 21 corners; it rises
+# whose gate rides a diode above it, 0.18 to 0.30 V over 21 corners; it rises
 # with temperature, where the tail's VSG falls. A follower matched to the
 # diode drives vsum, because the level alone sources only what its triode
 # device gives up, and the top plates took vsum 30 mV down for ten periods

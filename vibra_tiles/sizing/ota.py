@@ -438,9 +438,9 @@ def refresh_tau(point, devices):
 
     Each gate shares its charge through its switch with the hold capacitor of
     cmbias, so the switch sees the gate in series with that capacitor less
-    the other gate's share. The hold's own level recovers through the
-    replica diode far more slowly, which the returned level time constant
-    gives: what the two gates leave on cmbias in one ph1, over the diode's gm.
+    the other gate's share. The third value is the time constant of cmbias
+    itself after such a share, both gates' capacitance over the replica
+    diode's gm.
     """
     def value(name, quantity):
         return abs(device_value(point, name, devices, quantity)) * devices[name].fingers
