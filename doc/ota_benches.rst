@@ -16,20 +16,20 @@ the row figures below, from the same command in a clean clone of fcc412e.
 The tables of sections 2 to 5 keep the figures of e6662ce and were not
 regenerated.
 
-=============  ==================  ==================  ===============================  =====================
+=============  ==================  ==================  ===============================  ====================================
 row            figure              limit               worst, and range over 21         status
-=============  ==================  ==================  ===============================  =====================
+=============  ==================  ==================  ===============================  ====================================
 dc_gain        dcgain.gain_min_db  at least 60 dB      69.96 dB at ff_hot_low           met on the schematic
                                                        (69.96 to 73.76)
 noise          noise.vin_nv        at most 25 nV/rtHz  16.09 nV/rtHz at ff_hot_low      met on the schematic
                                                        (9.32 to 16.09)
-current        supply.idd_ua       at most 50 uA       48.73 uA at ff_hot_high          met on the schematic
-                                                       (44.65 to 48.73, clocked)
+current        supply.idd_ua       at most 50 uA       48.73 uA at ff_hot_high          missed on the schematic (the CMFB's
+                                                       (44.65 to 48.73, clocked)        switches are not in this figure)
 noise_total    noise.vin_total_nv  at most 25 nV/rtHz  39.89 nV/rtHz at ff_hot_high     missed (stretch)
                                                        (32.17 to 39.89)
 phase_margin   loopgain.pm_deg     at least 60 deg     79.33 deg at ss_cold_low         met (stretch)
 power_down     powerdown.idd_na    at most 50 nA       11.36 nA at tt                   met (stretch)
-=============  ==================  ==================  ===============================  =====================
+=============  ==================  ==================  ===============================  ====================================
 
 The supply bench gives 41.62 to 45.59 uA enabled, 8.30 to 9.12 uA with
 en_bias alone and 0.06 to 207 nA with every enable low. noise_total rises
@@ -219,15 +219,16 @@ fs_hot_high   41.14   37.93       7.74     41.14       31.361  89.1     1.250   
 
 The rows are summarised below.
 
-=============  ==================  ==================  =============  =====================
+=============  ==================  ==================  =============  ====================================
 row            figure              limit               worst          status
-=============  ==================  ==================  =============  =====================
+=============  ==================  ==================  =============  ====================================
 dc_gain        dcgain.gain_min_db  at least 60 dB      69.69 dB       met on the schematic
 noise          noise.vin_nv        at most 25 nV/rtHz  15.15 nV/rtHz  met on the schematic
-current        supply.idd_ua       at most 50 uA       49.03 uA       met on the schematic
+current        supply.idd_ua       at most 50 uA       49.03 uA       missed on the schematic (the CMFB's
+                                                                      switches are not in this figure)
 noise_total    noise.vin_total_nv  at most 25 nV/rtHz  34.71 nV/rtHz  missed (stretch)
 phase_margin   loopgain.pm_deg     at least 60 deg     78.74 deg      met (stretch)
-=============  ==================  ==================  =============  =====================
+=============  ==================  ==================  =============  ====================================
 
 The current row's figure is that of f1f814b, where vsum's replica, sink
 and supply switch became eight fingers (7 uA more than before, integrator1
@@ -245,12 +246,12 @@ ff_hot_high for current and fs_cold_high for phase_margin. The refresh adds
 capacitance is least. It leaves the row 9.85 nV/rtHz inside its limit, so the
 gate capacitance was not raised. The clocked current is the worst supply state
 at every corner, 2.8 to 3.2 uA above the enabled DC point, because the boost
-draws while the steps settle. The current row counts the ota and its bias,
-as integrator1's switched-capacitor CMFB draws no static current. With
-en_bias alone the ota draws 7.28 to
-7.87 uA, the reference and its five branches, and with every enable low
-0.11 nA at tt and at most 34.4 nA at 125 C (ff_hot_high), where the
-minimum-length vsum switch leaks.
+draws while the steps settle. The supply bench's switches are ideal, so
+idd_ua leaves out the CMFB's switches, which draw current while clocked and
+leak at 125 C. With them the row is missed (integrator1:spec:current). With
+en_bias alone the ota draws 7.28 to 7.87 uA, the reference and its five
+branches, and with every enable low 0.11 nA at tt and at most 34.4 nA at
+125 C (ff_hot_high), where the minimum-length vsum switch leaks.
 
 The unity-gain frequency falls to 30.3 MHz at 125 C, a closed-loop time
 constant of 5.3 ns against the 4.5 ns aim, and the step in the
