@@ -1189,7 +1189,7 @@ the items and the runs that cover them are listed below.
        ten periods that the power_up row gives the start.
      - Settle bench at 21 corners; study runs w1 to w4 (integrator1 design
        description, section 11). The powerup bench still asserts rst in
-       every ph1 (next repair).
+       every ph1 (integrator1:spec:power_up).
    * - IR-3
      - cmfb.py predicted a decay of 0.48 a period where the recursion is
        0.77.
@@ -1248,7 +1248,7 @@ ota's operating point at 21 corners. Its findings are listed below.
        and the Cref plates have no DC path. At ss_cold_low gmin and source
        stepping fail and ngspice falls back to a transient operating point,
        and at ff_hot_high one side's operating point aborts.
-     - Not mended here (the next repair, IR-4).
+     - Not mended (IR-4).
      - release1:bench:start; the settle bench's void runs on 3dda3c1.
    * - CR-5
      - high
@@ -1270,14 +1270,14 @@ ota's operating point at 21 corners. Its findings are listed below.
      - cmbias takes 2.4 to 2.9 us after en_bias to come within 1 mV, its
        1 uA source charging the hold and both gates, and vsum 0.66 to
        0.98 us; the plan names no wait from en_bias to en_amp.
-     - Not mended (the next repair, start from 0 V).
+     - Not mended (IR-4, start from 0 V).
      - release1:bench:start.
    * - CR-8
      - high
      - integrator1 as a whole, with every switch driver, draws 50.5 to
        50.8 uA at tt, 47.1 to 47.5 uA at ss_cold_low and 58.8 uA at
        fs_hot_high, over the 50 uA of the current row.
-     - Not mended (the next repair, the switches' drivers, IR-8).
+     - Not mended (the switches' drivers, IR-8).
      - integrator1:spec:current.
    * - CR-9
      - low

@@ -440,23 +440,16 @@ tt              0.0626          16.7            -4.1            178
 tt_cold_low     0.0544          13.7            -3.2            187         
 tt_cold_high    0.0524          29.3            -9.2            200         
 tt_hot_low      none            125.5           -385.5          609         void, steps not 0.5 V on side -1;
-                                                                            in the first conversion after power-up at
-                                                                            200 ns periods it misses the settling row
-                                                                            while the common mode still comes in, as
-                                                                            the corners listed as missed do
+                                                                            misses the row at 200 ns periods (below)
 tt_hot_high     none            -879.2          -20.7           400         void, steps not 0.5 V on side +1
 ss_cold_low     0.0491          -54.0           7.4             200         
 ss_cold_high    0.0530          17.9            -4.6            208         
 ss_hot_low      none            none            none            3138        void, side -1's operating point failed;
-                                                                            in the first conversion after power-up at
-                                                                            200 ns periods it misses the settling row
-                                                                            while the common mode still comes in, by
-                                                                            more than any corner listed as missed
+                                                                            misses the row at 200 ns periods by more
+                                                                            than any corner listed as missed (below)
 ss_hot_high     none            none            none            > 3600      void, time-out at 60 min after side -1's operating point failed;
-                                                                            in the first conversion after power-up at
-                                                                            200 ns periods it misses the settling row
-                                                                            while the common mode still comes in, by
-                                                                            more than any corner listed as missed
+                                                                            misses the row at 200 ns periods by more
+                                                                            than any corner listed as missed (below)
 ff_cold_low     0.0699          12.6            -2.9            201         
 ff_cold_high    0.0510          15.3            -3.9            195         
 ff_hot_low      none            none            none            3355        void, the bias check's op failed
@@ -470,6 +463,11 @@ fs_cold_high    0.0501          15.8            -4.1            375
 fs_hot_low      none            none            none            > 3600      void, time-out at 60 min, steps not 0.5 V on side -1
 fs_hot_high     none            215.8           -357.5          342         void, steps not 0.5 V
 ==============  ==============  ==============  ==============  ==========  ==========================================
+
+At tt_hot_low, ss_hot_low and ss_hot_high, the void runs are not good
+corners left unmeasured: in the first conversion after power-up at 200 ns
+periods they miss the settling row while the common mode still comes in, as
+the corners listed as missed do.
 
 At ss_hot_low the side at +70 mV alone gave 0.0676 % and at ff_hot_low the
 transient went on past the failed bias check to 0.0721 % and 18.8 mV, but
